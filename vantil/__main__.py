@@ -1,0 +1,17 @@
+"""Command line of the library."""
+
+import sys
+
+
+def main():
+    commands = ("build",)
+    if len(sys.argv) < 2 or sys.argv[1] not in commands:
+        print(f"usage: python -m vantil {{{'|'.join(commands)}}} [CELL ...]", file=sys.stderr)
+        return 2
+    if sys.argv[1] == "build":
+        from .build import main as build_main
+        return build_main(sys.argv[2:])
+    return 2
+
+
+sys.exit(main())

@@ -1,0 +1,252 @@
+"""Row generator for matched MOS fingers."""
+
+import re
+from dataclasses import dataclass
+
+from . import rules as R
+from .magic import Layout, Rect
+from .rules import RuleError, require, snap_up
+
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+# Track geometry shared by every row (nm)
+BUS = 340          # metal 1 bus height, fits mcon and via 1 with their enclosures
+PITCH = 540        # bus pitch, BUS plus 200 of metal 1 spacing
+PAD = 340          # poly and li pad height over a poly contact
+JOIN = 260         # metal 2 join column width, one via 1
+JOIN_PITCH = 500
+TAP = 410          # tap strip height, contact plus licon.7 on both sides
+
+
+class ShortError(RuleError):
+    """A finger pattern that would join two nets through shared diffusion."""
+
+
+@dataclass(frozen=True)
+class Terminals:
+    gate: str
+    source: str
+    drain: str
+
+
+@dataclass
+class Row:
+    """One drawn row: layout, netlist lines and the metal of every net."""
+    layout: Layout
+    devices: list
+    nets: dict          # net -> list of (layer, Rect) it can be reached on
+    regions: list       # net of each diffusion region, left to right
+    body: str
+
+    def reach(self, net):
+        return self.nets[net][0]
+
+
+def parse_pattern(pattern):
+    """Split a finger pattern such as 'D A B B A D' into device names."""
+    if isinstance(pattern, str):
+        tokens = pattern.split()
+    else:
+        tokens = list(pattern)
+    if not tokens:
+        raise RuleError("finger pattern is empty")
+    for token in tokens:
+        if not isinstance(token, str) or not NAME.match(token):
+            raise RuleError(f"bad device name {token!r} in finger pattern")
+    return tokens
+
+
+def parse_terminals(mapping, pattern):
+    """Check a terminal map: every device in the pattern gets gate, source and drain."""
+    if not isinstance(mapping, dict):
+        raise RuleError("terminal map must be a dict of device -> (gate, source, drain)")
+    out = {}
+    for device, value in mapping.items():
+        if isinstance(value, Terminals):
+            terminals = value
+        elif isinstance(value, dict):
+            if set(value) != {"g", "s", "d"}:
+                raise RuleError(f"device {device}: terminal map needs exactly g, s, d")
+            terminals = Terminals(value["g"], value["s"], value["d"])
+        elif isinstance(value, (tuple, list)) and len(value) == 3:
+            terminals = Terminals(*value)
+        else:
+            raise RuleError(f"device {device}: terminals must be (gate, source, drain)")
+        for net in (terminals.gate, terminals.source, terminals.drain):
+            if not isinstance(net, str) or not NAME.match(net):
+                raise RuleError(f"device {device}: bad net name {net!r}")
+        out[device] = terminals
+    missing = sorted(set(pattern) - set(out))
+    if missing:
+        raise RuleError(f"terminal map has no entry for {', '.join(missing)}")
+    unused = sorted(set(out) - set(pattern))
+    if unused:
+        raise RuleError(f"terminal map names devices not in the pattern: {', '.join(unused)}")
+    return out
+
+
+def orient(pattern, terminals):
+    """Flip each finger so that neighbours share a net; return the region nets."""
+    pattern = parse_pattern(pattern)
+    terminals = parse_terminals(terminals, pattern)
+
+    # Walk the row keeping every reachable net of the region to the right
+    states = [{}]
+    first = terminals[pattern[0]]
+    for left, right in ((first.source, first.drain), (first.drain, first.source)):
+        states[0].setdefault(right, (None, left))
+    for index, device in enumerate(pattern[1:], start=1):
+        term = terminals[device]
+        step = {}
+        for left, right in ((term.source, term.drain), (term.drain, term.source)):
+            if left in states[-1]:
+                step.setdefault(right, (left, None))
+        if not step:
+            previous = pattern[index - 1]
+            raise ShortError(
+                f"finger {index} ({device}) cannot share diffusion with finger "
+                f"{index - 1} ({previous}): nets {sorted(states[-1])} against "
+                f"{term.source}/{term.drain} would be shorted")
+        states.append(step)
+
+    # Trace back one consistent choice
+    right = sorted(states[-1])[0]
+    regions = [right]
+    for index in range(len(pattern) - 1, 0, -1):
+        left, _ = states[index][right]
+        regions.append(left)
+        right = left
+    regions.append(states[0][right][1])
+    return regions[::-1]
+
+
+def row(name, kind, pattern, terminals, w, l, body, tap=True):
+    """Draw fingers of one diffusion row with their buses, gate contacts and tap."""
+    if kind not in MODELS:
+        raise RuleError(f"device kind must be nfet or pfet, not {kind!r}")
+    pattern = parse_pattern(pattern)
+    terminals = parse_terminals(terminals, pattern)
+    require(w, R.FET_WIDTH, "finger width")
+    require(l, R.POLY_WIDTH, "gate length")
+    if not isinstance(body, str) or not NAME.match(body):
+        raise RuleError(f"bad body net {body!r}")
+    regions = orient(pattern, terminals)
+    layout = Layout(name)
+    nets = {}
+    pdiff = kind == "pfet"
+    diff, contact = ("pdiffusion", "pdcontact") if pdiff else ("ndiffusion", "ndcontact")
+
+    # Size the source and drain regions
+    pad_w = max(l, R.LICON.value + 2 * R.POLY_LICON.value)
+    pad_w += (pad_w - l) % 10
+    inner = max(2 * R.LICON_GATE_SPACE.value + R.LICON.value,
+                R.POLY_SPACE.value + pad_w - l)
+    inner = snap_up(inner)
+    inner += (inner - R.LICON.value) % 10
+    end = snap_up(R.LICON_GATE_SPACE.value + R.LICON.value + R.DIFF_LICON.value)
+    end = max(end, R.DIFF_PAST_GATE.value)
+    gates_x = []
+    x = end
+    for _ in pattern:
+        gates_x.append(x)
+        x += l + inner
+    width = x - inner + end
+    layout.paint(diff, Rect(0, 0, width, w))
+
+    # Place contacts in every region
+    contact_x = [end - R.LICON_GATE_SPACE.value - R.LICON.value]
+    contact_x += [gx + l + (inner - R.LICON.value) // 2 for gx in gates_x[:-1]]
+    contact_x.append(gates_x[-1] + l + R.LICON_GATE_SPACE.value)
+    cy0, cy1 = R.DIFF_LICON_END.value, w - R.DIFF_LICON_END.value
+
+    # Stack source and drain buses above the row
+    sd_nets = list(dict.fromkeys(regions))
+    bus_y = {net: w + 200 + k * PITCH for k, net in enumerate(sd_nets)}
+    for cx, net in zip(contact_x, regions):
+        layout.paint(contact, Rect(cx, cy0, cx + R.LICON.value, cy1))
+        top = bus_y[net] + (BUS + R.MCON.value) // 2
+        layout.paint("locali", Rect(cx, cy0 - R.LI_LICON_END.value, cx + R.LICON.value, top))
+        mcon_y = bus_y[net] + (BUS - R.MCON.value) // 2
+        layout.paint("viali", Rect(cx, mcon_y, cx + R.MCON.value, mcon_y + R.MCON.value))
+
+    # Stack gate buses below the row, each poly contact above its mcon
+    # because Magic replaces a contact painted over another one
+    gate_nets = list(dict.fromkeys(terminals[d].gate for d in pattern))
+    clearance = max(R.PCON_DIFF_SPACE.value, R.PCON_PDIFF_SPACE.value) + 15
+    mcon_y0 = (BUS - R.MCON.value) // 2
+    pc_y0 = mcon_y0 + R.MCON.value
+    first = -clearance - pc_y0 - R.LICON.value
+    gate_y = {net: first - k * PITCH for k, net in enumerate(gate_nets)}
+    for gx, device in zip(gates_x, pattern):
+        y0 = gate_y[terminals[device].gate]
+        pc_x0 = (2 * gx + l - R.LICON.value) // 2 // R.GRID * R.GRID
+        pc = Rect(pc_x0, y0 + pc_y0, pc_x0 + R.LICON.value, y0 + pc_y0 + R.LICON.value)
+        pad = Rect(min(gx, pc.x0 - R.POLY_LICON.value), pc.y0 - R.POLY_LICON_END.value,
+                   max(gx + l, pc.x1 + R.POLY_LICON.value), pc.y1 + R.POLY_LICON_END.value)
+        layout.paint("polysilicon", Rect(gx, pad.y0, gx + l, w + R.POLY_ENDCAP.value))
+        layout.paint("polysilicon", pad)
+        layout.paint("polycont", pc)
+        layout.paint("locali", Rect(pc.x0, y0 + mcon_y0, pc.x1, pc.y1 + R.LI_LICON_END.value))
+        layout.paint("viali", Rect(pc.x0, y0 + mcon_y0, pc.x1, y0 + mcon_y0 + R.MCON.value))
+
+    # Add the body tap above the buses
+    top_bus = max(bus_y.values())
+    tap_y = top_bus + PITCH
+    horizontal = [(net, y, BUS) for net, y in bus_y.items()]
+    horizontal += [(net, y, BUS) for net, y in gate_y.items()]
+    if tap:
+        tap_layer, tap_contact = (("nsubstratendiff", "nsubstratencontact") if pdiff
+                                  else ("psubstratepdiff", "psubstratepcontact"))
+        layout.paint(tap_layer, Rect(0, tap_y, width, tap_y + TAP))
+        strip = Rect(R.TAP_LICON_END.value, tap_y + R.TAP_LICON_END.value,
+                     width - R.TAP_LICON_END.value, tap_y + TAP - R.TAP_LICON_END.value)
+        mcons = Rect(strip.x0, strip.y1, strip.x1, strip.y1 + R.MCON.value)
+        layout.paint(tap_contact, strip)
+        layout.paint("locali", Rect(strip.x0 - R.LI_LICON_END.value, strip.y0,
+                                    strip.x1 + R.LI_LICON_END.value, mcons.y1))
+        layout.paint("viali", mcons)
+        horizontal.append((body, mcons.y0 - (BUS - R.MCON.value) // 2, BUS))
+
+    # Join each net's buses with a metal 2 column at the right
+    by_net = {}
+    for net, y, height in horizontal:
+        by_net.setdefault(net, []).append((y, height))
+    joined = [net for net in by_net if len(by_net[net]) > 1]
+    right = width + 400 + len(joined) * JOIN_PITCH
+    for net, y, height in horizontal:
+        rect = Rect(-100, y, right, y + height)
+        layout.paint("metal1", rect)
+        nets.setdefault(net, []).append(("metal1", rect))
+    for k, net in enumerate(joined):
+        jx = width + 400 + k * JOIN_PITCH
+        ys = sorted(by_net[net])
+        low, high = ys[0][0], ys[-1][0] + ys[-1][1]
+        column = Rect(jx, low + (BUS - JOIN) // 2 - 30, jx + JOIN, high - (BUS - JOIN) // 2 + 30)
+        layout.paint("metal2", column)
+        for y, height in ys:
+            layout.paint("via1", Rect(jx, y + (height - JOIN) // 2, jx + JOIN,
+                                      y + (height + JOIN) // 2))
+        nets[net].append(("metal2", column))
+
+    # Cover p-fingers and their tap with n-well
+    if pdiff:
+        well_top = (tap_y + TAP if tap else w) + R.NWELL_NTAP.value
+        layout.paint("nwell", Rect(-R.NWELL_PDIFF.value, -R.NWELL_PDIFF.value,
+                                   width + R.NWELL_PDIFF.value, well_top))
+
+    # List one netlist line for every finger
+    devices = []
+    counts = {}
+    for device in pattern:
+        term = terminals[device]
+        counts[device] = counts.get(device, 0) + 1
+        devices.append(
+            f"X{device}{counts[device]} {term.drain} {term.gate} {term.source} {body} "
+            f"{MODELS[kind]} L={_um(l)} W={_um(w)}")
+    return Row(layout, devices, nets, regions, body)
+
+
+def _um(nm):
+    text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
+    return text

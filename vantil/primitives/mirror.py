@@ -1,0 +1,29 @@
+"""Interdigitated current mirror."""
+
+from ..devices import orient, row
+from ..rules import RuleError
+from .common import finish
+
+
+def current_mirror(name, kind="nfet", fingers=2, w=2000, l=1000, diode=True):
+    """Mirror with `fingers` reference and output fingers in ABBA order and end dummies.
+
+    Ports are IN (reference drain), OUT, the rail (VSS for nfet, VDD for
+    pfet) and, without the diode, the common gate G.
+    """
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise RuleError(f"{name}: fingers must be an even count of at least 2, got {fingers!r}")
+    rail = "VDD" if kind == "pfet" else "VSS"
+    gate = "IN" if diode else "G"
+    core = ["A", "B", "B", "A"] * (fingers // 2)
+    terminals = {"A": (gate, rail, "IN"), "B": (gate, rail, "OUT")}
+
+    # Tie each end dummy off on the net it shares diffusion with
+    regions = orient(core, terminals)
+    terminals["DL"] = (rail, rail, regions[0])
+    terminals["DR"] = (rail, rail, regions[-1])
+    pattern = ["DL", *core, "DR"]
+
+    drawn = row(name, kind, pattern, terminals, w, l, body=rail)
+    ports = ["IN", "OUT", rail] if diode else ["IN", "OUT", "G", rail]
+    return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)

@@ -1,0 +1,69 @@
+"""Guard rings."""
+
+from .. import rules as R
+from ..devices import row
+from ..magic import Layout, Rect
+from ..rules import RuleError, on_grid, require
+from .common import finish
+
+RING_WIDTH = R.Rule("licon.7", R.LICON.value + R.MCON.value + 2 * R.TAP_LICON_END.value,
+                    "ring width, a contact and an mcon with licon.7 enclosure on both sides")
+RING_CLEARANCE = 400
+
+
+def tap_ring(layout, inner, width, kind="p"):
+    """Draw a closed, contacted tap ring around `inner`; return its metal 1 sides."""
+    require(width, RING_WIDTH, "ring width")
+    tap, contact = (("psubstratepdiff", "psubstratepcontact") if kind == "p"
+                    else ("nsubstratendiff", "nsubstratencontact"))
+    outer = inner.grown(width)
+    sides = [Rect(outer.x0, inner.y1, outer.x1, outer.y1),
+             Rect(outer.x0, outer.y0, outer.x1, inner.y0),
+             Rect(outer.x0, inner.y0, inner.x0, inner.y1),
+             Rect(inner.x1, inner.y0, outer.x1, inner.y1)]
+    for side in sides:
+        for layer in (tap, "locali", "metal1"):
+            layout.paint(layer, side)
+
+    # Contact every side, with the mcon strip inside the contact strip
+    # because Magic replaces a contact painted over another one
+    band = R.LICON.value + R.MCON.value
+    inset = (width - band) // 2 // R.GRID * R.GRID
+    gap = R.LICON_SPACE.value + R.MCON_SPACE.value
+    low, high = inner.y0 - width + inset + band + gap, inner.y1 + width - inset - band - gap
+    top = outer.y1 - inset
+    bottom = outer.y0 + inset
+    left = outer.x0 + inset
+    right = outer.x1 - inset
+    strips = [(Rect(left, top - R.LICON.value, right, top),
+               Rect(left, top - band, right, top - R.LICON.value)),
+              (Rect(left, bottom, right, bottom + R.LICON.value),
+               Rect(left, bottom + R.LICON.value, right, bottom + band)),
+              (Rect(left, low, left + R.LICON.value, high),
+               Rect(left + R.LICON.value, low, left + band, high)),
+              (Rect(right - R.LICON.value, low, right, high),
+               Rect(right - band, low, right - R.LICON.value, high))]
+    for licon, mcon in strips:
+        layout.paint(contact, licon)
+        layout.paint("viali", mcon)
+    if kind == "n":
+        layout.paint("nwell", outer.grown(R.NWELL_NTAP.value))
+    return sides
+
+
+def ptap_ring(name, w=1000, l=500, fingers=1, width=RING_WIDTH.value):
+    """P-tap ring tied to VSS around one NMOS whose body is VSS.
+
+    Ports are D, G and S of the enclosed device and VSS, the ring.
+    """
+    on_grid(width, "ring width")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise RuleError(f"{name}: fingers must be a positive count, got {fingers!r}")
+    inside = row(name, "nfet", ["M"] * fingers, {"M": ("G", "S", "D")}, w, l,
+                 body="VSS", tap=False)
+    layout = inside.layout
+    inner = layout.bbox().grown(RING_CLEARANCE)
+    sides = tap_ring(layout, inner, width, kind="p")
+    reach = dict(inside.nets)
+    reach["VSS"] = [("metal1", sides[0])]
+    return finish(name, layout, ["D", "G", "S", "VSS"], inside.devices, reach)

@@ -1,0 +1,98 @@
+"""SKY130 layout rules used by the generators."""
+
+from dataclasses import dataclass
+
+GRID = 5
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    value: int
+    what: str
+
+
+class RuleError(ValueError):
+    """A size or placement that breaks a named rule."""
+
+
+# Diffusion and tap
+DIFF_WIDTH = Rule("difftap.1", 150, "diffusion width")
+FET_WIDTH = Rule("difftap.2", 420, "transistor width")
+DIFF_SPACE = Rule("difftap.3", 270, "diffusion spacing")
+NWELL_PDIFF = Rule("difftap.8", 180, "n-well enclosure of p-diffusion")
+NWELL_NDIFF_SPACE = Rule("difftap.9", 340, "n-diffusion spacing to n-well")
+NWELL_NTAP = Rule("difftap.10", 180, "n-well enclosure of n-tap")
+PTAP_NWELL_SPACE = Rule("difftap.11", 130, "p-tap spacing to n-well")
+
+# Poly
+POLY_WIDTH = Rule("poly.1a", 150, "gate length and poly width")
+POLY_SPACE = Rule("poly.2", 210, "poly spacing")
+POLY_DIFF_SPACE = Rule("poly.4", 75, "poly spacing to diffusion")
+DIFF_PAST_GATE = Rule("poly.7", 250, "diffusion extension past a gate")
+POLY_ENDCAP = Rule("poly.8", 130, "poly extension past diffusion")
+
+# Local interconnect contacts
+LICON = Rule("licon.1", 170, "contact size")
+LICON_SPACE = Rule("licon.2", 170, "contact spacing")
+DIFF_LICON = Rule("licon.5a", 40, "diffusion enclosure of contact")
+DIFF_LICON_END = Rule("licon.5c", 60, "diffusion enclosure of contact in one direction")
+TAP_LICON_END = Rule("licon.7", 120, "tap enclosure of contact in one direction")
+POLY_LICON = Rule("licon.8", 50, "poly enclosure of poly contact")
+POLY_LICON_END = Rule("licon.8a", 80, "poly enclosure of poly contact in one direction")
+LICON_GATE_SPACE = Rule("licon.11", 55, "diffusion contact spacing to gate")
+PCON_DIFF_SPACE = Rule("licon.14", 190, "poly contact spacing to diffusion")
+PCON_PDIFF_SPACE = Rule("licon.9", 235, "poly contact spacing to p-diffusion")
+
+# Local interconnect
+LI_WIDTH = Rule("li.1", 170, "local interconnect width")
+LI_SPACE = Rule("li.3", 170, "local interconnect spacing")
+LI_LICON_END = Rule("li.5", 80, "local interconnect enclosure of contact in one direction")
+LI_AREA = Rule("li.6", 56100, "local interconnect area (nm2 / 1000)")
+
+# Metal 1 and its contacts
+MCON = Rule("ct.1", 170, "mcon size")
+MCON_SPACE = Rule("ct.2", 190, "mcon spacing")
+M1_WIDTH = Rule("m1.1", 140, "metal 1 width")
+M1_SPACE = Rule("m1.2", 140, "metal 1 spacing")
+M1_MCON = Rule("m1.4", 30, "metal 1 enclosure of mcon")
+M1_MCON_END = Rule("m1.5", 60, "metal 1 enclosure of mcon in one direction")
+M1_AREA = Rule("m1.6", 83000, "metal 1 area (nm2 / 1000)")
+
+# Via 1 and metal 2
+VIA1 = Rule("via.1a", 150, "via 1 size")
+VIA1_SPACE = Rule("via.2", 170, "via 1 spacing")
+M1_VIA1 = Rule("via.4a", 55, "metal 1 enclosure of via 1")
+M1_VIA1_END = Rule("via.5a", 85, "metal 1 enclosure of via 1 in one direction")
+M2_WIDTH = Rule("m2.1", 140, "metal 2 width")
+M2_SPACE = Rule("m2.2", 140, "metal 2 spacing")
+M2_VIA1 = Rule("m2.4", 55, "metal 2 enclosure of via 1")
+M2_VIA1_END = Rule("m2.5", 85, "metal 2 enclosure of via 1 in one direction")
+
+# Wells
+NWELL_WIDTH = Rule("nwell.1", 840, "n-well width")
+NWELL_SPACE = Rule("nwell.2a", 1270, "n-well spacing")
+
+
+def on_grid(value, what):
+    """Return value as nanometres, refusing a non-integer or off-grid value."""
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise RuleError(f"{what} must be an integer number of nanometres, got {value!r}")
+    if value % GRID:
+        raise RuleError(f"{what} = {value} nm is off the {GRID} nm grid")
+    return value
+
+
+def require(value, rule, what=None):
+    """Refuse a value below a rule, naming the rule."""
+    on_grid(value, what or rule.what)
+    if value < rule.value:
+        raise RuleError(
+            f"{what or rule.what} = {value} nm is below rule {rule.name} "
+            f"({rule.what}, {rule.value} nm)")
+    return value
+
+
+def snap_up(value):
+    """Round a length up to the grid."""
+    return -(-value // GRID) * GRID
