@@ -173,7 +173,10 @@ def row(name, kind, pattern, terminals, w, l, body, tap=True):
     # Stack gate buses below the row, each poly contact above its mcon
     # because Magic replaces a contact painted over another one
     gate_nets = list(dict.fromkeys(terminals[d].gate for d in pattern))
-    clearance = max(R.PCON_DIFF_SPACE.value, R.PCON_PDIFF_SPACE.value) + 15
+    # Keep the poly contact off the diffusion and its li pad off the
+    # li columns, which reach below the row
+    clearance = max(R.PCON_DIFF_SPACE.value + 15, R.PCON_PDIFF_SPACE.value + 15,
+                    R.LI_SPACE.value + 2 * R.LI_LICON_END.value - R.DIFF_LICON_END.value)
     mcon_y0 = (BUS - R.MCON.value) // 2
     pc_y0 = mcon_y0 + R.MCON.value
     first = -clearance - pc_y0 - R.LICON.value

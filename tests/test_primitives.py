@@ -1,0 +1,85 @@
+"""Current mirror, p-tap ring and their ports."""
+
+import re
+
+import pytest
+
+from vantil.cells import build_cell
+from vantil.primitives import current_mirror, ptap_ring
+from vantil.primitives.rings import RING_WIDTH
+from vantil.rules import RuleError
+
+
+def tcl_ports(tcl):
+    """Labels that the Tcl makes into ports, in port order."""
+    found = re.findall(r"^label (\S+) c \S+\nport make (\d+)$", tcl, re.M)
+    return [name for name, _ in sorted(found, key=lambda item: int(item[1]))]
+
+
+def subckt_ports(spice):
+    header = [line for line in spice.splitlines() if line.startswith(".subckt")]
+    assert len(header) == 1
+    return header[0].split()[2:]
+
+
+def test_port_labels_equal_subckt(cell_name):
+    cell = build_cell(cell_name)
+    print(f"{cell_name}: {subckt_ports(cell.spice)}")
+    assert tcl_ports(cell.tcl) == subckt_ports(cell.spice)
+    assert [port.name for port in cell.ports] == subckt_ports(cell.spice)
+
+
+def test_mirror_abba_with_dummies():
+    cell = current_mirror("probe", "nfet", fingers=2)
+    names = [line.split()[0] for line in cell.spice.splitlines()[1:-1]]
+    assert names == ["XDL1", "XA1", "XB1", "XB2", "XA2", "XDR1"]
+    dummies = [line.split() for line in cell.spice.splitlines() if line.startswith("XD")]
+    # Dummies are off: gate and source on the rail
+    assert all(d[2] == "VSS" and d[3] == "VSS" for d in dummies)
+
+
+def test_mirror_without_diode_has_gate_port():
+    cell = current_mirror("probe", "pfet", fingers=2, diode=False)
+    assert subckt_ports(cell.spice) == ["IN", "OUT", "G", "VDD"]
+
+
+@pytest.mark.parametrize("fingers", [0, 3, True, "2"])
+def test_mirror_bad_finger_count_fails(fingers):
+    with pytest.raises(RuleError, match="fingers"):
+        current_mirror("probe", fingers=fingers)
+
+
+def test_ring_width_on_rule_passes():
+    assert ptap_ring("probe", width=RING_WIDTH.value).ports[-1].name == "VSS"
+
+
+def test_ring_width_below_rule_fails():
+    with pytest.raises(RuleError, match="licon.7"):
+        ptap_ring("probe", width=RING_WIDTH.value - 5)
+
+
+def test_ring_width_off_grid_fails():
+    with pytest.raises(RuleError, match="grid"):
+        ptap_ring("probe", width=RING_WIDTH.value + 2)
+
+
+def test_ring_encloses_device():
+    cell = ptap_ring("probe", fingers=2)
+    taps = [rect for layer, rect in cell.layout.shapes if layer == "psubstratepdiff"]
+    diffusion = [rect for layer, rect in cell.layout.shapes if layer == "ndiffusion"]
+    outer = taps[0]
+    for rect in taps[1:]:
+        outer = outer.union(rect)
+    inner_x0 = max(rect.x1 for rect in taps if rect.x1 < diffusion[0].x0)
+    inner_x1 = min(rect.x0 for rect in taps if rect.x0 > diffusion[0].x1)
+    assert outer.contains(diffusion[0])
+    assert inner_x0 < diffusion[0].x0 and diffusion[0].x1 < inner_x1
+    # Four sides, each with contacts
+    assert len(taps) == 4
+    assert len([1 for layer, _ in cell.layout.shapes if layer == "psubstratepcontact"]) == 4
+
+
+@pytest.mark.parametrize("fingers", [0, -1, 1.5])
+def test_ring_bad_finger_count_fails(fingers):
+    with pytest.raises(RuleError, match="fingers"):
+        ptap_ring("probe", fingers=fingers)
