@@ -1,0 +1,46 @@
+# VANTIL
+
+VANTIL is a Python library of SKY130 analog layout primitives. Each primitive is a
+Python function that writes the Magic Tcl that draws one cell and the SPICE netlist
+that describes it, so that layout and schematic come from the same call. The library
+is being proved on a charge-sensitive amplifier for a 2 pF CdZnTe or silicon pad
+detector and on a class-AB bus buffer.
+
+The user guide for the primitives is `doc/primitives.rst`.
+
+## Build and test
+
+You need exactly two commands:
+
+```
+make
+make test
+```
+
+`make` installs the Python packages that `pyproject.toml` names into `.venv`, builds
+every layout and netlist into `build/` and runs `signoff run` on each configuration in
+`signoff/`. `make test` runs pytest.
+
+## Tools
+
+The machine must provide Python 3.11, Magic 8.3, netgen, KLayout 0.30, ngspice 45,
+the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff`
+runs the kit's DRC, LVS with netgen, parasitic extraction and the benches in
+`benches/` over the corners of the specification in `signoff/*.limits.toml`.
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`, each row with its reason, and
+that list is printed at the end of every CI run.
+
+The requirements name xschem 3.4 for schematics and benches. The primitive benches are
+plain ngspice decks, so xschem is not yet called.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `vantil/` | Tcl writer (`magic.py`), rule table (`rules.py`), row generator (`devices.py`), primitives, cell list and build |
+| `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
+| `signoff/` | sign-off configurations, the locked limits files and `pending` |
+| `doc/` | user guide |
+| `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere, `tests/faults/` deliberate test bugs |
