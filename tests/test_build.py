@@ -60,3 +60,42 @@ def test_missing_pdk_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(RuntimeError, match="rc file"):
         build.build(["mirror_small"], out=tmp_path)
+
+
+DNWELL = (64, 18)
+NWELL = (64, 20)
+TAP = (65, 44)
+PSDM = (94, 20)
+NSDM = (93, 44)
+
+
+@pytest.fixture(scope="module")
+def deep(tmp_path_factory):
+    out = tmp_path_factory.mktemp("deep")
+    print("building dnw_nfet_small in Magic")
+    build.build(["dnw_nfet_small"], out=out, jobs=1)
+    layout = kdb.Layout()
+    layout.read(str(out / "gds" / "dnw_nfet_small.gds"))
+    return layout
+
+
+def region(layout, layer):
+    index = layout.find_layer(*layer)
+    assert index is not None, f"layer {layer} is not in the GDS"
+    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def test_deep_nwell_and_isolated_ptap_reach_gds(deep):
+    dnw = region(deep, DNWELL)
+    ptap = region(deep, TAP) & region(deep, PSDM)
+    assert dnw.count() == 1
+    assert not ptap.is_empty()
+    assert (ptap - dnw).is_empty(), "a p-tap of the isolated well lies outside the deep n-well"
+
+
+def test_ntap_ring_reaches_gds_in_nwell(deep):
+    ntap = region(deep, TAP) & region(deep, NSDM)
+    assert ntap.count() == 1, "the n-tap ring is not one closed shape"
+    ring = next(iter(ntap.each()))
+    assert ring.holes() == 1, "the n-tap ring is not closed"
+    assert (ntap - region(deep, NWELL)).is_empty()

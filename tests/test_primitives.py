@@ -5,7 +5,7 @@ import re
 import pytest
 
 from vantil.cells import build_cell
-from vantil.primitives import current_mirror, ptap_ring
+from vantil.primitives import current_mirror, diff_pair, dnw_enclosure, nwell_ring, ptap_ring
 from vantil.primitives.rings import RING_WIDTH
 from vantil.rules import RuleError
 
@@ -83,3 +83,103 @@ def test_ring_encloses_device():
 def test_ring_bad_finger_count_fails(fingers):
     with pytest.raises(RuleError, match="fingers"):
         ptap_ring("probe", fingers=fingers)
+
+
+def test_pair_is_common_centroid():
+    cell = diff_pair("probe", "pfet", fingers=2)
+    names = [line.split()[0] for line in cell.spice.splitlines()[1:-1]]
+    assert names == ["XDL11", "XA1", "XB1", "XB2", "XA2", "XDR11",
+                     "XDL21", "XB3", "XA3", "XA4", "XB4", "XDR21"]
+
+
+def test_pmos_pair_body_is_common_source():
+    cell = diff_pair("probe", "pfet", fingers=2)
+    assert subckt_ports(cell.spice) == ["DA", "DB", "GA", "GB", "CS"]
+    assert all(line.split()[4] == "CS" for line in cell.spice.splitlines()[1:-1])
+
+
+def test_nmos_pair_body_is_vss():
+    cell = diff_pair("probe", "nfet", fingers=2)
+    assert subckt_ports(cell.spice)[-1] == "VSS"
+    dummies = [line.split() for line in cell.spice.splitlines() if line.startswith("XD")]
+    assert dummies and all(d[2] == "VSS" for d in dummies)
+
+
+def test_pair_drains_have_equal_regions():
+    cell = diff_pair("probe", "nfet", fingers=4)
+    drains = [line.split()[1] for line in cell.spice.splitlines()[1:-1]]
+    assert drains.count("DA") == drains.count("DB")
+
+
+@pytest.mark.parametrize("fingers", [1, 3, 0, "2"])
+def test_pair_bad_finger_count_fails(fingers):
+    with pytest.raises(RuleError, match="fingers"):
+        diff_pair("probe", fingers=fingers)
+
+
+def test_pair_width_below_rule_fails():
+    with pytest.raises(RuleError, match="difftap.2"):
+        diff_pair("probe", w=415)
+
+
+def test_pair_unknown_kind_fails():
+    with pytest.raises(RuleError, match="nfet or pfet"):
+        diff_pair("probe", kind="nokit")
+
+
+def test_nwell_ring_width_on_rule_passes():
+    cell = nwell_ring("probe", width=RING_WIDTH.value)
+    layers = {layer for layer, _ in cell.layout.shapes}
+    assert {"nwell", "nsubstratendiff", "nsubstratencontact", "pdiffusion"} <= layers
+
+
+def test_nwell_ring_width_below_rule_fails():
+    with pytest.raises(RuleError, match="licon.7"):
+        nwell_ring("probe", width=RING_WIDTH.value - 5)
+
+
+def test_nwell_ring_well_covers_device():
+    cell = nwell_ring("probe", fingers=2)
+    wells = [rect for layer, rect in cell.layout.shapes if layer == "nwell"]
+    diffusion = [rect for layer, rect in cell.layout.shapes if layer == "pdiffusion"]
+    assert any(well.contains(diffusion[0]) for well in wells)
+
+
+def dnw_probe(**changes):
+    args = dict(name="probe", patterns=[["M", "M"]], terminals={"M": ("G", "S", "D")},
+                w=1000, l=500, ports=["D", "G", "S"])
+    args.update(changes)
+    return dnw_enclosure(**args)
+
+
+def test_dnw_ports_end_with_wells():
+    assert subckt_ports(dnw_probe().spice) == ["D", "G", "S", "VPW", "VNW"]
+
+
+def test_dnw_encloses_ring_rules():
+    cell = dnw_probe()
+    deep = [rect for layer, rect in cell.layout.shapes if layer == "dnwell"]
+    wells = [rect for layer, rect in cell.layout.shapes if layer == "nwell"]
+    taps = [rect for layer, rect in cell.layout.shapes if layer == "psubstratepdiff"]
+    assert len(deep) == 1
+    outer = wells[0]
+    for rect in wells[1:]:
+        outer = outer.union(rect)
+    # N-well reaches 0.4 um past the deep n-well; the p-tap lies inside it
+    assert outer.x0 == deep[0].x0 - 400 and outer.y1 == deep[0].y1 + 400
+    assert all(deep[0].contains(tap) for tap in taps)
+
+
+def test_dnw_ring_width_below_rule_fails():
+    with pytest.raises(RuleError, match="licon.7"):
+        dnw_probe(width=RING_WIDTH.value - 5)
+
+
+def test_dnw_garbled_terminals_fail():
+    with pytest.raises(RuleError):
+        dnw_probe(terminals={"M": ("G", "S")})
+
+
+def test_dnw_unknown_port_fails():
+    with pytest.raises(RuleError, match="no metal"):
+        dnw_probe(ports=["D", "G", "X"])

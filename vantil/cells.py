@@ -1,15 +1,31 @@
 """Signed-off cells of the primitive library."""
 
-from .primitives import current_mirror, ptap_ring
+from .devices import with_dummies
+from .primitives import current_mirror, diff_pair, dnw_enclosure, nwell_ring, ptap_ring
 
-# Design current of each mirror, used by the mirror bench
-MIRROR_CURRENT_UA = {"mirror_small": 10, "mirror_large": 100}
+
+def dnw_sinks(name, fingers, w, l):
+    """Two matched NMOS sinks with a common gate in an isolated p-well."""
+    terminals = {"A": ("G", "S", "DA"), "B": ("G", "S", "DB")}
+    lower, terminals = with_dummies(["A", "B", "B", "A"] * (fingers // 2), terminals,
+                                    gate="VPW", source="S", suffix="1")
+    upper, terminals = with_dummies(["B", "A", "A", "B"] * (fingers // 2), terminals,
+                                    gate="VPW", source="S", suffix="2")
+    return dnw_enclosure(name, [lower, upper], terminals, w, l, ports=["DA", "DB", "G", "S"])
+
 
 CELLS = {
     "mirror_small": lambda: current_mirror("mirror_small", "nfet", fingers=2, w=2000, l=1000),
     "mirror_large": lambda: current_mirror("mirror_large", "pfet", fingers=8, w=5000, l=1000),
     "ptap_ring_small": lambda: ptap_ring("ptap_ring_small", w=1000, l=500, fingers=1),
     "ptap_ring_large": lambda: ptap_ring("ptap_ring_large", w=5000, l=1000, fingers=4, width=820),
+    "diffpair_small": lambda: diff_pair("diffpair_small", "nfet", fingers=2, w=2000, l=500),
+    "diffpair_large": lambda: diff_pair("diffpair_large", "pfet", fingers=20, w=10000, l=500),
+    "nwell_ring_small": lambda: nwell_ring("nwell_ring_small", w=1000, l=500, fingers=1),
+    "nwell_ring_large": lambda: nwell_ring("nwell_ring_large", w=5000, l=1000, fingers=4, width=820),
+    "dnw_nfet_small": lambda: dnw_enclosure(
+        "dnw_nfet_small", [["M", "M"]], {"M": ("G", "S", "D")}, 1000, 500, ports=["D", "G", "S"]),
+    "dnw_nfet_large": lambda: dnw_sinks("dnw_nfet_large", fingers=4, w=5000, l=1000),
 }
 
 

@@ -121,19 +121,93 @@ def orient(pattern, terminals):
     return regions[::-1]
 
 
-def row(name, kind, pattern, terminals, w, l, body, tap=True):
+def with_dummies(pattern, terminals, gate, source, suffix=""):
+    """Add a tied-off dummy at each end on the net of the end region it shares."""
+    pattern = parse_pattern(pattern)
+    if not isinstance(terminals, dict):
+        raise RuleError("terminal map must be a dict of device -> (gate, source, drain)")
+    regions = orient(pattern, {d: t for d, t in terminals.items() if d in pattern})
+    terminals = dict(terminals)
+    left, right = f"DL{suffix}", f"DR{suffix}"
+    terminals[left] = (gate, source, regions[0])
+    terminals[right] = (gate, source, regions[-1])
+    return [left, *pattern, right], terminals
+
+
+def row(name, kind, pattern, terminals, w, l, body, tap=True, order=()):
     """Draw fingers of one diffusion row with their buses, gate contacts and tap."""
+    return rows(name, kind, [pattern], terminals, w, l, body, tap, order)
+
+
+def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=()):
+    """Draw diffusion rows stacked upwards and join their buses by net."""
     if kind not in MODELS:
         raise RuleError(f"device kind must be nfet or pfet, not {kind!r}")
-    pattern = parse_pattern(pattern)
-    terminals = parse_terminals(terminals, pattern)
+    if isinstance(patterns, str) or not patterns:
+        raise RuleError("rows need a list of finger patterns")
+    patterns = [parse_pattern(pattern) for pattern in patterns]
+    terminals = parse_terminals(terminals, [d for pattern in patterns for d in pattern])
     require(w, R.FET_WIDTH, "finger width")
     require(l, R.POLY_WIDTH, "gate length")
     if not isinstance(body, str) or not NAME.match(body):
         raise RuleError(f"bad body net {body!r}")
-    regions = orient(pattern, terminals)
     layout = Layout(name)
-    nets = {}
+    horizontal = []
+    regions = []
+    widths = []
+    y = 0
+    for index, pattern in enumerate(patterns):
+        if index:
+            y += _depth(pattern, terminals) + PITCH - BUS
+        drawn = _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap)
+        regions.append(drawn["regions"])
+        horizontal += drawn["horizontal"]
+        widths.append(drawn["width"])
+        top = drawn["top"]
+        y = top
+    width = max(widths)
+    nets = _join(layout, horizontal, width, order)
+
+    # Cover p-fingers and their taps with one n-well
+    if kind == "pfet":
+        well_top = top + (R.NWELL_NTAP.value if tap else R.NWELL_PDIFF.value)
+        layout.paint("nwell", Rect(-R.NWELL_PDIFF.value, -R.NWELL_PDIFF.value,
+                                   width + R.NWELL_PDIFF.value, well_top))
+
+    # List one netlist line for every finger
+    devices = []
+    counts = {}
+    for device in (d for pattern in patterns for d in pattern):
+        term = terminals[device]
+        counts[device] = counts.get(device, 0) + 1
+        devices.append(
+            f"X{device}{counts[device]} {term.drain} {term.gate} {term.source} {body} "
+            f"{MODELS[kind]} L={_um(l)} W={_um(w)}")
+    return Row(layout, devices, nets, regions, body)
+
+
+def _gate_geometry():
+    """Offsets of a gate track: first bus, mcon and poly contact."""
+    # Keep the poly contact off the diffusion and its li pad off the
+    # li columns, which reach below the row
+    clearance = max(R.PCON_DIFF_SPACE.value + 15, R.PCON_PDIFF_SPACE.value + 15,
+                    R.LI_SPACE.value + 2 * R.LI_LICON_END.value - R.DIFF_LICON_END.value)
+    mcon_y0 = (BUS - R.MCON.value) // 2
+    pc_y0 = mcon_y0 + R.MCON.value
+    first = -clearance - pc_y0 - R.LICON.value
+    return first, mcon_y0, pc_y0
+
+
+def _depth(pattern, terminals):
+    """Distance from the bottom of a row's lowest gate bus up to its diffusion."""
+    first, _, _ = _gate_geometry()
+    count = len(dict.fromkeys(terminals[d].gate for d in pattern))
+    return -(first - (count - 1) * PITCH)
+
+
+def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap):
+    """Paint one row with its diffusion at height y; return its buses."""
+    regions = orient(pattern, {d: t for d, t in terminals.items() if d in pattern})
     pdiff = kind == "pfet"
     diff, contact = ("pdiffusion", "pdcontact") if pdiff else ("ndiffusion", "ndcontact")
 
@@ -152,17 +226,17 @@ def row(name, kind, pattern, terminals, w, l, body, tap=True):
         gates_x.append(x)
         x += l + inner
     width = x - inner + end
-    layout.paint(diff, Rect(0, 0, width, w))
+    layout.paint(diff, Rect(0, y, width, y + w))
 
     # Place contacts in every region
     contact_x = [end - R.LICON_GATE_SPACE.value - R.LICON.value]
     contact_x += [gx + l + (inner - R.LICON.value) // 2 for gx in gates_x[:-1]]
     contact_x.append(gates_x[-1] + l + R.LICON_GATE_SPACE.value)
-    cy0, cy1 = R.DIFF_LICON_END.value, w - R.DIFF_LICON_END.value
+    cy0, cy1 = y + R.DIFF_LICON_END.value, y + w - R.DIFF_LICON_END.value
 
     # Stack source and drain buses above the row
     sd_nets = list(dict.fromkeys(regions))
-    bus_y = {net: w + 200 + k * PITCH for k, net in enumerate(sd_nets)}
+    bus_y = {net: y + w + 200 + k * PITCH for k, net in enumerate(sd_nets)}
     for cx, net in zip(contact_x, regions):
         layout.paint(contact, Rect(cx, cy0, cx + R.LICON.value, cy1))
         top = bus_y[net] + (BUS + R.MCON.value) // 2
@@ -173,21 +247,15 @@ def row(name, kind, pattern, terminals, w, l, body, tap=True):
     # Stack gate buses below the row, each poly contact above its mcon
     # because Magic replaces a contact painted over another one
     gate_nets = list(dict.fromkeys(terminals[d].gate for d in pattern))
-    # Keep the poly contact off the diffusion and its li pad off the
-    # li columns, which reach below the row
-    clearance = max(R.PCON_DIFF_SPACE.value + 15, R.PCON_PDIFF_SPACE.value + 15,
-                    R.LI_SPACE.value + 2 * R.LI_LICON_END.value - R.DIFF_LICON_END.value)
-    mcon_y0 = (BUS - R.MCON.value) // 2
-    pc_y0 = mcon_y0 + R.MCON.value
-    first = -clearance - pc_y0 - R.LICON.value
-    gate_y = {net: first - k * PITCH for k, net in enumerate(gate_nets)}
+    first, mcon_y0, pc_y0 = _gate_geometry()
+    gate_y = {net: y + first - k * PITCH for k, net in enumerate(gate_nets)}
     for gx, device in zip(gates_x, pattern):
         y0 = gate_y[terminals[device].gate]
         pc_x0 = (2 * gx + l - R.LICON.value) // 2 // R.GRID * R.GRID
         pc = Rect(pc_x0, y0 + pc_y0, pc_x0 + R.LICON.value, y0 + pc_y0 + R.LICON.value)
         pad = Rect(min(gx, pc.x0 - R.POLY_LICON.value), pc.y0 - R.POLY_LICON_END.value,
                    max(gx + l, pc.x1 + R.POLY_LICON.value), pc.y1 + R.POLY_LICON_END.value)
-        layout.paint("polysilicon", Rect(gx, pad.y0, gx + l, w + R.POLY_ENDCAP.value))
+        layout.paint("polysilicon", Rect(gx, pad.y0, gx + l, y + w + R.POLY_ENDCAP.value))
         layout.paint("polysilicon", pad)
         layout.paint("polycont", pc)
         layout.paint("locali", Rect(pc.x0, y0 + mcon_y0, pc.x1, pc.y1 + R.LI_LICON_END.value))
@@ -195,10 +263,11 @@ def row(name, kind, pattern, terminals, w, l, body, tap=True):
 
     # Add the body tap above the buses
     top_bus = max(bus_y.values())
-    tap_y = top_bus + PITCH
-    horizontal = [(net, y, BUS) for net, y in bus_y.items()]
-    horizontal += [(net, y, BUS) for net, y in gate_y.items()]
+    horizontal = [(net, bus, BUS) for net, bus in bus_y.items()]
+    horizontal += [(net, bus, BUS) for net, bus in gate_y.items()]
+    top = top_bus + BUS
     if tap:
+        tap_y = top_bus + PITCH
         tap_layer, tap_contact = (("nsubstratendiff", "nsubstratencontact") if pdiff
                                   else ("psubstratepdiff", "psubstratepcontact"))
         layout.paint(tap_layer, Rect(0, tap_y, width, tap_y + TAP))
@@ -209,13 +278,30 @@ def row(name, kind, pattern, terminals, w, l, body, tap=True):
         layout.paint("locali", Rect(strip.x0 - R.LI_LICON_END.value, strip.y0,
                                     strip.x1 + R.LI_LICON_END.value, mcons.y1))
         layout.paint("viali", mcons)
-        horizontal.append((body, mcons.y0 - (BUS - R.MCON.value) // 2, BUS))
+        strap = mcons.y0 - (BUS - R.MCON.value) // 2
+        horizontal.append((body, strap, BUS))
+        top = strap + BUS
+    return {"regions": regions, "horizontal": horizontal, "width": width, "top": top}
 
-    # Join each net's buses with a metal 2 column at the right
+
+def _join(layout, horizontal, width, order=()):
+    """Paint the metal 1 buses and join each net's buses with a metal 2 column.
+
+    Every column spans all buses, so that matched nets see the same
+    crossings whatever their bus order. `order` puts the named nets' columns
+    first, left to right.
+    """
+    nets = {}
     by_net = {}
     for net, y, height in horizontal:
         by_net.setdefault(net, []).append((y, height))
     joined = [net for net in by_net if len(by_net[net]) > 1]
+    unknown = [net for net in order if net not in joined]
+    if unknown:
+        raise RuleError(f"join order names nets without a column: {', '.join(unknown)}")
+    joined = list(order) + [net for net in joined if net not in order]
+    low = min(y for _, y, _ in horizontal)
+    high = max(y + height for _, y, height in horizontal)
     right = width + 400 + len(joined) * JOIN_PITCH
     for net, y, height in horizontal:
         rect = Rect(-100, y, right, y + height)
@@ -223,31 +309,13 @@ def row(name, kind, pattern, terminals, w, l, body, tap=True):
         nets.setdefault(net, []).append(("metal1", rect))
     for k, net in enumerate(joined):
         jx = width + 400 + k * JOIN_PITCH
-        ys = sorted(by_net[net])
-        low, high = ys[0][0], ys[-1][0] + ys[-1][1]
         column = Rect(jx, low + (BUS - JOIN) // 2 - 30, jx + JOIN, high - (BUS - JOIN) // 2 + 30)
         layout.paint("metal2", column)
-        for y, height in ys:
+        for y, height in sorted(by_net[net]):
             layout.paint("via1", Rect(jx, y + (height - JOIN) // 2, jx + JOIN,
                                       y + (height + JOIN) // 2))
         nets[net].append(("metal2", column))
-
-    # Cover p-fingers and their tap with n-well
-    if pdiff:
-        well_top = (tap_y + TAP if tap else w) + R.NWELL_NTAP.value
-        layout.paint("nwell", Rect(-R.NWELL_PDIFF.value, -R.NWELL_PDIFF.value,
-                                   width + R.NWELL_PDIFF.value, well_top))
-
-    # List one netlist line for every finger
-    devices = []
-    counts = {}
-    for device in pattern:
-        term = terminals[device]
-        counts[device] = counts.get(device, 0) + 1
-        devices.append(
-            f"X{device}{counts[device]} {term.drain} {term.gate} {term.source} {body} "
-            f"{MODELS[kind]} L={_um(l)} W={_um(w)}")
-    return Row(layout, devices, nets, regions, body)
+    return nets
 
 
 def _um(nm):

@@ -1,6 +1,6 @@
 """Interdigitated current mirror."""
 
-from ..devices import orient, row
+from ..devices import row, with_dummies
 from ..rules import RuleError
 from .common import finish
 
@@ -18,11 +18,7 @@ def current_mirror(name, kind="nfet", fingers=2, w=2000, l=1000, diode=True):
     core = ["A", "B", "B", "A"] * (fingers // 2)
     terminals = {"A": (gate, rail, "IN"), "B": (gate, rail, "OUT")}
 
-    # Tie each end dummy off on the net it shares diffusion with
-    regions = orient(core, terminals)
-    terminals["DL"] = (rail, rail, regions[0])
-    terminals["DR"] = (rail, rail, regions[-1])
-    pattern = ["DL", *core, "DR"]
+    pattern, terminals = with_dummies(core, terminals, gate=rail, source=rail)
 
     drawn = row(name, kind, pattern, terminals, w, l, body=rail)
     ports = ["IN", "OUT", rail] if diode else ["IN", "OUT", "G", rail]

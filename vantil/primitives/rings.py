@@ -1,7 +1,7 @@
 """Guard rings."""
 
 from .. import rules as R
-from ..devices import row
+from ..devices import row, rows
 from ..magic import Layout, Rect
 from ..rules import RuleError, on_grid, require
 from .common import finish
@@ -9,10 +9,16 @@ from .common import finish
 RING_WIDTH = R.Rule("licon.7", R.LICON.value + R.MCON.value + 2 * R.TAP_LICON_END.value,
                     "ring width, a contact and an mcon with licon.7 enclosure on both sides")
 RING_CLEARANCE = 400
+DNW_INSIDE = R.Rule("nwell.7", 1030, "n-well overlap inside the deep n-well edge")
+DNW_OUTSIDE = R.Rule("nwell.5a", 400, "n-well overlap outside the deep n-well edge")
 
 
-def tap_ring(layout, inner, width, kind="p"):
-    """Draw a closed, contacted tap ring around `inner`; return its metal 1 sides."""
+def tap_ring(layout, inner, width, kind="p", well=True):
+    """Draw a closed, contacted tap ring around `inner`; return its metal 1 sides.
+
+    An n-tap ring also gets an n-well over the ring and all it encloses,
+    unless `well` is False and the caller draws the well.
+    """
     require(width, RING_WIDTH, "ring width")
     tap, contact = (("psubstratepdiff", "psubstratepcontact") if kind == "p"
                     else ("nsubstratendiff", "nsubstratencontact"))
@@ -46,7 +52,7 @@ def tap_ring(layout, inner, width, kind="p"):
     for licon, mcon in strips:
         layout.paint(contact, licon)
         layout.paint("viali", mcon)
-    if kind == "n":
+    if kind == "n" and well:
         layout.paint("nwell", outer.grown(R.NWELL_NTAP.value))
     return sides
 
@@ -67,3 +73,49 @@ def ptap_ring(name, w=1000, l=500, fingers=1, width=RING_WIDTH.value):
     reach = dict(inside.nets)
     reach["VSS"] = [("metal1", sides[0])]
     return finish(name, layout, ["D", "G", "S", "VSS"], inside.devices, reach)
+
+
+def nwell_ring(name, w=1000, l=500, fingers=1, width=RING_WIDTH.value):
+    """N-tap ring tied to VDD around one PMOS whose body is the ring's n-well.
+
+    Ports are D, G and S of the enclosed device and VDD, the ring.
+    """
+    on_grid(width, "ring width")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise RuleError(f"{name}: fingers must be a positive count, got {fingers!r}")
+    inside = row(name, "pfet", ["M"] * fingers, {"M": ("G", "S", "D")}, w, l,
+                 body="VDD", tap=False)
+    layout = inside.layout
+    inner = layout.bbox().grown(RING_CLEARANCE)
+    sides = tap_ring(layout, inner, width, kind="n")
+    reach = dict(inside.nets)
+    reach["VDD"] = [("metal1", sides[0])]
+    return finish(name, layout, ["D", "G", "S", "VDD"], inside.devices, reach)
+
+
+def dnw_enclosure(name, patterns, terminals, w, l, ports, width=RING_WIDTH.value):
+    """Isolated p-well of NMOS rows in deep n-well, inside an n-well ring.
+
+    The rows are drawn with their own p-tap on VPW, the isolated p-well and
+    the body of every device. The n-well ring and the deep n-well are VNW.
+    `ports` lists the device nets to bring out; VPW and VNW follow them.
+    """
+    on_grid(width, "ring width")
+    inside = rows(name, "nfet", patterns, terminals, w, l, body="VPW")
+    layout = inside.layout
+
+    # Keep n-diffusion clear of the n-well and the p-taps inside it
+    hole = layout.bbox().grown(RING_CLEARANCE + R.NWELL_NDIFF_SPACE.value)
+    ring_inner = hole.grown(R.NWELL_NTAP.value)
+    deep = hole.grown(max(DNW_INSIDE.value, 2 * R.NWELL_NTAP.value + width - DNW_OUTSIDE.value))
+    well_outer = deep.grown(DNW_OUTSIDE.value)
+    layout.paint("dnwell", deep)
+    for side in (Rect(well_outer.x0, hole.y1, well_outer.x1, well_outer.y1),
+                 Rect(well_outer.x0, well_outer.y0, well_outer.x1, hole.y0),
+                 Rect(well_outer.x0, hole.y0, hole.x0, hole.y1),
+                 Rect(hole.x1, hole.y0, well_outer.x1, hole.y1)):
+        layout.paint("nwell", side)
+    sides = tap_ring(layout, ring_inner, width, kind="n", well=False)
+    reach = dict(inside.nets)
+    reach["VNW"] = [("metal1", sides[0])]
+    return finish(name, layout, [*ports, "VPW", "VNW"], inside.devices, reach)

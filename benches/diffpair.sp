@@ -1,0 +1,44 @@
+* Differential pair drain capacitance bench
+* Each pair appears twice, driven at DA in one copy and at DB in the other.
+
+Vdd vdd 0 {vdd}
+
+* Small NMOS pair, 10 uA in each half
+Vg_s g_s 0 1.0
+Isa_tail cs_sa 0 20u
+Isb_tail cs_sb 0 20u
+Vda_sa da_sa 0 dc 1.2 ac 1
+Vdb_sa db_sa 0 dc 1.2
+Xsa da_sa db_sa g_s g_s cs_sa 0 diffpair_small
+Vda_sb da_sb 0 dc 1.2
+Vdb_sb db_sb 0 dc 1.2 ac 1
+Xsb da_sb db_sb g_s g_s cs_sb 0 diffpair_small
+
+* Large PMOS pair, 50 uA in each half
+Vg_l g_l 0 0.5
+Ila_tail vdd cs_la 100u
+Ilb_tail vdd cs_lb 100u
+Vda_la da_la 0 dc 0.3 ac 1
+Vdb_la db_la 0 dc 0.3
+Xla da_la db_la g_l g_l cs_la diffpair_large
+Vda_lb da_lb 0 dc 0.3
+Vdb_lb db_lb 0 dc 0.3 ac 1
+Xlb da_lb db_lb g_l g_l cs_lb diffpair_large
+
+.control
+ac lin 1 1meg 1meg
+let omega = 2 * pi * 1e6
+let small_cda = -imag(i(Vda_sa)) / omega * 1e15
+let small_cdb = -imag(i(Vdb_sb)) / omega * 1e15
+let large_cda = -imag(i(Vda_la)) / omega * 1e15
+let large_cdb = -imag(i(Vdb_lb)) / omega * 1e15
+let small_mismatch = abs(small_cda - small_cdb) / ((small_cda + small_cdb) / 2) * 100
+let large_mismatch = abs(large_cda - large_cdb) / ((large_cda + large_cdb) / 2) * 100
+echo "small_cda_ff = $&small_cda"
+echo "small_cdb_ff = $&small_cdb"
+echo "large_cda_ff = $&large_cda"
+echo "large_cdb_ff = $&large_cdb"
+echo "small_cap_mismatch_pct = $&small_mismatch"
+echo "large_cap_mismatch_pct = $&large_mismatch"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Own checks and estimates of the project."""
