@@ -37,7 +37,9 @@ Row generator
 
 ``vantil.devices.row(name, kind, pattern, terminals, w, l, body, tap=True)`` paints
 fingers of ``nfet_01v8`` (``kind="nfet"``) or ``pfet_01v8`` (``kind="pfet"``) in one
-diffusion row.
+diffusion row. ``vantil.devices.rows(...)`` takes a list of patterns instead and
+stacks the rows upwards, each with its own buses and tap, and joins the buses of
+every net across all rows.
 
 ============= ==================================================================
 Argument      Meaning
@@ -47,7 +49,12 @@ Argument      Meaning
 ``w``, ``l``  finger width and gate length in nm (at least 420 and 150)
 ``body``      body net; with ``tap=True`` a tap strip on this net is drawn
 ``tap``       ``False`` leaves the body to an enclosing ring
+``order``     nets whose metal 2 columns come first, left to right
 ============= ==================================================================
+
+``vantil.devices.with_dummies(pattern, terminals, gate, source)`` adds a dummy finger
+at each end of a pattern. Its drain is the net of the end region that it shares,
+and its gate and source are the nets you give, which tie it off.
 
 Neighbouring fingers share their diffusion region. The generator flips each finger so
 that every shared region carries one net. When no choice of flips does that, the
@@ -61,7 +68,8 @@ The row is routed in a fixed way that parents can rely on:
 * every gate has a poly contact below the row on a metal 1 bus of its gate net;
 * the tap strip lies above the source and drain buses;
 * a net that has more than one bus is joined by a metal 2 column at the right of the
-  row.
+  rows. Every column spans all buses, so that two matched nets see the same
+  crossings whatever their bus order.
 
 Magic replaces a contact that is painted over another contact, so poly and
 diffusion contacts never sit under an mcon. The mcon sits beside them on the same
@@ -112,21 +120,91 @@ S        inout     source of the enclosed NMOS
 VSS      supply    the ring, and the body of the enclosed NMOS
 ======== ========= ===================================================
 
+Differential pair
+-----------------
+
+``diff_pair(name, kind="pfet", fingers=2, w=2000, l=500)`` draws a common-centroid
+pair in two rows: ABBA in the lower row and BAAB in the upper one, each device with
+``fingers`` fingers per row, and a dummy at each end of both rows. Both devices share
+the source CS. A PMOS pair sits in its own n-well, tied to CS by the n-taps of its
+rows, so that its threshold does not move with the common-source voltage. An NMOS
+pair has its body on VSS. The dummies are off, with their gates on the body net.
+
+Because the rows mirror each other, each drain has the same number of diffusion
+regions, regions beside dummies and ``locali`` column lengths. The metal 2 columns are
+placed GA, DA, CS, DB, GB from left to right, so that DA and DB have alike neighbours.
+A first version placed the columns in the order the nets appeared and let each
+column span only its own buses. Its small pair showed 1.7 % of drain capacitance
+mismatch (``signoff sim signoff/primitives.toml diffpair --corner tt``, 2026-12-21),
+most of it from a DA column two bus pitches longer than the DB column.
+
+======== ========= ===================================================
+Port     Direction Description
+======== ========= ===================================================
+DA, DB   output    drains of device A and device B
+GA, GB   input     gates of device A and device B
+CS       inout     common source, and the n-well of a PMOS pair
+VSS      supply    body of an NMOS pair (NMOS only)
+======== ========= ===================================================
+
+N-well ring
+-----------
+
+``nwell_ring(name, w=1000, l=500, fingers=1, width=580)`` draws a closed ring of n+ tap
+with contacts on every side, strapped in ``locali`` and metal 1, around one PMOS. One
+n-well covers the ring and everything inside it, so the enclosed PMOS has the ring's
+net as its body. The ports are D, G and S of the PMOS and VDD, the ring.
+
+Deep n-well enclosure
+---------------------
+
+``dnw_enclosure(name, patterns, terminals, w, l, ports, width=580)`` draws NMOS rows
+from the row generator, each with its own p-tap on VPW, in an isolated p-well. The
+p-well is the hole of an n-well ring over the edge of a deep n-well. The n-well
+reaches 0.4 um outside the deep n-well edge and 1.03 um inside it, and an n-tap ring
+inside the n-well ties both to VNW. The NMOS diffusion stays 0.34 um from the n-well.
+
+Magic extracts the isolated p-well as the net of the p-taps inside it, so VPW is the
+body of every enclosed NMOS, and the schematic says exactly that. The deep n-well,
+the n-well ring and its taps form the one net VNW. No well diode is extracted, and the
+schematic has none. The p-tap of the isolated well and the deep n-well reach the GDS
+on layers 65/44 with 94/20 and 64/18, which ``tests/test_build.py`` reads back with
+klayout.db.
+
+======== ========= ===================================================
+Port     Direction Description
+======== ========= ===================================================
+(ports)  any       the device nets named in ``ports``
+VPW      supply    the isolated p-well and its taps (VSSA in the CSA)
+VNW      supply    the deep n-well and the n-well ring (VDDA in the CSA)
+======== ========= ===================================================
+
 Signed-off cells
 ----------------
 
-=================== ====== ====================== ============== =========== ===========
-Cell                Device Fingers                W / L (um)     Current     Area (um2)
-=================== ====== ====================== ============== =========== ===========
-``mirror_small``    nfet   2 + 2, 2 dummies       2 / 1          10 uA       52.9
-``mirror_large``    pfet   8 + 8, 2 dummies       5 / 1          100 uA      215.0
-``ptap_ring_small`` nfet   1, ring 0.58 um wide   1 / 0.5        none        18.6
-``ptap_ring_large`` nfet   4, ring 0.82 um wide   5 / 1          none        81.0
-=================== ====== ====================== ============== =========== ===========
+==================== ====== ========================== ============ ========= ==========
+Cell                 Device Fingers                    W / L (um)   Current   Area (um2)
+==================== ====== ========================== ============ ========= ==========
+``mirror_small``     nfet   2 + 2, 2 dummies           2 / 1        10 uA     52.9
+``mirror_large``     pfet   8 + 8, 2 dummies           5 / 1        100 uA    218.4
+``ptap_ring_small``  nfet   1, ring 0.58 um wide       1 / 0.5      none      18.6
+``ptap_ring_large``  nfet   4, ring 0.82 um wide       5 / 1        none      81.0
+``diffpair_small``   nfet   2 + 2 per row, two rows    2 / 0.5      10 uA     105.5
+``diffpair_large``   pfet   20 + 20 per row, two rows  10 / 0.5     50 uA     1034.3
+``nwell_ring_small`` pfet   1, ring 0.58 um wide       1 / 0.5      none      20.7
+``nwell_ring_large`` pfet   4, ring 0.82 um wide       5 / 1        none      85.4
+``dnw_nfet_small``   nfet   one device of 2 fingers    1 / 0.5      none      52.3
+``dnw_nfet_large``   nfet   2 + 2 per row, two rows    5 / 1        none      443.3
+==================== ====== ========================== ============ ========= ==========
+
+``dnw_nfet_large`` holds two matched sinks (DA, DB) with a common gate G and source S,
+in ABBA and BAAB rows with dummies, as the CSA's degenerated sinks will use it. The
+large pair has 400 um of width on each side at L = 0.5 um, the size class of the CSA's
+input pair. Currents are the design currents of the benches, per half for a pair.
 
 The large mirror is a PMOS mirror at the current of the CSA's input-pair tail. Areas
 are the ``CELL.area_um2`` figures of ``signoff run signoff/primitives.toml`` (run of
-2026-12-21).
+2026-12-21). All ten cells pass the drc, lvs and pex items of that run.
 
 The ``mirror`` bench (``benches/mirror.sp``) feeds each mirror its design current,
 holds OUT at the voltage of IN with an ideal source and prints the magnitude of
@@ -150,3 +228,27 @@ The generator's smallest sizes (420 nm fingers, 150 nm gates, a 580 nm ring, NMO
 and PMOS rows) were drawn once outside CI and passed Magic's full DRC and
 ``signoff run --only drc,lvs`` on 2026-12-21. They are not part of the signed-off
 set.
+
+The ``diffpair`` bench (``benches/diffpair.sp``) holds both drains of each pair at a
+DC voltage (1.2 V for the NMOS pair, 0.3 V for the PMOS pair) with both gates at one
+common-mode voltage and an ideal tail of twice the design current. It drives a 1 V AC
+signal at 1 MHz onto one drain of one copy of the pair, and onto the other drain of a
+second copy, and takes C = -Im(I)/omega. It prints ``small_cap_mismatch_pct`` and
+``large_cap_mismatch_pct``, the magnitude of C(DA) - C(DB) over their mean. The
+specification allows 2 % for each size.
+
+=================== =================== ============ ============ ============
+Figure              Limit               tt           ss           ff
+=================== =================== ============ ============ ============
+small C(DA)         none                12.65 fF     13.00 fF     12.26 fF
+small mismatch      2 % at most         0.019 %      0.018 %      0.019 %
+large C(DA)         none                112.8 fF     114.6 fF     110.8 fF
+large mismatch      2 % at most         0.0042 %     0.0042 %     0.0043 %
+=================== =================== ============ ============ ============
+
+The figures are from ``signoff run signoff/primitives.toml`` (run of 2026-12-21), at
+27 C. ``tests/test_drain_cap.py`` compares the small pair's C(DA) and C(DB) at tt with
+a hand estimate from the same extracted netlist: junction area and perimeter terms
+from the kit's ``nfet_01v8`` model card at 1.2 V of reverse bias, gate overlap, and
+every extracted wiring capacitor on the drain. The estimate was 14.0 fF against
+12.65 fF simulated, and the test holds the ratio between 0.75 and 1.33.
