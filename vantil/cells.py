@@ -1,7 +1,8 @@
 """Signed-off cells of the primitive library."""
 
 from .devices import with_dummies
-from .primitives import current_mirror, diff_pair, dnw_enclosure, nwell_ring, ptap_ring
+from .primitives import (current_mirror, diff_pair, dnw_enclosure, mim_array, nwell_ring, ptap_ring,
+                         resistor_array)
 
 
 def dnw_sinks(name, fingers, w, l):
@@ -26,6 +27,10 @@ CELLS = {
     "dnw_nfet_small": lambda: dnw_enclosure(
         "dnw_nfet_small", [["M", "M"]], {"M": ("G", "S", "D")}, 1000, 500, ports=["D", "G", "S"]),
     "dnw_nfet_large": lambda: dnw_sinks("dnw_nfet_large", fingers=4, w=5000, l=1000),
+    "mimcap_small": lambda: mim_array("mimcap_small", unit=5000, groups={"A": 2, "B": 2}),
+    "mimcap_large": lambda: mim_array("mimcap_large", unit=5000, groups={"A": 8, "B": 8}),
+    "resistor_small": lambda: resistor_array("resistor_small", w=690, l=5000, groups={"A": 2, "B": 2}),
+    "resistor_large": lambda: resistor_array("resistor_large", w=690, l=40000, groups={"A": 8, "B": 8}),
 }
 
 

@@ -12,8 +12,8 @@ LAYERS = {
     "polycont", "psubstratepdiff", "nsubstratendiff",
     "psubstratepcontact", "nsubstratencontact", "locali", "viali",
     "metal1", "via1", "metal2", "via2", "metal3", "via3", "metal4",
-    "nwell", "dnwell", "pwell", "mimcap", "mimcapcontact",
-    "xhrpoly", "xpolycontact",
+    "nwell", "dnwell", "pwell", "mimcap", "mimcapcontact", "via2", "via3",
+    "xpolyres", "xpolycontact",
 }
 
 PORT_LAYERS = {"locali", "metal1", "metal2", "metal3", "metal4"}
