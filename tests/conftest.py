@@ -2,9 +2,9 @@
 
 import pytest
 
-from vantil.cells import CELLS
+from vantil.cells import CELLS, EDGES
 
 
-@pytest.fixture(params=sorted(CELLS))
+@pytest.fixture(params=sorted([*CELLS, *EDGES]))
 def cell_name(request):
     return request.param

@@ -8,7 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .cells import CELLS, build_cell
+from .cells import CELLS, EDGES, build_cell
 
 MAGIC_TIMEOUT = 300
 MAGIC_COMPLAINT = re.compile(r"^(Error|Unrecognized|Unknown|Bad|Cannot|Couldn't)|invalid command", re.I)
@@ -67,7 +67,7 @@ def run_magic(name, out):
 
 
 def build(names=None, out="build", jobs=2):
-    names = list(names or CELLS)
+    names = list(names or [*CELLS, *EDGES])
     out = Path(out)
     for name in names:
         print(f"build: {name} sources", flush=True)

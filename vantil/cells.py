@@ -1,8 +1,9 @@
 """Signed-off cells of the primitive library."""
 
-from .devices import with_dummies
+from .devices import row, with_dummies
 from .primitives import (current_mirror, diff_pair, dnw_enclosure, mim_array, nwell_ring, ptap_ring,
                          resistor_array)
+from .primitives.common import finish
 
 
 def dnw_sinks(name, fingers, w, l):
@@ -34,7 +35,35 @@ CELLS = {
 }
 
 
+def lone_pair(name, kind, w, l):
+    """Two devices on one row at the generator's smallest sizes."""
+    terminals = {"A": ("G", "S", "G"), "B": ("G2", "S", "OUT")}
+    drawn = row(name, kind, "A B B A", terminals, w, l, body="S")
+    return finish(name, drawn.layout, ["G", "G2", "OUT", "S"], drawn.devices, drawn.nets)
+
+
+# Generator limits: the smallest sizes each generator accepts, and the
+# single-group and odd arrays, signed off with the library
+EDGES = {
+    "edge_row_n": lambda: lone_pair("edge_row_n", "nfet", 420, 150),
+    "edge_row_p": lambda: lone_pair("edge_row_p", "pfet", 425, 155),
+    "edge_mirror": lambda: current_mirror("edge_mirror", "pfet", fingers=2, w=420, l=150),
+    "edge_pair": lambda: diff_pair("edge_pair", "pfet", fingers=2, w=420, l=150),
+    "edge_ptap_ring": lambda: ptap_ring("edge_ptap_ring", w=420, l=150, fingers=3, width=580),
+    "edge_nwell_ring": lambda: nwell_ring("edge_nwell_ring", w=420, l=150, fingers=1, width=580),
+    "edge_mim": lambda: mim_array("edge_mim", unit=1000, groups={"A": 2, "B": 2}),
+    "edge_mim_single": lambda: mim_array("edge_mim_single", unit=6920, groups={"F": 1}),
+    "edge_mim_odd": lambda: mim_array("edge_mim_odd", unit=2000, groups={"A": 1, "B": 2},
+                                      dummies=False),
+    "edge_resistor": lambda: resistor_array("edge_resistor", w=350, l=500,
+                                            groups={"A": 2, "B": 2}, space=210),
+    "edge_resistor_parallel": lambda: resistor_array("edge_resistor_parallel", w=1410, l=2000,
+                                                     groups={"A": 3}, series=False),
+}
+
+
 def build_cell(name):
-    if name not in CELLS:
-        raise KeyError(f"unknown cell {name}; known: {', '.join(CELLS)}")
-    return CELLS[name]()
+    known = {**CELLS, **EDGES}
+    if name not in known:
+        raise KeyError(f"unknown cell {name}; known: {', '.join(known)}")
+    return known[name]()

@@ -27,6 +27,7 @@ VIA3 = 320
 FLAP = 700             # dummy plate extension that holds its via 3
 STRAP = 400
 STRAP_PITCH = 1500
+STRAP_MIN = 700        # met3.6, a strap on one line still has 0.24 um2
 
 
 def centroid_map(rows, cols, groups):
@@ -154,7 +155,11 @@ def mim_array(name, unit=5000, groups=None, grid=None, dummies=True):
     for k, net in enumerate(order):
         x = right + k * STRAP_PITCH
         ys = sorted(lines[net])
-        strap = Rect(x, ys[0][0], x + STRAP, ys[-1][1])
+        low, high = ys[0][0], ys[-1][1]
+        short = max(0, STRAP_MIN - (high - low)) // 2 // R.GRID * R.GRID + R.GRID
+        if high - low < STRAP_MIN:
+            low, high = low - short, high + short
+        strap = Rect(x, low, x + STRAP, high)
         layout.paint("metal3", strap)
         straps[net] = strap
         for y0, y1, layer in lines[net]:
