@@ -179,6 +179,87 @@ VPW      supply    the isolated p-well and its taps (VSSA in the CSA)
 VNW      supply    the deep n-well and the n-well ring (VDDA in the CSA)
 ======== ========= ===================================================
 
+Unit MiM capacitor array
+------------------------
+
+``mim_array(name, unit=5000, groups=None, grid=None, dummies=True)`` draws a grid of
+equal square ``cap_mim_m3_1`` units of side ``unit`` (nm). Give either ``groups``, a
+dict of group name and unit count, or ``grid``, rows of group letters from top to
+bottom. With ``groups`` the units are placed for you: two equal groups on an array
+where mates share a colour fill a checkerboard, and other counts are placed in
+point-symmetric pairs. A map whose groups do not share the array's centre is refused,
+and so are counts that cannot be placed that way, more than two groups, and the name
+D, which the dummy ring uses. With ``dummies`` a ring of dummy units surrounds the
+array, each with its plates shorted through a via 3 and all joined in metal 3 to VSS.
+
+Every unit has its own metal 3 bottom plate and a metal 4 pad over its top plate.
+The rows are 2 um apart, and the routing runs in these channels. The first group
+takes its top plate up to a metal 4 line and its bottom plate down, through a
+metal 3 tab and a via 2, to a metal 2 line. The second group does the opposite, so
+that the two groups' routing mirrors under a vertical flip. Lines of one net are
+joined by a metal 3 strap at the right, and every line runs to the last strap.
+A first version ended each line at its own strap, and its small array showed 0.44 %
+of ratio error against the 0.5 % row (``signoff sim signoff/primitives.toml mimcap
+--corner tt``, 2026-12-21). Lines of equal length brought it to 0.09 %.
+
+======== ========= ===================================================
+Port     Direction Description
+======== ========= ===================================================
+G_TOP    inout     top plates of group G (the netlist gives this first)
+G_BOT    inout     bottom plates of group G
+VSS      inout     the dummy ring (only with ``dummies``)
+======== ========= ===================================================
+
+The kit gives C = Ca (w + dw)(l + dw) for a unit of w x l um. ``vantil.passives``
+reads Ca and dw from the kit's corner files:
+
+========== ============== ============= ================ ===================
+Corner     Ca (fF/um2)    dw (um)       5 x 5 um unit    6.92 x 6.92 um unit
+========== ============== ============= ================ ===================
+low        1.78           0.055         45.5 fF          86.6 fF
+nominal    2.00           0.150         53.0 fF          100.0 fF
+high       2.23           0.245         61.3 fF          114.5 fF
+========== ============== ============= ================ ===================
+
+A single plate therefore spans a ratio of 1.32 between the passive corners.
+
+Poly resistor array
+-------------------
+
+``resistor_array(name, w=690, l=5000, groups=None, series=True, space=600,
+dummies=True)`` draws parallel ``res_xhigh_po`` strips of width ``w`` and body length
+``l`` (nm), ``space`` apart. One group, or two groups of equal even counts interleaved
+ABBA, are accepted, with one dummy strip at each end. With ``series`` each group's
+strips form one string, joined alternately at the top and the bottom. Otherwise
+the strips of a group are in parallel. Each terminal's ``locali`` runs out to a metal 1
+track, and tracks are shared where spans do not overlap. A p-tap ring ties the
+substrate, which is the resistors' body, to VSS, and the dummies' ends are on VSS
+too.
+
+Magic extracts a strip as ``res_xhigh_po_0p69`` (for 0.69 um) with L equal to the body
+length plus 0.16 um. The netlist gives the same L, because netgen compares the length
+of a series string.
+
+======== ========= ===================================================
+Port     Direction Description
+======== ========= ===================================================
+G_P      inout     first end of group G (bottom of its first strip)
+G_N      inout     last end of group G
+VSS      supply    substrate ring, resistor body and dummies
+======== ========= ===================================================
+
+The kit's strip is R = Rs (l - 0.0592)/(w - 0.056) plus a head of
+188.2/(w - 0.056 + 1.41) ohm at each end (with a narrow-strip term below 0.69 um).
+``vantil.passives`` reads Rs and the head factor from the kit's corner files:
+
+========== ============ ============= ==================================
+Corner     Rs (ohm/sq)  Head factor   0.69 x 5 um strip (L = 5.16 um)
+========== ============ ============= ==================================
+low        1700         0.875         13.84 kOhm
+nominal    2000         1.000         16.28 kOhm
+high       2300         1.125         18.71 kOhm
+========== ============ ============= ==================================
+
 Signed-off cells
 ----------------
 
@@ -195,6 +276,10 @@ Cell                 Device Fingers                    W / L (um)   Current   Ar
 ``nwell_ring_large`` pfet   4, ring 0.82 um wide       5 / 1        none      85.4
 ``dnw_nfet_small``   nfet   one device of 2 fingers    1 / 0.5      none      52.3
 ``dnw_nfet_large``   nfet   2 + 2 per row, two rows    5 / 1        none      443.3
+``mimcap_small``     MiM    2 x 2 (A, B), dummy ring   5 x 5        none      928.9
+``mimcap_large``     MiM    4 x 4 (A, B), dummy ring   5 x 5        none      1941.7
+``resistor_small``   xhigh  2 + 2 in series, 2 dummies 0.69 x 5     0.1 V     199.2
+``resistor_large``   xhigh  8 + 8 in series, 2 dummies 0.69 x 40    0.1 V     1412.3
 ==================== ====== ========================== ============ ========= ==========
 
 ``dnw_nfet_large`` holds two matched sinks (DA, DB) with a common gate G and source S,
@@ -204,7 +289,8 @@ input pair. Currents are the design currents of the benches, per half for a pair
 
 The large mirror is a PMOS mirror at the current of the CSA's input-pair tail. Areas
 are the ``CELL.area_um2`` figures of ``signoff run signoff/primitives.toml`` (run of
-2026-12-21). All ten cells pass the drc, lvs and pex items of that run.
+2026-12-21). All fourteen cells pass the drc, lvs and pex items of that run, and the run ends in
+SIGNOFF PASS.
 
 The ``mirror`` bench (``benches/mirror.sp``) feeds each mirror its design current,
 holds OUT at the voltage of IN with an ideal source and prints the magnitude of
@@ -224,10 +310,12 @@ mirror --corner tt --samples 300`` (2026-12-21) gave a standard deviation of the
 printed magnitude of 2.1 % for the small mirror and 0.56 % for the large one. Use the
 large size, or larger, where the mismatch of a current source matters.
 
-The generator's smallest sizes (420 nm fingers, 150 nm gates, a 580 nm ring, NMOS
-and PMOS rows) were drawn once outside CI and passed Magic's full DRC and
-``signoff run --only drc,lvs`` on 2026-12-21. They are not part of the signed-off
-set.
+The configuration also signs off eleven ``edge_*`` cells in ``vantil/cells.py`` at the
+generators' limits: rows of 420 nm fingers and 150 nm gates, 580 nm rings, a 1 um MiM
+unit, a single 6.92 um MiM unit (the size of a 100 fF feedback capacitor), an odd
+MiM array without dummies, 350 nm resistor strips 210 nm apart and a parallel group.
+A first run of these cells found metal 3 straps below the minimum area (met3.6) on
+single-line nets, and the straps are now at least 0.7 um long.
 
 The ``diffpair`` bench (``benches/diffpair.sp``) holds both drains of each pair at a
 DC voltage (1.2 V for the NMOS pair, 0.3 V for the PMOS pair) with both gates at one
@@ -252,3 +340,28 @@ a hand estimate from the same extracted netlist: junction area and perimeter ter
 from the kit's ``nfet_01v8`` model card at 1.2 V of reverse bias, gate overlap, and
 every extracted wiring capacitor on the drain. The estimate was 14.0 fF against
 12.65 fF simulated, and the test holds the ratio between 0.75 and 1.33.
+
+The ``mimcap`` bench (``benches/mimcap.sp``) drives 1 V AC at 1 MHz onto A_TOP of one
+copy of each array and onto B_TOP of a second copy, with every other port grounded,
+so that each capacitance includes the routing of its top plate. The ``resistor``
+bench (``benches/resistor.sp``) puts 0.1 V across each string, with the substrate at
+0 V, and divides by the current. The resistor cells are extracted with wire
+resistance (``parasitics = "rc"``), so the ratio includes contacts and routing. The
+specification allows 0.5 % for each ratio.
+
+=================== ============ ============ ============
+Figure              Limit        small        large
+=================== ============ ============ ============
+C(A_TOP)            none         125.0 fF     487.0 fF
+MiM ratio error     0.5 %        0.091 %      0.069 %
+R(A)                none         32.98 kOhm   1.015 MOhm
+resistor ratio      0.5 %        0.058 %      0.0019 %
+=================== ============ ============ ============
+
+The figures are from ``signoff run signoff/primitives.toml`` (run of 2026-12-21) and
+are the same at tt, ss and ff, because the specification's corners keep the passives
+nominal. Mismatch of the MiM and the resistor was not simulated.
+``tests/test_passives.py`` compares the small figures with hand values from the
+kit's parameters: two 5 x 5 um units (106.1 fF) plus the extracted wiring capacitance
+of A_TOP against C(A_TOP), and two strips of L = 5.16 um (32.55 kOhm) against R(A),
+each within 5 %.
