@@ -7,7 +7,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build signoff test clean
+.PHONY: all build signoff test tables size clean
 
 all: signoff
 
@@ -31,6 +31,13 @@ signoff: build
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	exit $$status
+
+# Regenerate the committed device tables and the sizing result
+tables: $(VENV)/installed
+	$(PY) -m vantil tables
+
+size: $(VENV)/installed
+	$(PY) -m vantil size
 
 test: $(VENV)/installed
 	$(PY) -m pytest tests

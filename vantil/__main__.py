@@ -4,13 +4,19 @@ import sys
 
 
 def main():
-    commands = ("build",)
+    commands = ("build", "tables", "size")
     if len(sys.argv) < 2 or sys.argv[1] not in commands:
         print(f"usage: python -m vantil {{{'|'.join(commands)}}} [CELL ...]", file=sys.stderr)
         return 2
     if sys.argv[1] == "build":
         from .build import main as build_main
         return build_main(sys.argv[2:])
+    if sys.argv[1] == "tables":
+        from .sizing.tables import main as tables_main
+        return tables_main(sys.argv[2:])
+    if sys.argv[1] == "size":
+        from .sizing.csa import main as size_main
+        return size_main(sys.argv[2:])
     return 2
 
 

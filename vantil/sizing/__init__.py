@@ -1,0 +1,1 @@
+"""CSA sizing: device tables, ENC and the input-device search."""
