@@ -287,6 +287,15 @@ def size(plan=Plan(), folder=TABLES, log=print):
             "total": round(supply_ua(plan, best.id_ua) * scale, 2)}
     window = headroom(plan, devices["pfet"], best.w_um, best.l_um, best.id_ua)
     result["tail_headroom_v"] = {k: round(v, 4) for k, v in window.items()}
+
+    # Record the "input width quartered" fault's ENC, which the ENC row cannot catch
+    quarter = {}
+    for temp in (27, 85):
+        terms, op = noise_terms(plan, devices, best.w_um / 4, best.l_um, best.id_ua, temp)
+        quarter[str(temp)] = {"total": round(terms["total"], 2),
+                              "gm_s": float(f"{op['gm_s']:.5g}"),
+                              "c_total_f": float(f"{op['c_total_f']:.5g}")}
+    result["width_quartered"] = {"w_um": best.w_um / 4, "enc_e": quarter}
     log(f"size: ENC {result['enc_e']['85']['total']:.1f} e- at 85 C, "
         f"least headroom {min(window.values()):.3f} V")
     return result

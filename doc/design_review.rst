@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan of the CSA and its primitives was reviewed before design work by passes
+that worked concrete cases through it. This table keeps each finding with its
+failing case, its fix and what in this repository covers it. Where the covering
+bench or test does not exist yet, the row says so, and ``signoff/pending`` holds a
+``vantil:`` row for it.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 24 42
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1 headroom
+     - VREF from an NMOS diode is highest where the input pair's VSG is highest. At ss,
+       -40 C that leaves 0.15 V on the tail against 0.25 V.
+     - VREF proportional to absolute temperature (0.39 V at -40 C), output baseline
+       shifted 0.25 V above IN.
+     - ``vantil/sizing/csa.py`` refuses any size with less than 0.25 V at the nine
+       points (tests ``test_headroom_edges``, ``test_candidate_past_headroom_is_refused``,
+       ``test_slow_cold_is_the_tightest_point``). The chosen size keeps 0.355 V at ss,
+       -40 C (``doc/sizing.rst``). The CSA op bench (``tail_headroom_mv``,
+       ``output_margin_mv``) is not built yet: ``vantil:bench:csa_op``.
+   * - R2 noise budget
+     - gm of 0.86 mS, not 1.2 mS, and the kit's NMOS (white factor near 2.3, flicker
+       as f^-0.84) left out. Undegenerated sinks give about 248 e- at 85 C.
+     - Degenerated sinks, and a sizing code that integrates each device's own
+       ``.noise`` spectrum.
+     - ``noise_terms`` in ``vantil/sizing/csa.py`` on the tables of ``make tables``;
+       tests ``test_flicker_slope_is_not_assumed`` and
+       ``test_hand_enc_of_input_pair_and_reset``. The CSA noise bench and the test of
+       its ENC against the sizing code are not built yet: ``vantil:bench:csa_noise``,
+       ``vantil:test:enc_vs_sizing``.
+   * - R3 VREF noise
+     - The 5 uA diode gives 8.5 nV/rtHz in series with the input, 245 to 260 e- at
+       85 C.
+     - A series element of many megohms into a MiM, corner at 1 kHz or lower, and the
+       term in the budget.
+     - The term "VREF and its filter" of the sizing code (20.6 e- at 27 C with
+       150 Mohm and 8 pF). The ENC row on the CSA: ``vantil:bench:csa_noise``.
+   * - R4 reset and start-up
+     - The reset gives at most about 67 pA, so charging IN takes 25 to 40 ms against
+       10 ms, and 1 nA of shot noise would add 107 e-.
+     - A power-on switch from IN to the filtered VREF during start-up, and 2qI of
+       100 pA in the budget.
+     - The term "reset and switch leakage" (34.0 e-), held to its closed form by
+       ``test_white_parallel_closed_form``. The start-up row is not built yet:
+       ``vantil:bench:csa_startup``.
+   * - R5 PSRR path
+     - VDDA ripple moves the tail current, and through M1's Cgs the input, giving
+       29 dB at 10 V of Early voltage and 21 dB at 0.15 V of headroom.
+     - A long or cascoded tail, cascoded bias, PMOS gate lines decoupled to VDDA, and
+       less than 2 fF from IN to nets that follow VDDA.
+     - Not built yet: ``vantil:bench:csa_psrr``, ``vantil:test:in_vdda_cap``.
+   * - R6 supply current
+     - The constant-gm bias scales with T/R, so 156 uA at 27 C becomes 215 to 271 uA
+       at 85 C.
+     - Bias in weak inversion, and the budget set at 27 C with its 85 C value shown.
+     - The sizing search refuses any current whose total exceeds 250 uA at 85 C with
+       low resistance (tests ``test_current_budget_edges``,
+       ``test_candidate_past_budget_is_refused``). The chosen size draws 240.3 uA
+       there. The CSA's supply-current row: ``vantil:bench:csa_op``.
+   * - R7 width fault
+     - With a quarter of the input width, gm1 falls less than C_T, so ENC stays near
+       150 e- against 250 e-.
+     - None. The design is not weakened to catch a fault.
+     - ``python -m vantil size`` records 137.7 e- at 27 C and 145.8 e- at 85 C for the
+       quartered width. The fault entry, to be kept and listed as a miss, is not
+       written yet: ``vantil:fault:input_width_quartered``.
+   * - R8 lone rings
+     - netgen reports a cell without devices as not checked.
+     - Each ring cell encloses one device whose body is the ring's net.
+     - The lvs items of ``ptap_ring_small``, ``ptap_ring_large``,
+       ``nwell_ring_small``, ``nwell_ring_large``, ``dnw_nfet_small`` and
+       ``dnw_nfet_large`` in ``signoff run signoff/primitives.toml``.
+   * - R9 MiM corners
+     - One 100 fF plate spans 86.6 to 114.5 fF over the kit's passive corners, a ratio
+       of 1.32 against the gain row's 1.35 (the plan's figure was 1.41).
+     - Nominal passives at the binding corners, Cf as one large unit, and the passives
+       crossing run and listed.
+     - The spread is computed by ``vantil/passives.py`` (``doc/primitives.rst``), and
+       the single 6.92 um unit ``edge_mim_single`` is signed off. The gain row and
+       the crossing are not built yet: ``vantil:bench:csa_sweep``,
+       ``vantil:study:crossings``.
+   * - R10 assembly
+     - Cascode pairs share a gate but not a source, so a mirror or pair with a forced
+       common source would short the fold nodes.
+     - One row generator with a terminal map per device.
+     - ``vantil/devices.py`` and ``tests/test_devices.py``
+       (``test_shorting_pattern_fails``, ``test_garbled_terminal_map_fails``);
+       ``dnw_nfet_large`` holds two sinks with separate drains. The CSA's own LVS:
+       ``vantil:block:csa``.
+   * - R11 ring check
+     - Magic does not write its comment layer, so a marker there vanishes, and a
+       marker drawn with the deep n-well would vanish with it.
+     - A marker layer that reaches the GDS, and the isolated devices listed from the
+       schematic.
+     - ``test_deep_nwell_and_isolated_ptap_reach_gds`` shows the deep n-well and the
+       isolated p-tap in the GDS. The ring check, its marker test and its two faults
+       are not built yet: ``vantil:check:rings``, ``vantil:fault:guard_ring_deleted``,
+       ``vantil:fault:dnw_removed``.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - A rising test step injects positive charge, and OUT falls into its floor.
+     - A falling step, gain against the magnitude of Q.
+     - The charge-division bench ``tests/cases/charge_division.sp`` uses a falling
+       step. The CSA's inject and sweep benches: ``vantil:bench:csa_inject``,
+       ``vantil:bench:csa_sweep``.
+   * - CCE at 10 fC depends on 33 to 100 uV at IN, below default tolerances.
+     - ``reltol=1e-5``, ``vntol=1e-9`` and a cross-check against 1 - Cdet/(A Cf).
+     - The charge-division bench runs at ``reltol=1e-6``, ``vntol=1e-12`` and matches
+       its closed form within 0.5 % (``tests/test_charge_division.py``). The CSA
+       inject bench: ``vantil:bench:csa_inject``.
+   * - A start-up time read from the run's own end cannot exceed the run.
+     - Target from the op bench, at least 20 ms, no value when unsettled.
+     - ``vantil:bench:csa_startup``.
+   * - The rise is about 51 ns at 27 C and the 50 fC step slews.
+     - More branch current or less load, or the stretch row listed.
+     - ``vantil:bench:csa_inject``.
+   * - Baseline sigma from the reset's output mismatch is about 32 mV.
+     - Large output-path devices, or the stretch row listed.
+     - ``vantil:bench:csa_mc``.
+   * - The Verilog-A decay cannot match while the reset saturates.
+     - Model the saturation current, compare the decay at 2 fC or less.
+     - ``vantil:view:csa_verilog_a``.
+   * - Fault runs were missing from the CI time budget.
+     - Each fault runs only its own row or check.
+     - The fault entries: ``vantil:fault:*`` rows.
+   * - The kit's models ignore ``mult=`` for size.
+     - ``m=`` or ``nf=`` on kit devices, never ``m=`` on the project's own subcircuits.
+     - Every generator writes one kit device line per finger, unit or strip, and the
+       lvs items of all cells in ``signoff/primitives.toml`` compare them.
