@@ -11,14 +11,18 @@ LICON = (66, 44)
 POLY = (66, 20)
 
 
+def build_and_read(tmp_path_factory, name):
+    out = tmp_path_factory.mktemp(name)
+    print(f"building {name} in Magic")
+    build.build([name], out=out, jobs=1)
+    layout = kdb.Layout()
+    layout.read(str(out / "gds" / f"{name}.gds"))
+    return out, layout
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    print("building mirror_small in Magic")
-    build.build(["mirror_small"], out=out, jobs=1)
-    layout = kdb.Layout()
-    layout.read(str(out / "gds" / "mirror_small.gds"))
-    return out, layout
+    return build_and_read(tmp_path_factory, "mirror_small")
 
 
 def texts(layout, layer):
@@ -71,12 +75,7 @@ NSDM = (93, 44)
 
 @pytest.fixture(scope="module")
 def deep(tmp_path_factory):
-    out = tmp_path_factory.mktemp("deep")
-    print("building dnw_nfet_small in Magic")
-    build.build(["dnw_nfet_small"], out=out, jobs=1)
-    layout = kdb.Layout()
-    layout.read(str(out / "gds" / "dnw_nfet_small.gds"))
-    return layout
+    return build_and_read(tmp_path_factory, "dnw_nfet_small")[1]
 
 
 def region(layout, layer):

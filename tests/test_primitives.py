@@ -1,6 +1,9 @@
 """Current mirror, p-tap ring and their ports."""
 
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import pytest
 
@@ -8,6 +11,8 @@ from vantil.cells import build_cell
 from vantil.primitives import current_mirror, diff_pair, dnw_enclosure, nwell_ring, ptap_ring
 from vantil.primitives.rings import RING_WIDTH
 from vantil.rules import RuleError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def tcl_ports(tcl):
@@ -183,3 +188,15 @@ def test_dnw_garbled_terminals_fail():
 def test_dnw_unknown_port_fails():
     with pytest.raises(RuleError, match="no metal"):
         dnw_probe(ports=["D", "G", "X"])
+
+
+def test_output_does_not_depend_on_hash_seed():
+    script = ("import hashlib; from vantil.cells import CELLS, EDGES, build_cell; "
+              "print(hashlib.sha256(''.join(build_cell(n).tcl + build_cell(n).spice "
+              "for n in [*CELLS, *EDGES]).encode()).hexdigest())")
+    digests = set()
+    for seed in ("1", "2", "3"):
+        result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,
+                                check=True, cwd=ROOT, env={"PYTHONHASHSEED": seed})
+        digests.add(result.stdout)
+    assert len(digests) == 1

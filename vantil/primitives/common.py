@@ -1,7 +1,23 @@
 """Cell assembly shared by the primitives."""
 
+import re
+
 from ..magic import Cell
 from ..rules import RuleError
+
+GROUP = re.compile(r"^[A-Z][A-Z0-9]*$")
+
+
+def check_groups(groups):
+    """Refuse a group map that is not name -> positive count; D is the dummies'."""
+    if not isinstance(groups, dict) or not groups:
+        raise RuleError("give groups as a dict of name -> count")
+    for group, count in groups.items():
+        if not isinstance(group, str) or not GROUP.match(group) or group == "D":
+            raise RuleError(f"bad group name {group!r}")
+        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+            raise RuleError(f"group {group}: count must be a positive integer")
+    return sorted(groups)
 
 
 def finish(name, layout, ports, devices, reach):

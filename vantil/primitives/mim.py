@@ -1,14 +1,11 @@
 """Unit MiM capacitor array."""
 
-import re
-
 from .. import rules as R
 from ..magic import Layout, Rect
 from ..rules import RuleError, require
-from .common import finish
+from .common import GROUP, check_groups, finish
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
-GROUP = re.compile(r"^[A-Z][A-Z0-9]*$")
 
 CAPM_WIDTH = R.Rule("capm.1", 1000, "MiM unit side")
 CAPM_M3 = 140          # capm.3, metal 3 around the MiM
@@ -100,13 +97,7 @@ def mim_array(name, unit=5000, groups=None, grid=None, dummies=True):
     """
     require(unit, CAPM_WIDTH, "MiM unit side")
     if grid is None:
-        if not isinstance(groups, dict) or not groups:
-            raise RuleError("give groups as a dict of name -> count, or a grid")
-        for group, count in groups.items():
-            if not isinstance(group, str) or not GROUP.match(group) or group == "D":
-                raise RuleError(f"bad group name {group!r}")
-            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-                raise RuleError(f"group {group}: count must be a positive integer")
+        check_groups(groups)
         total = sum(groups.values())
         rows = max(r for r in range(1, total + 1) if total % r == 0 and r * r <= total)
         grid = centroid_map(rows, total // rows, groups)
@@ -162,7 +153,7 @@ def mim_array(name, unit=5000, groups=None, grid=None, dummies=True):
         strap = Rect(x, low, x + STRAP, high)
         layout.paint("metal3", strap)
         straps[net] = strap
-        for y0, y1, layer in lines[net]:
+        for y0, y1, layer in sorted(lines[net]):
             layout.paint(layer, Rect(-GAP, y0, end, y1))
             cut = VIA3 if layer == "metal4" else VIA2
             mid = (y0 + y1) // 2 // R.GRID * R.GRID

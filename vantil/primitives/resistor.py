@@ -1,15 +1,12 @@
 """Poly resistor array."""
 
-import re
-
 from .. import rules as R
 from ..magic import Layout, Rect
 from ..rules import RuleError, require
-from .common import finish
+from .common import check_groups, finish
 from .rings import RING_WIDTH, tap_ring
 
 MODEL = "sky130_fd_pr__res_xhigh_po"
-GROUP = re.compile(r"^[A-Z][A-Z0-9]*$")
 
 STRIP_WIDTH = R.Rule("poly.1a", 350, "res_xhigh_po strip width")
 STRIP_SPACE = R.Rule("poly.2", 210, "res_xhigh_po strip spacing")
@@ -28,14 +25,7 @@ TRACK_PITCH = 540
 
 def strip_pattern(groups, dummies=True):
     """Interleave equal group counts as ABBA... with a dummy at each end."""
-    if not isinstance(groups, dict) or not groups:
-        raise RuleError("give groups as a dict of name -> strip count")
-    names = sorted(groups)
-    for group, count in groups.items():
-        if not isinstance(group, str) or not GROUP.match(group) or group == "D":
-            raise RuleError(f"bad group name {group!r}")
-        if isinstance(count, bool) or not isinstance(count, int) or count < 1:
-            raise RuleError(f"group {group}: count must be a positive integer")
+    names = check_groups(groups)
     counts = set(groups.values())
     if len(names) == 1:
         pattern = [names[0]] * groups[names[0]]

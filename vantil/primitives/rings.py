@@ -57,22 +57,27 @@ def tap_ring(layout, inner, width, kind="p", well=True):
     return sides
 
 
+def _ring_cell(name, kind, ring, w, l, fingers, width):
+    """One device of `kind` inside a ring of the other tap, the ring its body."""
+    on_grid(width, "ring width")
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
+        raise RuleError(f"{name}: fingers must be a positive count, got {fingers!r}")
+    inside = row(name, kind, ["M"] * fingers, {"M": ("G", "S", "D")}, w, l,
+                 body=ring, tap=False)
+    layout = inside.layout
+    inner = layout.bbox().grown(RING_CLEARANCE)
+    sides = tap_ring(layout, inner, width, kind="p" if kind == "nfet" else "n")
+    reach = dict(inside.nets)
+    reach[ring] = [("metal1", sides[0])]
+    return finish(name, layout, ["D", "G", "S", ring], inside.devices, reach)
+
+
 def ptap_ring(name, w=1000, l=500, fingers=1, width=RING_WIDTH.value):
     """P-tap ring tied to VSS around one NMOS whose body is VSS.
 
     Ports are D, G and S of the enclosed device and VSS, the ring.
     """
-    on_grid(width, "ring width")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise RuleError(f"{name}: fingers must be a positive count, got {fingers!r}")
-    inside = row(name, "nfet", ["M"] * fingers, {"M": ("G", "S", "D")}, w, l,
-                 body="VSS", tap=False)
-    layout = inside.layout
-    inner = layout.bbox().grown(RING_CLEARANCE)
-    sides = tap_ring(layout, inner, width, kind="p")
-    reach = dict(inside.nets)
-    reach["VSS"] = [("metal1", sides[0])]
-    return finish(name, layout, ["D", "G", "S", "VSS"], inside.devices, reach)
+    return _ring_cell(name, "nfet", "VSS", w, l, fingers, width)
 
 
 def nwell_ring(name, w=1000, l=500, fingers=1, width=RING_WIDTH.value):
@@ -80,17 +85,7 @@ def nwell_ring(name, w=1000, l=500, fingers=1, width=RING_WIDTH.value):
 
     Ports are D, G and S of the enclosed device and VDD, the ring.
     """
-    on_grid(width, "ring width")
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
-        raise RuleError(f"{name}: fingers must be a positive count, got {fingers!r}")
-    inside = row(name, "pfet", ["M"] * fingers, {"M": ("G", "S", "D")}, w, l,
-                 body="VDD", tap=False)
-    layout = inside.layout
-    inner = layout.bbox().grown(RING_CLEARANCE)
-    sides = tap_ring(layout, inner, width, kind="n")
-    reach = dict(inside.nets)
-    reach["VDD"] = [("metal1", sides[0])]
-    return finish(name, layout, ["D", "G", "S", "VDD"], inside.devices, reach)
+    return _ring_cell(name, "pfet", "VDD", w, l, fingers, width)
 
 
 def dnw_enclosure(name, patterns, terminals, w, l, ports, width=RING_WIDTH.value):
