@@ -157,7 +157,8 @@ def dc_table(kind, process, temp, work):
                       for column in (np.abs(vgs), block[:, 1], block[:, 2], block[:, 3])]
             rows.append({"process": process, "temp_c": temp, "l_um": length, "w_um": WIDTH_UM,
                          "vds_v": VDS_V, "id_ua_per_um": density, "vgs_v": values[0],
-                         "gm_s": values[1], "gds_s": values[2], "cgg_f": values[3]})
+                         "gm_s": values[1], "gm_id_per_v": values[1] / target,
+                         "gds_s": values[2], "cgg_f": values[3]})
     return rows
 
 
@@ -178,7 +179,8 @@ def noise_table(kind, process, temp, dc_rows, work):
             raise TableError(f"noise{n}.txt does not hold the expected frequencies")
         row = {"process": process, "temp_c": temp, "l_um": dc["l_um"], "w_um": WIDTH_UM,
                "vds_v": VDS_V, "id_ua_per_um": dc["id_ua_per_um"], "vgs_v": abs(vgs),
-               "id_a": abs(op[0]), "gm_s": abs(op[1]), "gds_s": abs(op[2]), "cgg_f": abs(op[3])}
+               "id_a": abs(op[0]), "gm_s": abs(op[1]), "gm_id_per_v": abs(op[1] / op[0]),
+               "gds_s": abs(op[2]), "cgg_f": abs(op[3])}
         for f, value in zip(freqs, spectrum[:, 1]):
             row[f"en_{f:.4g}"] = value
         rows.append(row)
