@@ -1,6 +1,5 @@
 """Build layouts and netlists of the library's cells."""
 
-import os
 import re
 import shutil
 import subprocess
@@ -9,19 +8,14 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from .cells import CELLS, EDGES, build_cell
+from .kit import kit_path
 
 MAGIC_TIMEOUT = 300
 MAGIC_COMPLAINT = re.compile(r"^(Error|Unrecognized|Unknown|Bad|Cannot|Couldn't)|invalid command", re.I)
 
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    rc = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rc.is_file():
-        raise RuntimeError(f"Magic rc file not found: {rc}")
-    return rc
+    return kit_path("libs.tech", "magic", "sky130A.magicrc", what="Magic rc file")
 
 
 def write_sources(name, out):

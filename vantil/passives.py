@@ -1,8 +1,9 @@
 """Hand values of the kit's MiM capacitor and xhigh poly resistor."""
 
-import os
 import re
 from pathlib import Path
+
+from .kit import KitError, kit_path
 
 # Corner files of the kit's continuous models, by passive corner
 FILES = {"cap": "parameters_cap_{corner}.spice", "res": "parameters_res_{corner}.spice"}
@@ -16,15 +17,8 @@ XHIGH_NARROW = 0.0672      # um, extra width loss below 0.69 um
 XHIGH_HEAD = 188.2         # ohm um, each end: XHIGH_HEAD / (weff + 1.41)
 
 
-class KitError(RuntimeError):
-    """A kit parameter file that is missing or cannot be read."""
-
-
 def model_dir():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    return Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    return kit_path("libs.tech", "combined", "continuous", what="kit model folder")
 
 
 def kit_parameters(kind, corner, folder=None):

@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit import KitError, kit_path
+
 MODELS = {"pfet": "sky130_fd_pr__pfet_01v8", "nfet": "sky130_fd_pr__nfet_01v8"}
 LENGTHS_UM = {"pfet": (0.35, 0.5, 1.0, 2.0), "nfet": (0.5, 1.0, 2.0, 4.0)}
 WIDTH_UM = 10.0
@@ -36,13 +38,7 @@ def frequencies():
 
 
 def library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise TableError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise TableError(f"kit model library not found: {path}")
-    return path
+    return kit_path("libs.tech", "combined", "sky130.lib.spice", what="kit model library")
 
 
 def _sign(kind):
@@ -220,7 +216,7 @@ def make_tables(out=OUT, jobs=None):
 def main(argv):
     try:
         make_tables()
-    except (TableError, subprocess.TimeoutExpired) as error:
+    except (TableError, KitError, subprocess.TimeoutExpired) as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
     return 0
