@@ -39,9 +39,6 @@ class Row:
     regions: list       # net of each diffusion region, left to right
     body: str
 
-    def reach(self, net):
-        return self.nets[net][0]
-
 
 def parse_pattern(pattern):
     """Split a finger pattern such as 'D A B B A D' into device names."""

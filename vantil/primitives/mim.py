@@ -11,10 +11,9 @@ CAPM_WIDTH = R.Rule("capm.1", 1000, "MiM unit side")
 CAPM_M3 = 140          # capm.3, metal 3 around the MiM
 CAPM_M3_SPACE = 1340   # capm.11, MiM to unrelated metal 3
 CAPM_CC = 80           # capm.4, MiM around its contact
-VIA3_MIM_SPACE = 80    # capm.5, via 3 to MiM
 
 # Array pitch and channel tracks (nm), measured from the capm edges
-GAP = 1500             # between unit columns, past capm.11 from the next plate
+GAP = CAPM_M3 + CAPM_M3_SPACE + 20   # between unit columns
 CHANNEL = 2000         # between unit rows
 TAB = 400              # metal 3 and metal 4 tab width
 M2_LINE = (200, 540)   # bottom-plate line, from the nearer capm edge
