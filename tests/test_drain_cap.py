@@ -1,29 +1,18 @@
 """Drain capacitance of the differential pair against a hand estimate."""
 
-import re
 from pathlib import Path
 
 import pytest
+from runs import printed, run_files
 
 from vantil.checks.drain_cap import NFET_01V8_TT, NetlistError, estimate
 
-ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "primitives" / "spec" / "diffpair" / "tt"
 CASE = (Path(__file__).parent / "cases" / "drain_cap_case.spice").read_text()
-
-
-def printed(log, name):
-    found = re.findall(rf"^{name} = ([0-9.eE+-]+)$", log, re.M)
-    assert len(found) == 1, f"{name} printed {len(found)} times in the bench log"
-    return float(found[0])
 
 
 def test_bench_drain_cap_matches_hand_estimate():
     # Read the tt run that `make` left, with the netlist it simulated
-    for part in ("cells.spice", "run.log"):
-        assert (RUN / part).is_file(), f"{RUN / part} is missing: run make first"
-    netlist = (RUN / "cells.spice").read_text()
-    log = (RUN / "run.log").read_text()
+    netlist, log = run_files("diffpair")
     for net in ("DA", "DB"):
         measured = printed(log, f"small_cd{net[1].lower()}_ff")
         # Drains at 1.2 V, VSS at 0 V in the bench

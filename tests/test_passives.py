@@ -1,40 +1,19 @@
 """MiM and resistor unit values against the kit's model parameters."""
 
-import re
 from pathlib import Path
 
 import pytest
+from runs import printed, run_files
 
+from vantil.checks.drain_cap import subckt_lines
 from vantil.passives import KitError, kit_parameters, mim_ff, xhigh_po_ohm
 
-ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff" / "primitives" / "spec"
 NOKIT = Path(__file__).parent / "cases" / "kit_nokit"
-
-
-def run_files(bench):
-    folder = RUNS / bench / "tt"
-    for part in ("cells.spice", "run.log"):
-        assert (folder / part).is_file(), f"{folder / part} is missing: run make first"
-    return (folder / "cells.spice").read_text(), (folder / "run.log").read_text()
-
-
-def printed(log, name):
-    found = re.findall(rf"^{name} = ([0-9.eE+-]+)$", log, re.M)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return float(found[0])
-
-
-def subckt(text, name):
-    lines = text.splitlines()
-    start = next(i for i, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
-    end = next(i for i in range(start, len(lines)) if lines[i].startswith(".ends"))
-    return lines[start + 1:end]
 
 
 def test_mim_hand_value_matches_bench():
     netlist, log = run_files("mimcap")
-    body = subckt(netlist, "mimcap_small")
+    body = subckt_lines(netlist, "mimcap_small")
     units = [line.split() for line in body
              if line.startswith("X") and line.split()[1] == "A_TOP"]
     size = dict(item.split("=") for item in units[0][4:])
@@ -49,7 +28,7 @@ def test_mim_hand_value_matches_bench():
 
 def test_resistor_hand_value_matches_bench():
     netlist, log = run_files("resistor")
-    body = subckt(netlist, "resistor_small")
+    body = subckt_lines(netlist, "resistor_small")
     # Wire resistance splits nets into NET__piece names; dummies have both ends on VSS
     strips = [dict(item.split("=") for item in line.split()[5:]) | {"model": line.split()[4]}
               for line in body if line.startswith("X")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 from . import rules as R
 from .magic import Layout, Rect
-from .rules import RuleError, require, snap_up
+from .rules import RuleError, require, snap_up, um
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
@@ -13,7 +13,6 @@ NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 # Track geometry shared by every row (nm)
 BUS = 340          # metal 1 bus height, fits mcon and via 1 with their enclosures
 PITCH = 540        # bus pitch, BUS plus 200 of metal 1 spacing
-PAD = 340          # poly and li pad height over a poly contact
 JOIN = 260         # metal 2 join column width, one via 1
 JOIN_PITCH = 500
 TAP = 410          # tap strip height, contact plus licon.7 on both sides
@@ -179,7 +178,7 @@ def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=()):
         counts[device] = counts.get(device, 0) + 1
         devices.append(
             f"X{device}{counts[device]} {term.drain} {term.gate} {term.source} {body} "
-            f"{MODELS[kind]} L={_um(l)} W={_um(w)}")
+            f"{MODELS[kind]} L={um(l)} W={um(w)}")
     return Row(layout, devices, nets, regions, body)
 
 
@@ -313,8 +312,3 @@ def _join(layout, horizontal, width, order=()):
                                       y + (height + JOIN) // 2))
         nets[net].append(("metal2", column))
     return nets
-
-
-def _um(nm):
-    text = f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
-    return text

@@ -96,3 +96,8 @@ def require(value, rule, what=None):
 def snap_up(value):
     """Round a length up to the grid."""
     return -(-value // GRID) * GRID
+
+
+def um(nm):
+    """A length in nm as micrometres for a netlist, without trailing zeros."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")

@@ -20,6 +20,12 @@ def check_groups(groups):
     return sorted(groups)
 
 
+def even_fingers(name, fingers):
+    """Refuse a finger count that cannot fill ABBA order."""
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
+        raise RuleError(f"{name}: fingers must be an even count of at least 2, got {fingers!r}")
+
+
 def finish(name, layout, ports, devices, reach):
     """Label the ports on metal and return the cell with its netlist."""
     for port in ports:

@@ -2,7 +2,7 @@
 
 from .. import rules as R
 from ..magic import Layout, Rect
-from ..rules import RuleError, require
+from ..rules import RuleError, require, um
 from .common import GROUP, check_groups, finish
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -125,11 +125,11 @@ def mim_array(name, unit=5000, groups=None, grid=None, dummies=True):
             layout.paint("metal4", capm)
             count[group] = count.get(group, 0) + 1
             if group == "D":
-                devices.append(f"XD{count[group]} VSS VSS {MODEL} W={_um(unit)} L={_um(unit)}")
+                devices.append(f"XD{count[group]} VSS VSS {MODEL} W={um(unit)} L={um(unit)}")
                 _tie_dummy(layout, capm, r, c, len(full), len(full[0]))
                 continue
             devices.append(f"X{group}{count[group]} {group}_TOP {group}_BOT {MODEL} "
-                           f"W={_um(unit)} L={_um(unit)}")
+                           f"W={um(unit)} L={um(unit)}")
             _tabs(layout, capm, group, names, lines)
 
     # Join the dummy ring in metal 3
@@ -233,7 +233,3 @@ def _ring(layout, full, unit, pitch_x, pitch_y):
                 layout.paint("metal3", Rect(x0 + unit, y0 + mid, x0 + pitch_x, y0 + mid + TAB))
             if r + 1 < rows and c in (0, cols - 1):
                 layout.paint("metal3", Rect(x0 + mid, y0 + unit, x0 + mid + TAB, y0 + pitch_y))
-
-
-def _um(nm):
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")

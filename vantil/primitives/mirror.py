@@ -1,8 +1,7 @@
 """Interdigitated current mirror."""
 
 from ..devices import row, with_dummies
-from ..rules import RuleError
-from .common import finish
+from .common import even_fingers, finish
 
 
 def current_mirror(name, kind="nfet", fingers=2, w=2000, l=1000, diode=True):
@@ -11,8 +10,7 @@ def current_mirror(name, kind="nfet", fingers=2, w=2000, l=1000, diode=True):
     Ports are IN (reference drain), OUT, the rail (VSS for nfet, VDD for
     pfet) and, without the diode, the common gate G.
     """
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-        raise RuleError(f"{name}: fingers must be an even count of at least 2, got {fingers!r}")
+    even_fingers(name, fingers)
     rail = "VDD" if kind == "pfet" else "VSS"
     gate = "IN" if diode else "G"
     core = ["A", "B", "B", "A"] * (fingers // 2)

@@ -1,8 +1,7 @@
 """Common-centroid differential pair."""
 
 from ..devices import rows, with_dummies
-from ..rules import RuleError
-from .common import finish
+from .common import even_fingers, finish
 
 
 def diff_pair(name, kind="pfet", fingers=2, w=2000, l=500):
@@ -11,8 +10,7 @@ def diff_pair(name, kind="pfet", fingers=2, w=2000, l=500):
     Each device has `fingers` fingers in each row. A PMOS pair sits in its own
     n-well tied to the common source CS. An NMOS pair has its body on VSS.
     """
-    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
-        raise RuleError(f"{name}: fingers must be an even count of at least 2, got {fingers!r}")
+    even_fingers(name, fingers)
     body = "CS" if kind == "pfet" else "VSS"
     terminals = {"A": ("GA", "CS", "DA"), "B": ("GB", "CS", "DB")}
     lower, terminals = with_dummies(["A", "B", "B", "A"] * (fingers // 2), terminals,

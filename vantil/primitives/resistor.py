@@ -2,7 +2,7 @@
 
 from .. import rules as R
 from ..magic import Layout, Rect
-from ..rules import RuleError, require
+from ..rules import RuleError, require, um
 from .common import check_groups, finish
 from .rings import RING_WIDTH, tap_ring
 
@@ -70,7 +70,7 @@ def resistor_array(name, w=690, l=5000, groups=None, series=True, space=600, dum
         count[group] = count.get(group, 0) + 1
         if group == "D":
             top[k] = bottom[k] = "VSS"
-            devices.append(f"XD{count[group]} VSS VSS VSS {MODEL} W={_um(w)} L={_um(l + EXTRACTED_EXTRA)}")
+            devices.append(f"XD{count[group]} VSS VSS VSS {MODEL} W={um(w)} L={um(l + EXTRACTED_EXTRA)}")
             continue
         members = [j for j, (_, g) in enumerate(ends) if g == group]
         index = members.index(k)
@@ -85,7 +85,7 @@ def resistor_array(name, w=690, l=5000, groups=None, series=True, space=600, dum
             else:
                 bottom[k], top[k] = before, after
         devices.append(f"X{group}{count[group]} {top[k]} {bottom[k]} VSS {MODEL} "
-                       f"W={_um(w)} L={_um(l + EXTRACTED_EXTRA)}")
+                       f"W={um(w)} L={um(l + EXTRACTED_EXTRA)}")
 
     # Route each net on its own metal 1 track above or below
     width = len(ends) * pitch - space
@@ -143,7 +143,3 @@ def _tracks(spans):
         taken.append((track, lo, hi))
         out[net] = track
     return out
-
-
-def _um(nm):
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
