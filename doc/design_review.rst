@@ -5,7 +5,9 @@ The plan of the CSA and its primitives was reviewed before design work by passes
 that worked concrete cases through it. This table keeps each finding with its
 failing case, its fix and what in this repository covers it. Where the covering
 bench or test does not exist yet, the row says so, and ``signoff/pending`` holds a
-``vantil:`` row for it.
+``vantil:`` row for it. The ENC, headroom and current figures below come from
+``python -m vantil size`` (run of 2026-12-21), and the MiM spread from the kit's
+corner files through ``vantil/passives.py``.
 
 Serious findings
 ----------------
