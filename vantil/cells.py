@@ -59,6 +59,11 @@ EDGES = {
                                             groups={"A": 2, "B": 2}, space=210),
     "edge_resistor_parallel": lambda: resistor_array("edge_resistor_parallel", w=1410, l=2000,
                                                      groups={"A": 3}, series=False),
+    "wide_pair_n": lambda: diff_pair("wide_pair_n", "nfet", fingers=8, w=23285, l=745),
+    "wide_mirror_p": lambda: current_mirror("wide_mirror_p", "pfet", fingers=22, w=14755, l=1420),
+    "wide_dnw_row": lambda: dnw_enclosure("wide_dnw_row", [["M"] * 12], {"M": ("G", "S", "D")},
+                                          14660, 2850, ports=["D", "G", "S"], width=1480),
+    "npc_nwell_ring": lambda: nwell_ring("npc_nwell_ring", w=1025, l=355, fingers=11, width=1665),
 }
 
 

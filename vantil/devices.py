@@ -3,19 +3,21 @@
 import re
 from dataclasses import dataclass
 
+import numpy as np
+
 from . import rules as R
 from .magic import Layout, Rect
 from .rules import RuleError, require, snap_up, um
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+BREAK = "|"
 
 # Track geometry shared by every row (nm)
 BUS = 340          # metal 1 bus height, fits mcon and via 1 with their enclosures
 PITCH = 540        # bus pitch, BUS plus 200 of metal 1 spacing
 JOIN = 260         # metal 2 join column width, one via 1
 JOIN_PITCH = 500
-TAP = 410          # tap strip height, contact plus licon.7 on both sides
 
 
 class ShortError(RuleError):
@@ -40,7 +42,7 @@ class Row:
 
 
 def parse_pattern(pattern):
-    """Split a finger pattern such as 'D A B B A D' into device names."""
+    """Split a finger pattern such as 'D A | B B | A D' into device names and breaks."""
     if isinstance(pattern, str):
         tokens = pattern.split()
     else:
@@ -48,9 +50,31 @@ def parse_pattern(pattern):
     if not tokens:
         raise RuleError("finger pattern is empty")
     for token in tokens:
+        if token == BREAK:
+            continue
         if not isinstance(token, str) or not NAME.match(token):
             raise RuleError(f"bad device name {token!r} in finger pattern")
+    if tokens[0] == BREAK or tokens[-1] == BREAK:
+        raise RuleError("a finger pattern cannot start or end with a diffusion break")
+    if any(a == b == BREAK for a, b in zip(tokens, tokens[1:])):
+        raise RuleError("two diffusion breaks in a row leave an empty segment")
     return tokens
+
+
+def finger_names(pattern):
+    """Device names of a parsed pattern, breaks left out."""
+    return [token for token in pattern if token != BREAK]
+
+
+def segments(pattern):
+    """Split a parsed pattern at its diffusion breaks."""
+    parts = [[]]
+    for token in pattern:
+        if token == BREAK:
+            parts.append([])
+        else:
+            parts[-1].append(token)
+    return parts
 
 
 def parse_terminals(mapping, pattern):
@@ -83,33 +107,56 @@ def parse_terminals(mapping, pattern):
 
 
 def orient(pattern, terminals):
-    """Flip each finger so that neighbours share a net; return the region nets."""
-    pattern = parse_pattern(pattern)
-    terminals = parse_terminals(terminals, pattern)
+    """Flip each finger so that neighbours share a net; return the region nets.
 
-    # Walk the row keeping every reachable net of the region to the right
+    A diffusion break ends one region list and starts the next, so the result
+    holds one more region than fingers for every segment.
+    """
+    return [net for regions in _orient_segments(pattern, terminals) for net in regions]
+
+
+def _orient_segments(pattern, terminals):
+    pattern = parse_pattern(pattern)
+    terminals = parse_terminals(terminals, finger_names(pattern))
+    parts = segments(pattern)
+    chosen = []
+    offset = 0
+    for k, part in enumerate(parts):
+        # Give a segment that mirrors an earlier one the mirrored regions
+        mate = len(parts) - 1 - k
+        if mate < k and parts[mate] == part[::-1]:
+            chosen.append(chosen[mate][::-1])
+        else:
+            chosen.append(_orient_segment(part, terminals, offset))
+        offset += len(part)
+    return chosen
+
+
+def _orient_segment(part, terminals, offset):
+    # Walk the segment keeping every reachable net of the region to the right
     states = [{}]
-    first = terminals[pattern[0]]
+    first = terminals[part[0]]
     for left, right in ((first.source, first.drain), (first.drain, first.source)):
         states[0].setdefault(right, (None, left))
-    for index, device in enumerate(pattern[1:], start=1):
+    for index, device in enumerate(part[1:], start=1):
         term = terminals[device]
         step = {}
         for left, right in ((term.source, term.drain), (term.drain, term.source)):
             if left in states[-1]:
                 step.setdefault(right, (left, None))
         if not step:
-            previous = pattern[index - 1]
+            previous = part[index - 1]
             raise ShortError(
-                f"finger {index} ({device}) cannot share diffusion with finger "
-                f"{index - 1} ({previous}): nets {sorted(states[-1])} against "
-                f"{term.source}/{term.drain} would be shorted")
+                f"finger {offset + index} ({device}) cannot share diffusion with finger "
+                f"{offset + index - 1} ({previous}): nets {sorted(states[-1])} against "
+                f"{term.source}/{term.drain} would be shorted; place a diffusion break "
+                f"'{BREAK}' between them")
         states.append(step)
 
     # Trace back one consistent choice
     right = sorted(states[-1])[0]
     regions = [right]
-    for index in range(len(pattern) - 1, 0, -1):
+    for index in range(len(part) - 1, 0, -1):
         left, _ = states[index][right]
         regions.append(left)
         right = left
@@ -122,7 +169,7 @@ def with_dummies(pattern, terminals, gate, source, suffix=""):
     pattern = parse_pattern(pattern)
     if not isinstance(terminals, dict):
         raise RuleError("terminal map must be a dict of device -> (gate, source, drain)")
-    regions = orient(pattern, {d: t for d, t in terminals.items() if d in pattern})
+    regions = orient(pattern, {d: t for d, t in terminals.items() if d in finger_names(pattern)})
     terminals = dict(terminals)
     left, right = f"DL{suffix}", f"DR{suffix}"
     terminals[left] = (gate, source, regions[0])
@@ -136,13 +183,17 @@ def row(name, kind, pattern, terminals, w, l, body, tap=True, order=()):
 
 
 def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=()):
-    """Draw diffusion rows stacked upwards and join their buses by net."""
+    """Draw diffusion rows stacked upwards and join their buses by net.
+
+    With `tap`, a tap strip lies below the lowest row's gate buses and above
+    every row's source and drain buses, so each row has a tap on both sides.
+    """
     if kind not in MODELS:
         raise RuleError(f"device kind must be nfet or pfet, not {kind!r}")
     if isinstance(patterns, str) or not patterns:
         raise RuleError("rows need a list of finger patterns")
     patterns = [parse_pattern(pattern) for pattern in patterns]
-    terminals = parse_terminals(terminals, [d for pattern in patterns for d in pattern])
+    terminals = parse_terminals(terminals, [d for pattern in patterns for d in finger_names(pattern)])
     require(w, R.FET_WIDTH, "finger width")
     require(l, R.POLY_WIDTH, "gate length")
     if not isinstance(body, str) or not NAME.match(body):
@@ -162,18 +213,26 @@ def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=()):
         top = drawn["top"]
         y = top
     width = max(widths)
+
+    # Add the tap below the lowest row's gate buses
+    bottom = -R.NWELL_PDIFF.value
+    if tap:
+        strap = -_depth(patterns[0], terminals) - PITCH
+        tap_rect = _paint_tap(layout, kind, width, strap, below=True)
+        horizontal.append((body, strap, BUS))
+        bottom = tap_rect.y0 - R.NWELL_NTAP.value
     nets = _join(layout, horizontal, width, order)
 
     # Cover p-fingers and their taps with one n-well
     if kind == "pfet":
         well_top = top + (R.NWELL_NTAP.value if tap else R.NWELL_PDIFF.value)
-        layout.paint("nwell", Rect(-R.NWELL_PDIFF.value, -R.NWELL_PDIFF.value,
+        layout.paint("nwell", Rect(-R.NWELL_PDIFF.value, bottom,
                                    width + R.NWELL_PDIFF.value, well_top))
 
     # List one netlist line for every finger
     devices = []
     counts = {}
-    for device in (d for pattern in patterns for d in pattern):
+    for device in (d for pattern in patterns for d in finger_names(pattern)):
         term = terminals[device]
         counts[device] = counts.get(device, 0) + 1
         devices.append(
@@ -197,37 +256,59 @@ def _gate_geometry():
 def _depth(pattern, terminals):
     """Distance from the bottom of a row's lowest gate bus up to its diffusion."""
     first, _, _ = _gate_geometry()
-    count = len(dict.fromkeys(terminals[d].gate for d in pattern))
+    count = len(dict.fromkeys(terminals[d].gate for d in finger_names(pattern)))
     return -(first - (count - 1) * PITCH)
 
 
-def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap):
-    """Paint one row with its diffusion at height y; return its buses."""
-    regions = orient(pattern, {d: t for d, t in terminals.items() if d in pattern})
-    pdiff = kind == "pfet"
-    diff, contact = ("pdiffusion", "pdcontact") if pdiff else ("ndiffusion", "ndcontact")
-
-    # Size the source and drain regions
+def region_widths(l):
+    """Widths of a shared region between gates and of a row's end region."""
     pad_w = max(l, R.LICON.value + 2 * R.POLY_LICON.value)
     pad_w += (pad_w - l) % 10
     inner = max(2 * R.LICON_GATE_SPACE.value + R.LICON.value,
                 R.POLY_SPACE.value + pad_w - l)
     inner = snap_up(inner)
     inner += (inner - R.LICON.value) % 10
+
+    # Widen the region where neighbouring NPC boxes would stand too close
+    # for npc.2 and too far apart for Magic to close the gap
+    npc = R.LICON.value + 2 * R.NPC_GROW
+    while R.NPC_CLOSED < l + inner - npc < R.NPC_SPACE.value:
+        inner += 10
     end = snap_up(R.LICON_GATE_SPACE.value + R.LICON.value + R.DIFF_LICON.value)
     end = max(end, R.DIFF_PAST_GATE.value)
-    gates_x = []
-    x = end
-    for _ in pattern:
-        gates_x.append(x)
-        x += l + inner
-    width = x - inner + end
-    layout.paint(diff, Rect(0, y, width, y + w))
+    return inner, end
 
-    # Place contacts in every region
-    contact_x = [end - R.LICON_GATE_SPACE.value - R.LICON.value]
-    contact_x += [gx + l + (inner - R.LICON.value) // 2 for gx in gates_x[:-1]]
-    contact_x.append(gates_x[-1] + l + R.LICON_GATE_SPACE.value)
+
+def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap):
+    """Paint one row with its diffusion at height y; return its buses."""
+    parts = _orient_segments(pattern, {d: t for d, t in terminals.items()
+                                       if d in finger_names(pattern)})
+    pdiff = kind == "pfet"
+    diff, contact = ("pdiffusion", "pdcontact") if pdiff else ("ndiffusion", "ndcontact")
+    inner, end = region_widths(l)
+
+    # Place each segment's gates and contact columns, a break apart
+    gates_x = []
+    contact_x = []
+    regions = []
+    x = 0
+    for k, (part, nets) in enumerate(zip(segments(pattern), parts)):
+        if k:
+            x += R.DIFF_SPACE.value
+        start = x
+        x += end
+        placed = []
+        for _ in part:
+            placed.append(x)
+            x += l + inner
+        x += end - inner
+        layout.paint(diff, Rect(start, y, x, y + w))
+        contact_x.append(start + end - R.LICON_GATE_SPACE.value - R.LICON.value)
+        contact_x += [gx + l + (inner - R.LICON.value) // 2 for gx in placed[:-1]]
+        contact_x.append(placed[-1] + l + R.LICON_GATE_SPACE.value)
+        gates_x += placed
+        regions += nets
+    width = x
     cy0, cy1 = y + R.DIFF_LICON_END.value, y + w - R.DIFF_LICON_END.value
 
     # Stack source and drain buses above the row
@@ -242,10 +323,11 @@ def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap):
 
     # Stack gate buses below the row, each poly contact above its mcon
     # because Magic replaces a contact painted over another one
-    gate_nets = list(dict.fromkeys(terminals[d].gate for d in pattern))
+    devices = finger_names(pattern)
+    gate_nets = list(dict.fromkeys(terminals[d].gate for d in devices))
     first, mcon_y0, pc_y0 = _gate_geometry()
     gate_y = {net: y + first - k * PITCH for k, net in enumerate(gate_nets)}
-    for gx, device in zip(gates_x, pattern):
+    for gx, device in zip(gates_x, devices):
         y0 = gate_y[terminals[device].gate]
         pc_x0 = (2 * gx + l - R.LICON.value) // 2 // R.GRID * R.GRID
         pc = Rect(pc_x0, y0 + pc_y0, pc_x0 + R.LICON.value, y0 + pc_y0 + R.LICON.value)
@@ -263,21 +345,35 @@ def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap):
     horizontal += [(net, bus, BUS) for net, bus in gate_y.items()]
     top = top_bus + BUS
     if tap:
-        tap_y = top_bus + PITCH
-        tap_layer, tap_contact = (("nsubstratendiff", "nsubstratencontact") if pdiff
-                                  else ("psubstratepdiff", "psubstratepcontact"))
-        layout.paint(tap_layer, Rect(0, tap_y, width, tap_y + TAP))
-        strip = Rect(R.TAP_LICON_END.value, tap_y + R.TAP_LICON_END.value,
-                     width - R.TAP_LICON_END.value, tap_y + TAP - R.TAP_LICON_END.value)
-        mcons = Rect(strip.x0, strip.y1, strip.x1, strip.y1 + R.MCON.value)
-        layout.paint(tap_contact, strip)
-        layout.paint("locali", Rect(strip.x0 - R.LI_LICON_END.value, strip.y0,
-                                    strip.x1 + R.LI_LICON_END.value, mcons.y1))
-        layout.paint("viali", mcons)
-        strap = mcons.y0 - (BUS - R.MCON.value) // 2
+        strap = top_bus + PITCH + R.TAP_LICON_END.value + R.LICON.value - (BUS - R.MCON.value) // 2
+        _paint_tap(layout, kind, width, strap, below=False)
         horizontal.append((body, strap, BUS))
         top = strap + BUS
     return {"regions": regions, "horizontal": horizontal, "width": width, "top": top}
+
+
+def _paint_tap(layout, kind, width, strap, below):
+    """Paint a contacted tap strip whose mcons sit on the metal 1 strap at `strap`.
+
+    The contact strip lies on the side of the mcons that faces the row.
+    Returns the tap diffusion.
+    """
+    tap_layer, tap_contact = (("nsubstratendiff", "nsubstratencontact") if kind == "pfet"
+                              else ("psubstratepdiff", "psubstratepcontact"))
+    x0, x1 = R.TAP_LICON_END.value, width - R.TAP_LICON_END.value
+    mcon_y = strap + (BUS - R.MCON.value) // 2
+    mcons = Rect(x0, mcon_y, x1, mcon_y + R.MCON.value)
+    if below:
+        strip = Rect(x0, mcons.y1, x1, mcons.y1 + R.LICON.value)
+    else:
+        strip = Rect(x0, mcons.y0 - R.LICON.value, x1, mcons.y0)
+    diffusion = Rect(0, strip.y0 - R.TAP_LICON_END.value, width, strip.y1 + R.TAP_LICON_END.value)
+    layout.paint(tap_layer, diffusion)
+    layout.paint(tap_contact, strip)
+    layout.paint("locali", Rect(x0 - R.LI_LICON_END.value, min(strip.y0, mcons.y0),
+                                x1 + R.LI_LICON_END.value, max(strip.y1, mcons.y1)))
+    layout.paint("viali", mcons)
+    return diffusion
 
 
 def _join(layout, horizontal, width, order=()):
@@ -312,3 +408,50 @@ def _join(layout, horizontal, width, order=()):
                                       y + (height + JOIN) // 2))
         nets[net].append(("metal2", column))
     return nets
+
+
+# Latch-up reach
+
+REACH_STEP = 20
+
+
+def latchup_reach(layout):
+    """Refuse a layout with MOS diffusion out of reach of its taps.
+
+    Magic's full rules grow every tap contact by the rule's reach in square
+    steps, so the distance is the largest over the diffusion of the least
+    Chebyshev distance to a contact of the opposite type. It is sampled on a
+    20 nm grid and held 20 nm short of the reach.
+    """
+    deep = [rect for layer, rect in layout.shapes if layer == "dnwell"]
+    for layer, rect in layout.shapes:
+        if layer not in ("ndiffusion", "pdiffusion"):
+            continue
+        if layer == "pdiffusion":
+            rule, tap = R.LU_NTAP, "nsubstratencontact"
+        elif any(d.contains(rect) for d in deep):
+            rule, tap = R.LU_PTAP_DNW, "psubstratepcontact"
+        else:
+            rule, tap = R.LU_PTAP, "psubstratepcontact"
+        contacts = [c for kind, c in layout.shapes if kind == tap]
+        worst = _farthest(rect, contacts)
+        if worst + REACH_STEP > rule.value:
+            where = "no tap contact" if not contacts else f"{worst / 1000:.3f} um from the nearest tap contact"
+            raise RuleError(
+                f"{layout.name}: {layer} at ({rect.x0 / 1000:.3f}, {rect.y0 / 1000:.3f}) um has a point "
+                f"{where}, beyond rule {rule.name} ({rule.what}, {rule.value / 1000:.3f} um "
+                f"as Magic grows it); use narrower fingers")
+
+
+def _farthest(rect, contacts):
+    """Largest distance from a point of rect to the nearest contact, on the sampling grid."""
+    if not contacts:
+        return float("inf")
+    xs = np.linspace(rect.x0, rect.x1, max(2, -(-rect.width // REACH_STEP) + 1))
+    ys = np.linspace(rect.y0, rect.y1, max(2, -(-rect.height // REACH_STEP) + 1))
+    best = np.full((len(xs), len(ys)), np.inf)
+    for c in contacts:
+        dx = np.maximum(0, np.maximum(c.x0 - xs, xs - c.x1))
+        dy = np.maximum(0, np.maximum(c.y0 - ys, ys - c.y1))
+        best = np.minimum(best, np.maximum(dx[:, None], dy[None, :]))
+    return float(best.max())

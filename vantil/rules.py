@@ -69,6 +69,17 @@ M2_SPACE = Rule("m2.2", 140, "metal 2 spacing")
 M2_VIA1 = Rule("m2.4", 55, "metal 2 enclosure of via 1")
 M2_VIA1_END = Rule("m2.5", 85, "metal 2 enclosure of via 1 in one direction")
 
+# Nitride poly cut; Magic draws NPC 100 nm around every poly contact and
+# closes gaps up to 260 nm, so a gap between 250 and 270 nm is kept out
+NPC_SPACE = Rule("npc.2", 270, "NPC spacing")
+NPC_GROW = 100
+NPC_CLOSED = 250
+
+# Latch-up reach of a tap contact, as far as Magic's full rules grow it
+LU_PTAP = Rule("LU.2", 14915, "n-diffusion distance to a p-tap contact")
+LU_PTAP_DNW = Rule("LU.2.1", 14915, "n-diffusion distance to a p-tap contact in deep n-well")
+LU_NTAP = Rule("LU.3", 14915, "p-diffusion distance to an n-tap contact")
+
 # Wells
 NWELL_WIDTH = Rule("nwell.1", 840, "n-well width")
 NWELL_SPACE = Rule("nwell.2a", 1270, "n-well spacing")

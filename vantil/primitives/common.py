@@ -2,6 +2,7 @@
 
 import re
 
+from ..devices import latchup_reach
 from ..magic import Cell
 from ..rules import RuleError
 
@@ -28,6 +29,7 @@ def even_fingers(name, fingers):
 
 def finish(name, layout, ports, devices, reach):
     """Label the ports on metal and return the cell with its netlist."""
+    latchup_reach(layout)
     for port in ports:
         if port not in reach:
             raise RuleError(f"{name}: port {port} has no metal to label")
