@@ -2,7 +2,7 @@
 
 from .devices import row, with_dummies
 from .primitives import (current_mirror, diff_pair, dnw_enclosure, mim_array, nwell_ring, ptap_ring,
-                         resistor_array)
+                         resistor_array, sink_pair)
 from .primitives.common import finish
 
 
@@ -28,6 +28,8 @@ CELLS = {
     "dnw_nfet_small": lambda: dnw_enclosure(
         "dnw_nfet_small", [["M", "M"]], {"M": ("G", "S", "D")}, 1000, 500, ports=["D", "G", "S"]),
     "dnw_nfet_large": lambda: dnw_sinks("dnw_nfet_large", fingers=4, w=5000, l=1000),
+    "sinks_small": lambda: sink_pair("sinks_small", fingers=2, w=2000, l=1000),
+    "sinks_large": lambda: sink_pair("sinks_large", fingers=4, w=8000, l=2000),
     "mimcap_small": lambda: mim_array("mimcap_small", unit=5000, groups={"A": 2, "B": 2}),
     "mimcap_large": lambda: mim_array("mimcap_large", unit=5000, groups={"A": 8, "B": 8}),
     "resistor_small": lambda: resistor_array("resistor_small", w=690, l=5000, groups={"A": 2, "B": 2}),
@@ -59,6 +61,9 @@ EDGES = {
                                             groups={"A": 2, "B": 2}, space=210),
     "edge_resistor_parallel": lambda: resistor_array("edge_resistor_parallel", w=1410, l=2000,
                                                      groups={"A": 3}, series=False),
+    "edge_widest_row_n": lambda: lone_pair("edge_widest_row_n", "nfet", 26505, 150),
+    "edge_widest_pair_p": lambda: diff_pair("edge_widest_pair_p", "pfet", fingers=2, w=25630, l=150),
+    "edge_widest_sinks": lambda: sink_pair("edge_widest_sinks", fingers=2, w=25085, l=150),
     "wide_pair_n": lambda: diff_pair("wide_pair_n", "nfet", fingers=8, w=23285, l=745),
     "wide_mirror_p": lambda: current_mirror("wide_mirror_p", "pfet", fingers=22, w=14755, l=1420),
     "wide_dnw_row": lambda: dnw_enclosure("wide_dnw_row", [["M"] * 12], {"M": ("G", "S", "D")},
