@@ -38,13 +38,14 @@ Row generator
 ``vantil.devices.row(name, kind, pattern, terminals, w, l, body, tap=True)`` paints
 fingers of ``nfet_01v8`` (``kind="nfet"``) or ``pfet_01v8`` (``kind="pfet"``) in one
 diffusion row. ``vantil.devices.rows(...)`` takes a list of patterns instead and
-stacks the rows upwards, each with its own buses and tap, and joins the buses of
-every net across all rows.
+stacks the rows upwards, each with its own buses, and joins the buses of every net
+across all rows.
 
 ============= ==================================================================
 Argument      Meaning
 ============= ==================================================================
-``pattern``   finger order, left to right, as device names (``"DL A B B A DR"``)
+``pattern``   finger order, left to right, as device names, with ``|`` for a
+              diffusion break (``"DL A | B B | A DR"``)
 ``terminals`` for each device name its ``(gate, source, drain)`` nets
 ``w``, ``l``  finger width and gate length in nm (at least 420 and 150)
 ``body``      body net; with ``tap=True`` a tap strip on this net is drawn
@@ -59,14 +60,21 @@ and its gate and source are the nets you give, which tie it off.
 Neighbouring fingers share their diffusion region. The generator flips each finger so
 that every shared region carries one net. When no choice of flips does that, the
 pattern would short two nets through the diffusion, and the call is refused with a
-``ShortError`` that names the fingers and nets. Place such devices in separate rows.
+``ShortError`` that names the fingers and nets. Put a diffusion break (``|``)
+between such devices, or place them in separate rows. A break ends the diffusion
+and starts a new one 270 nm away (difftap.3), and each side gets its own end region
+with a contact column. Where the segments of a pattern mirror each other (``A | B B |
+A``), the generator gives them mirrored region nets, so that the two halves of the
+row see the same drains and sources at the breaks.
 
 The row is routed in a fixed way that parents can rely on:
 
 * every source and drain region has a contact column, and its ``locali`` strap runs
   up to a horizontal metal 1 bus of its net above the row;
 * every gate has a poly contact below the row on a metal 1 bus of its gate net;
-* the tap strip lies above the source and drain buses;
+* a tap strip lies above every row's source and drain buses, and one more below the
+  lowest row's gate buses, so every row has a tap on both sides. Both straps are on
+  the body net and are joined by its metal 2 column;
 * a net that has more than one bus is joined by a metal 2 column at the right of the
   rows. Every column spans all buses, so that two matched nets see the same
   crossings whatever their bus order.
@@ -77,6 +85,36 @@ diffusion contacts never sit under an mcon. The mcon sits beside them on the sam
 
 The netlist has one kit device line per finger. netgen merges the parallel fingers
 before it compares sizes.
+
+Every primitive ends with a latch-up check of its own geometry. Magic's full rules
+grow each tap contact by 14.915 um in square steps (rules LU.2, LU.2.1 inside deep
+n-well and LU.3), and any MOS diffusion left outside that reach is an error. The
+check takes, for every diffusion, the largest distance of any point to the nearest
+contact of the opposite tap, sampled on a 20 nm grid and held 20 nm short of the
+reach, and refuses the cell with a ``RuleError`` that names the rule. With taps on
+both sides the widest fingers are:
+
+=========================================== ============ ==========
+Configuration                               Widest (um)  Rule
+=========================================== ============ ==========
+one NMOS or PMOS row, one gate net          26.505       LU.2, LU.3
+two-row pair, three gate nets per row       25.630       LU.2, LU.3
+sink pair in deep n-well                    25.085       LU.2.1
+=========================================== ============ ==========
+
+The edge cells ``edge_widest_row_n``, ``edge_widest_pair_p`` and
+``edge_widest_sinks`` are drawn at exactly these widths and pass Magic's full rules
+in ``signoff run signoff/primitives.toml``. As a one-off probe outside the tests,
+the NMOS row was built 80 nm wider with the check switched off, and Magic's full
+rules flagged LU.2 on it (2026-12-21).
+
+Magic draws the nitride poly cut (NPC) 100 nm around every poly contact and closes
+gaps of up to 260 nm, while rule npc.2 asks for 270 nm. At gate lengths of 345 to
+355 nm the gate pitch would leave neighbouring NPC boxes 255 to 265 nm apart, so the
+generator widens the shared regions by 10 nm steps until no gap lies between 250 and
+270 nm. ``tests/test_devices.py`` checks the poly contacts of the Tcl at every gate
+length from 150 to 500 nm in 5 nm steps, and the cell ``npc_nwell_ring`` (11 fingers
+at L = 0.355 um) is signed off.
 
 Current mirror
 --------------
@@ -179,6 +217,29 @@ VPW      supply    the isolated p-well and its taps (VSSA in the CSA)
 VNW      supply    the deep n-well and the n-well ring (VDDA in the CSA)
 ======== ========= ===================================================
 
+Degenerated sink pair
+---------------------
+
+``sink_pair(name, fingers=2, w=2000, l=1000, width=580)`` draws the CSA's two NMOS
+current sinks with a common gate G and their own sources SA and SB, which carry the
+``res_xhigh_po`` degeneration resistors of the folded cascode. Shared diffusion would
+join SA and SB, so the devices are separated by diffusion breaks. The lower row is
+``A | B B | A`` and the upper row ``B | A A | B`` (for ``fingers=2``, the count of
+fingers per row and device), each with a dummy at both ends. The dummies have gate
+and source on VPW, and their drains on the end region they share. Both sinks
+therefore have their centroid on the array's centre in both axes, and each drain has
+the same count of regions at breaks. The rows sit in a deep n-well enclosure.
+
+======== ========= ===================================================
+Port     Direction Description
+======== ========= ===================================================
+DA, DB   output    drains of sink A and sink B (the fold nodes)
+G        input     common gate
+SA, SB   inout     sources, each to its own degeneration resistor
+VPW      supply    isolated p-well and body of every device (VSSA)
+VNW      supply    deep n-well and n-well ring (VDDA)
+======== ========= ===================================================
+
 Unit MiM capacitor array
 ------------------------
 
@@ -266,31 +327,46 @@ Signed-off cells
 ==================== ====== ========================== ============ ========= ==========
 Cell                 Device Fingers                    W / L (um)   Current   Area (um2)
 ==================== ====== ========================== ============ ========= ==========
-``mirror_small``     nfet   2 + 2, 2 dummies           2 / 1        10 uA     52.9
-``mirror_large``     pfet   8 + 8, 2 dummies           5 / 1        100 uA    218.4
+``mirror_small``     nfet   2 + 2, 2 dummies           2 / 1        10 uA     58.1
+``mirror_large``     pfet   8 + 8, 2 dummies           5 / 1        100 uA    232.9
 ``ptap_ring_small``  nfet   1, ring 0.58 um wide       1 / 0.5      none      18.6
 ``ptap_ring_large``  nfet   4, ring 0.82 um wide       5 / 1        none      81.0
-``diffpair_small``   nfet   2 + 2 per row, two rows    2 / 0.5      10 uA     105.5
-``diffpair_large``   pfet   20 + 20 per row, two rows  10 / 0.5     50 uA     1034.3
+``diffpair_small``   nfet   2 + 2 per row, two rows    2 / 0.5      10 uA     110.1
+``diffpair_large``   pfet   20 + 20 per row, two rows  10 / 0.5     50 uA     1055.5
 ``nwell_ring_small`` pfet   1, ring 0.58 um wide       1 / 0.5      none      20.7
 ``nwell_ring_large`` pfet   4, ring 0.82 um wide       5 / 1        none      85.4
-``dnw_nfet_small``   nfet   one device of 2 fingers    1 / 0.5      none      52.3
-``dnw_nfet_large``   nfet   2 + 2 per row, two rows    5 / 1        none      443.3
+``dnw_nfet_small``   nfet   one device of 2 fingers    1 / 0.5      none      60.1
+``dnw_nfet_large``   nfet   2 + 2 per row, two rows    5 / 1        none      454.3
+``sinks_small``      nfet   2 + 2 per row, two rows    2 / 1        none      310.0
+``sinks_large``      nfet   4 + 4 per row, two rows    8 / 2        none      971.9
 ``mimcap_small``     MiM    2 x 2 (A, B), dummy ring   5 x 5        none      928.9
 ``mimcap_large``     MiM    4 x 4 (A, B), dummy ring   5 x 5        none      1941.7
 ``resistor_small``   xhigh  2 + 2 in series, 2 dummies 0.69 x 5     0.1 V     199.2
 ``resistor_large``   xhigh  8 + 8 in series, 2 dummies 0.69 x 40    0.1 V     1412.3
 ==================== ====== ========================== ============ ========= ==========
 
-``dnw_nfet_large`` holds two matched sinks (DA, DB) with a common gate G and source S,
-in ABBA and BAAB rows with dummies, as the CSA's degenerated sinks will use it. The
-large pair has 400 um of width on each side at L = 0.5 um, the size class of the CSA's
-input pair. Currents are the design currents of the benches, per half for a pair.
+``dnw_nfet_large`` holds two matched NMOS (DA, DB) with a common gate G and one
+common source S, in ABBA and BAAB rows with dummies. Because its sources are joined,
+it cannot hold the CSA's degenerated sinks, whose noise budget relies on a separate
+resistor under each source (without degeneration the sinks' term grows from about
+61 to about 220 e-). The CSA uses ``sinks_large`` instead: two sinks of 64 um at
+L = 2 um, the size of a sink at its 63 uA at 1 uA/um, each with its own source.
+The large pair has 400 um of width on each side at L = 0.5 um, the size class of the
+CSA's input pair. Currents are the design currents of the benches, per half for a
+pair.
 
 The large mirror is a PMOS mirror at the current of the CSA's input-pair tail. Areas
 are the ``CELL.area_um2`` figures of ``signoff run signoff/primitives.toml`` (run of
-2026-12-21). All fourteen cells pass the drc, lvs and pex items of that run, and the run ends in
+2026-12-21). All sixteen cells pass the drc, lvs and pex items of that run, and the run ends in
 SIGNOFF PASS.
+
+The same run signs off four cells at sizes that once broke the rules: ``wide_pair_n``
+(NMOS pair, 8 fingers of 23.285 um at L = 0.745 um), ``wide_mirror_p`` (PMOS mirror
+with diode, 22 fingers of 14.755 um at L = 1.42 um), ``wide_dnw_row`` (12 NMOS
+fingers of 14.66 um at L = 2.85 um in deep n-well, ring 1.48 um wide) and
+``npc_nwell_ring`` (11 fingers of 1.025 um at L = 0.355 um, ring 1.665 um wide). With
+a tap above the buses only, the first three failed LU.2, LU.3 and LU.2.1, and the
+last failed npc.2.
 
 The ``mirror`` bench (``benches/mirror.sp``) feeds each mirror its design current,
 holds OUT at the voltage of IN with an ideal source and prints the magnitude of
