@@ -109,6 +109,51 @@ Serious findings
        are not built yet: ``vantil:check:rings``, ``vantil:fault:guard_ring_deleted``,
        ``vantil:fault:dnw_removed``.
 
+Second review
+-------------
+
+Two more cases were found by reading the plan and the specification after the first
+primitives had landed. Both held for the plan as it then stood, which was changed.
+Neither part exists yet, so neither could be simulated. The numbers below are hand
+calculations from the plan's own values and from ``design/csa_sizing.json``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 28 36
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12 power-on release
+     - The bias cell's start-up branch turns off about 50 us after a 10 us VDDA ramp,
+       and it opened the power-on switch. The VREF filter's time constant is at least
+       159 us for a 1 kHz corner and 1.2 ms for the sizing code's 150 Mohm and 8 pF,
+       so IN was released at 0.14 V or less (0.5 V x (1 - exp(-50/159))) while M2
+       went on to 0.50 V. The reset's 67 pA then needs 0.36 V x 3.1 pF / 67 pA, about
+       17 ms, against the 10 ms row.
+     - A power-on timer (a bias current into a MiM, into an inverter) holds IN on the
+       filtered VREF node and bypasses the filter's series element until VREF has
+       settled, then opens both switches together.
+     - Not built yet: the startup bench must print ``release_us`` and
+       ``vref_error_mv`` beside ``settle_ms`` at every corner
+       (``vantil:bench:csa_startup``), and the case stays open as
+       ``vantil:review:power_on_release``.
+   * - R13 guarded devices
+     - The sensitive region listed the input pair, its tail, the NMOS sinks and
+       cascodes, the VREF filter and Cf, but not the cascoded PMOS load, the reset's
+       output devices or the power-on switches, which touch IN or OUT directly. The
+       ring check reads only marked regions, so such a device beside the logic would
+       pass it, and no bench models substrate coupling.
+     - Every device with a terminal on IN, on the fold nodes or on OUT's cascode stack
+       sits in a marked, ringed region. The ring check takes that list from the
+       schematic by instance name and fails when a listed device is not inside a
+       marked region.
+     - Not built yet: the ring check with its list test (one device moved out of its
+       ring must fail) and the guard-ring fault (``vantil:check:rings``,
+       ``vantil:fault:guard_ring_deleted``), and the case stays open as
+       ``vantil:review:guarded_devices``.
+
 Minor findings
 --------------
 
