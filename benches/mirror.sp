@@ -1,5 +1,6 @@
 * Current mirror matching bench
 * Both mirrors at their design current with the output held at the input voltage.
+* The signed figures carry the random mismatch of the one instance of each size.
 
 Vdd vdd 0 {vdd}
 
@@ -21,5 +22,9 @@ let small = abs(i(Vsense_s) / 10e-6 - 1) * 100
 let large = abs(i(Vsense_l) / 100e-6 - 1) * 100
 echo "small_error_pct = $&small"
 echo "large_error_pct = $&large"
+let small_signed = (i(Vsense_s) / 10e-6 - 1) * 100
+let large_signed = (i(Vsense_l) / 100e-6 - 1) * 100
+echo "small_mismatch_pct = $&small_signed"
+echo "large_mismatch_pct = $&large_signed"
 .endc
 .end

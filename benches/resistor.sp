@@ -29,5 +29,9 @@ echo "large_ra_ohm = $&large_ra"
 echo "large_rb_ohm = $&large_rb"
 echo "small_ratio_error_pct = $&small_error"
 echo "large_ratio_error_pct = $&large_error"
+let small_signed = (small_ra / small_rb - 1) * 100
+let large_signed = (large_ra / large_rb - 1) * 100
+echo "small_mismatch_pct = $&small_signed"
+echo "large_mismatch_pct = $&large_signed"
 .endc
 .end
