@@ -1,5 +1,6 @@
-* Differential pair drain capacitance bench
-* Each pair appears twice, driven at DA in one copy and at DB in the other.
+* Differential pair drain capacitance and offset bench
+* Each pair appears twice for the capacitance, driven at DA in one copy and at DB in
+* the other, and once more for the offset, with GA servoed until the halves are equal.
 
 Vdd vdd 0 {vdd}
 
@@ -25,7 +26,33 @@ Vda_lb da_lb 0 dc 0.3
 Vdb_lb db_lb 0 dc 0.3 ac 1
 Xlb da_lb db_lb g_l g_l cs_lb diffpair_large
 
+* Offset copies: GB at the common-mode voltage, GA set by a loop of 1e8 V/A that
+* equalises the drain currents. The sign is negative feedback for either device type.
+* GA is held within 0.2 V of GB, because an unbounded loop let some samples of the
+* large pair settle with GA thousands of volts away.
+Iso_tail cs_so 0 20u
+Vda_so da_so 0 1.2
+Vdb_so db_so 0 1.2
+Bga_so ga_so 0 v = 1.0 + 0.2 * tanh(5e8 * (i(Vda_so) - i(Vdb_so)))
+Xso da_so db_so ga_so g_s cs_so 0 diffpair_small
+
+Ilo_tail vdd cs_lo 100u
+Vda_lo da_lo 0 0.3
+Vdb_lo db_lo 0 0.3
+Bga_lo ga_lo 0 v = 0.5 + 0.2 * tanh(5e8 * (i(Vda_lo) - i(Vdb_lo)))
+Xlo da_lo db_lo ga_lo g_l cs_lo diffpair_large
+
 .control
+op
+let small_offset = (v(ga_so) - v(g_s)) * 1e3
+let large_offset = (v(ga_lo) - v(g_l)) * 1e3
+let small_residual = abs(i(Vda_so) - i(Vdb_so)) / 10e-6 * 100
+let large_residual = abs(i(Vda_lo) - i(Vdb_lo)) / 50e-6 * 100
+echo "small_offset_mv = $&small_offset"
+echo "large_offset_mv = $&large_offset"
+echo "small_offset_residual_pct = $&small_residual"
+echo "large_offset_residual_pct = $&large_residual"
+
 ac lin 1 1meg 1meg
 let omega = 2 * pi * 1e6
 let small_cda = -imag(i(Vda_sa)) / omega * 1e15
