@@ -293,22 +293,37 @@ are the ``CELL.area_um2`` figures of ``signoff run signoff/primitives.toml`` (ru
 SIGNOFF PASS.
 
 The ``mirror`` bench (``benches/mirror.sp``) feeds each mirror its design current,
-holds OUT at the voltage of IN with an ideal source and prints the magnitude of
-Iout/Iin - 1 in percent. The specification allows 1 % for each size.
+holds OUT at the voltage of IN with an ideal source and prints Iout/Iin - 1 in
+percent, once as a magnitude (``small_error_pct``, ``large_error_pct``) and once
+signed (``small_mismatch_pct``, ``large_mismatch_pct``). The deck holds one instance
+of each size, so both halves of a mirror carry the same sample's mismatch.
 
-================ ================== =============================================
-Figure           tt, ss, ff at 27 C Run
-================ ================== =============================================
-small_error_pct  1.6e-5 % at most   ``signoff run signoff/primitives.toml``, 2026-12-21
-large_error_pct  2.6e-6 % at most   ``signoff run signoff/primitives.toml``, 2026-12-21
-================ ================== =============================================
+Every matched primitive is judged by two kinds of rows. The systematic rows
+(``mirror_small``, ``diffpair_small`` and so on) hold the layout's own error. They are
+simulated on the extracted netlist at tt, ss and ff with the devices at their nominal
+values. The sigma rows (``mirror_small_sigma``, ``diffpair_small_offset`` and so on)
+hold the random mismatch of the devices, as the standard deviation of the signed
+figure over 30 mismatch samples at tt. Each sample is one run with its own fixed seed,
+in which the kit draws a fresh deviation for every device instance. The sigma rows are
+stretch rows, which are printed and gate nothing. They are listed under `Random
+mismatch`_ below.
 
-These figures are the systematic error of the extracted layouts alone. With OUT held
-at IN the two halves see the same bias, and the specification's row simulates no
-mismatch. The random error is far larger. ``signoff sim signoff/primitives.toml
-mirror --corner tt --samples 300`` (2026-12-21) gave a standard deviation of the
-printed magnitude of 2.1 % for the small mirror and 0.56 % for the large one. Use the
-large size, or larger, where the mismatch of a current source matters.
+The mirrors are extracted with wire resistance (``parasitics = "rc"``), so their
+systematic error includes the drops along the source lines. The specification allows
+1 % for each size.
+
+=================== ========= ============ ============ ============
+Figure              Limit     tt           ss           ff
+=================== ========= ============ ============ ============
+small_error_pct     1 %       0.0113 %     0.0110 %     0.0117 %
+large_error_pct     1 %       0.0033 %     0.0032 %     0.0035 %
+=================== ========= ============ ============ ============
+
+The figures are from ``signoff run signoff/primitives.toml`` (run of 2026-12-21), at
+27 C. An earlier run of the same date, with the mirrors extracted without wire
+resistance, gave at most 1.6e-5 % and 2.6e-6 %. The source lines thus account for
+almost all of the systematic error, which is still two orders of magnitude below the
+limit.
 
 The configuration also signs off eleven ``edge_*`` cells in ``vantil/cells.py`` at the
 generators' limits: rows of 420 nm fingers and 150 nm gates, 580 nm rings, a 1 um MiM
@@ -319,11 +334,11 @@ single-line nets, and the straps are now at least 0.7 um long.
 
 The ``diffpair`` bench (``benches/diffpair.sp``) holds both drains of each pair at a
 DC voltage (1.2 V for the NMOS pair, 0.3 V for the PMOS pair) with both gates at one
-common-mode voltage and an ideal tail of twice the design current. It drives a 1 V AC
-signal at 1 MHz onto one drain of one copy of the pair, and onto the other drain of a
-second copy, and takes C = -Im(I)/omega. It prints ``small_cap_mismatch_pct`` and
-``large_cap_mismatch_pct``, the magnitude of C(DA) - C(DB) over their mean. The
-specification allows 2 % for each size.
+common-mode voltage (1.0 V and 0.5 V) and an ideal tail of twice the design current.
+It drives a 1 V AC signal at 1 MHz onto one drain of one copy of the pair, and onto
+the other drain of a second copy, and takes C = -Im(I)/omega. It prints
+``small_cap_mismatch_pct`` and ``large_cap_mismatch_pct``, the magnitude of
+C(DA) - C(DB) over their mean. The specification allows 2 % for each size.
 
 =================== =================== ============ ============ ============
 Figure              Limit               tt           ss           ff
@@ -341,13 +356,26 @@ from the kit's ``nfet_01v8`` model card at 1.2 V of reverse bias, gate overlap, 
 every extracted wiring capacitor on the drain. The estimate was 14.0 fF against
 12.65 fF simulated, and the test holds the ratio between 0.75 and 1.33.
 
-The ``mimcap`` bench (``benches/mimcap.sp``) drives 1 V AC at 1 MHz onto A_TOP of one
-copy of each array and onto B_TOP of a second copy, with every other port grounded,
-so that each capacitance includes the routing of its top plate. The ``resistor``
-bench (``benches/resistor.sp``) puts 0.1 V across each string, with the substrate at
-0 V, and divides by the current. The resistor cells are extracted with wire
-resistance (``parasitics = "rc"``), so the ratio includes contacts and routing. The
-specification allows 0.5 % for each ratio.
+A third copy of each pair measures the input offset. Its drains are held as above and
+GB is at the common-mode voltage. GA is driven by a behavioural source of 1e8 V/A from
+the difference of the two drain currents, with the sign that makes the loop negative
+for either device type, so that the operating point settles with equal currents. The
+bench prints V(GA) - V(GB) in mV as ``small_offset_mv`` and ``large_offset_mv``, and
+the current difference left over as ``small_offset_residual_pct`` and
+``large_offset_residual_pct`` (below 0.002 % in every sample). The source is held
+within 0.2 V of the common-mode voltage, because without that bound some samples of
+the large pair settled at a false operating point with GA thousands of volts away.
+Without mismatch the offset is below 1e-7 mV at every corner.
+
+The ``mimcap`` bench (``benches/mimcap.sp``) runs two AC analyses at 1 MHz on one copy
+of each array. The first drives 1 V onto A_TOP and the second, after ``alter`` of the
+two sources, onto B_TOP, with every other port at AC ground. Each capacitance thus
+includes the routing of its top plate, and both groups carry the same sample's
+mismatch, because a run keeps its mismatch across ``alter``. The ``resistor`` bench
+(``benches/resistor.sp``) puts 0.1 V across both strings of one instance, with the
+substrate at 0 V, and divides by the current. The resistor cells are extracted with
+wire resistance (``parasitics = "rc"``), so the ratio includes contacts and routing.
+The specification allows 0.5 % for each ratio.
 
 =================== ============ ============ ============
 Figure              Limit        small        large
@@ -360,8 +388,82 @@ resistor ratio      0.5 %        0.058 %      0.0019 %
 
 The figures are from ``signoff run signoff/primitives.toml`` (run of 2026-12-21) and
 are the same at tt, ss and ff, because the specification's corners keep the passives
-nominal. Mismatch of the MiM and the resistor was not simulated.
-``tests/test_passives.py`` compares the small figures with hand values from the
-kit's parameters: two 5 x 5 um units (106.1 fF) plus the extracted wiring capacitance
-of A_TOP against C(A_TOP), and two strips of L = 5.16 um (32.55 kOhm) against R(A),
-each within 5 %.
+nominal. ``tests/test_passives.py`` compares the small figures with hand values from
+the kit's parameters: two 5 x 5 um units (106.1 fF) plus the extracted wiring
+capacitance of A_TOP against C(A_TOP), and two strips of L = 5.16 um (32.55 kOhm)
+against R(A), each within 5 %.
+
+Random mismatch
+---------------
+
+The kit draws mismatch for every device of the primitives when its switch
+``MC_MM_SWITCH`` is 1, as it is in every mismatch sample. Each device instance, and so
+each finger, unit or strip, draws on its own, and each deviation shrinks with the
+square root of the device's area. Both passive kinds have mismatch in the kit, so
+their sigma is not zero. The matching constants are global parameters of the kit's
+continuous models:
+
+================ ============================================== =============== ====================================
+Device           Parameter                                      Value           What it varies
+================ ============================================== =============== ====================================
+``nfet_01v8``    ``sw_mm_vth0_sky130_fd_pr__nfet_01v8``         3.356 mV um     threshold, over sqrt(W L)
+``pfet_01v8``    ``sw_mm_vth0_sky130_fd_pr__pfet_01v8``         5.856 mV um     threshold, over sqrt(W L)
+``cap_mim_m3_1`` ``sw_mm_cmim``                                 0.47 % um       Ca, over sqrt((w + dw)(l + dw))
+``res_xhigh_po`` ``sw_mm_sky130_fd_pr__res_xhigh_po``           4.64 % um       body, over sqrt(w l)
+``res_xhigh_po`` ``sw_mm_sky130_fd_pr__res_generic_po_head``    6.3 % um^0.5    both heads of a strip, over sqrt(w)
+================ ============================================== =============== ====================================
+
+The transistor models vary only the threshold. The NMOS model also multiplies its
+threshold draw by a geometry factor, which is 1.18 for a 2 x 1 um finger and 1.28 for
+a 2 x 0.5 um finger. Note that a constant is the sigma of one device, so the
+difference of two equal devices has sqrt(2) times that sigma.
+
+These are the sigma rows of ``signoff run signoff/primitives.toml`` (run of
+2026-12-21), each over 30 samples at tt. The 300-sample column is from ``signoff sim
+signoff/primitives.toml BENCH --corner tt --samples 300`` on the same day, which uses
+the first 30 seeds too. A sample sigma of 30 draws scatters by about 13 %.
+
+======================== ========== ============ ============= ===========
+Row                      Limit      30 samples   300 samples   Row met
+======================== ========== ============ ============= ===========
+mirror_small_sigma       1 %        2.89 %       3.57 %        no
+mirror_large_sigma       1 %        1.05 %       0.97 %        no
+diffpair_small_offset    1 mV       2.60 mV      3.21 mV       no
+diffpair_large_offset    1 mV       0.62 mV      0.60 mV       yes
+mimcap_small_sigma       0.5 %      0.073 %      0.078 %       yes
+mimcap_large_sigma       0.5 %      0.038 %      0.040 %       yes
+resistor_small_sigma     0.5 %      2.25 %       2.46 %        no
+resistor_large_sigma     0.5 %      0.51 %       0.47 %        no
+======================== ========== ============ ============= ===========
+
+For the mirrors and the resistor arrays the random error is 40 to 300 times the
+systematic error, so their matching is set by device area. For the MiM arrays both
+are below 0.1 % and of similar size. The large mirror and the large resistor array
+lie within sampling scatter of their limits, and only their 300-sample figures meet
+them. At the same current density, the small mirror would need about 13 times its
+device area to meet its row, the small pair about 10 times and the small resistor
+array about 24 times. Use the large sizes, or larger, where random mismatch matters.
+
+``tests/test_mismatch.py`` checks one row of each kind against a Pelgrom hand value.
+It reads the matching constants, the switch and the geometry factor from the kit's
+model files, the device sizes from the cell's schematic netlist and, for the mirror,
+gm/ID from an operating point of that netlist at tt. It holds the ratio of the
+run's sigma to the hand value between 1/1.6 and 1.6, which catches an error of a
+factor of 2 in either direction.
+
+======================== ============================================================ ========== ============
+Row                      Hand calculation                                             Hand       30 samples
+======================== ============================================================ ========== ============
+mirror_small_sigma       2 + 2 fingers of 2 x 1 um, 2.80 mV for one finger,           3.51 %     2.89 %
+                         2.80 mV between the halves, gm/ID of 12.5 /V at 10 uA
+diffpair_large_offset    40 + 40 fingers of 10 x 0.5 um, 2.62 mV for one finger,      0.586 mV   0.618 mV
+                         0.414 mV for each half
+mimcap_small_sigma       2 + 2 units of 5 x 5 um, 0.091 % for one unit, 0.068 fF      0.077 %    0.073 %
+                         for each group over its 125.0 fF
+resistor_small_sigma     2 + 2 strips of 0.69 x 5.16 um, 396 Ohm of body and          2.40 %     2.25 %
+                         14 Ohm of heads for one strip, 560 Ohm for each string
+                         over its 32.98 kOhm
+======================== ============================================================ ========== ============
+
+The mirror's ratio of 0.82 is sampling scatter, because its 300-sample sigma of
+3.57 % agrees with the hand value within 2 %.
