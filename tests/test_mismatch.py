@@ -17,7 +17,7 @@ REPORT = ROOT / "build" / "signoff" / "primitives" / "report.json"
 CASES = Path(__file__).parent / "cases"
 CASE_KIT = CASES / "mismatch_kit"
 
-# Measured over 30 samples, whose sigma scatters by about 13 %
+# A sigma of 30 samples scatters by about 13 %, and 1.6 still catches a factor of 2
 TOLERANCE = 1.6
 PAST = 1.61
 
@@ -145,17 +145,11 @@ class KitModels:
     def sensitivity(self, subckt, size, target):
         """Value of `target` at zero draw, and its change for one sigma of each draw."""
         local, count = self._local(subckt.lower())
-        base = self._evaluate(target, local, size, {})
-        deltas = []
-        for k in range(1, count + 1):
-            value = self._evaluate(target, local, size, {f"gauss_{k}": 1.0})
-            deltas.append(value - base)
-        return base, deltas
-
-    def _evaluate(self, target, local, size, draws):
-        scope = Scope(self, local, {**{f"gauss_{k}": 0.0 for k in range(1, 100)}, **draws,
-                                    **{key.lower(): value for key, value in size.items()}})
-        return scope.value(target)
+        sizes = {key.lower(): value for key, value in size.items()}
+        draws = [{f"gauss_{k}": float(k == drawn) for k in range(1, count + 1)}
+                 for drawn in range(count + 1)]
+        values = [Scope(self, local, {**sizes, **draw}).value(target) for draw in draws]
+        return values[0], [value - values[0] for value in values[1:]]
 
 
 FUNCTIONS = {"sqrt": math.sqrt, "exp": math.exp, "log": math.log, "abs": abs, "max": max,
@@ -238,7 +232,7 @@ def side(kind, device):
     """A or B for an active device of the matched halves, None for the rest."""
     nets = device.nets
     if kind == "mirror":
-        return {"IN": "A" if nets[1] == "IN" else None, "OUT": "B"}.get(nets[0])
+        return {"IN": "A", "OUT": "B"}.get(nets[0]) if nets[1] == "IN" else None
     if kind == "pair":
         return {"GA": "A", "GB": "B"}.get(nets[1])
     if kind == "mim":
