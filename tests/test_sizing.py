@@ -89,6 +89,12 @@ def test_density_outside_table_fails(devices):
         devices["pfet"].op("tt", 27, 0.5, 10, 500)
 
 
+def test_tables_hold_the_input_pair_lengths(devices):
+    for table in (devices["pfet"].dc, devices["pfet"].noise):
+        assert {r["l_um"] for r in table} == {0.15, 0.25, 0.35, 0.5, 1.0, 2.0}
+    assert min(r["id_ua_per_um"] for r in devices["pfet"].dc) == 0.005
+
+
 def test_dc_deck_uses_each_length():
     deck = dc_deck("nfet", "ss", -40)
     assert ".temp -40" in deck and " ss" in deck.splitlines()[1]

@@ -15,10 +15,10 @@ import numpy as np
 from ..kit import KitError, kit_path
 
 MODELS = {"pfet": "sky130_fd_pr__pfet_01v8", "nfet": "sky130_fd_pr__nfet_01v8"}
-LENGTHS_UM = {"pfet": (0.35, 0.5, 1.0, 2.0), "nfet": (0.5, 1.0, 2.0, 4.0)}
+LENGTHS_UM = {"pfet": (0.15, 0.25, 0.35, 0.5, 1.0, 2.0), "nfet": (0.5, 1.0, 2.0, 4.0)}
 WIDTH_UM = 10.0
 VDS_V = 0.6
-DENSITIES_UA_UM = (0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
+DENSITIES_UA_UM = (0.005, 0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0)
 DC_CONDITIONS = [(p, t) for p in ("tt", "ss", "ff") for t in (-40, 27, 85)]
 NOISE_CONDITIONS = [("tt", 27), ("tt", 85)]
 NOISE_POINTS_PER_DECADE = 4
