@@ -84,6 +84,13 @@ def test_table_without_generator_line_fails():
         csa.read_table(CASES / "tables_unsigned" / "pfet_01v8_dc.csv")
 
 
+@pytest.mark.parametrize("name, where", [("pfet_01v8_dc.csv", ":4: gm_s is nan"),
+                                         ("nfet_01v8_dc.csv", ":3: vgs_v is inf")])
+def test_table_with_non_finite_value_fails(name, where):
+    with pytest.raises(csa.SizingError, match=f"{name}{where}"):
+        csa.read_table(CASES / "tables_nonfinite" / name)
+
+
 def test_density_outside_table_fails(devices):
     with pytest.raises(csa.SizingError, match="outside"):
         devices["pfet"].op("tt", 27, 0.5, 10, 500)
@@ -137,6 +144,24 @@ def test_headroom_edges(devices):
     assert not csa.headroom_ok(csa.Plan(tail_min_v=least + 0.001), window)
 
 
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_non_finite_headroom_point_fails(bad):
+    window = {"tt,27": 0.40, "ss,-40": bad, "ff,85": 0.45}
+    assert not csa.headroom_ok(csa.Plan(), window)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_low_headroom_point_fails_in_either_order(order):
+    points = [("tt,27", 0.40), ("ss,-40", 0.249)][::order]
+    assert not csa.headroom_ok(csa.Plan(), dict(points))
+    assert csa.headroom_ok(csa.Plan(tail_min_v=0.249), dict(points))
+
+
+def test_empty_headroom_window_fails():
+    with pytest.raises(csa.SizingError, match="no points"):
+        csa.headroom_ok(csa.Plan(), {})
+
+
 def test_candidate_past_headroom_is_refused(devices):
     window = csa.headroom(csa.Plan(), devices["pfet"], 280.0, 0.35, 55.0)
     plan = csa.Plan(tail_min_v=min(window.values()) + 0.001)
@@ -146,6 +171,29 @@ def test_candidate_past_headroom_is_refused(devices):
 def test_slow_cold_is_the_tightest_point(devices):
     window = csa.headroom(csa.Plan(), devices["pfet"], 280.0, 0.35, 55.0)
     assert min(window, key=window.get).startswith("ss")
+
+
+def least_current(devices, w_um):
+    """Drain current whose -40 C density is the table's least density."""
+    least = min(r["id_ua_per_um"] for r in devices["pfet"].dc)
+    return least * w_um / csa.current_scale(csa.Plan(), -40)
+
+
+def test_candidate_just_inside_the_table_is_kept(devices):
+    current = least_current(devices, 800.0) * 1.01
+    kept = csa.search(csa.Plan(), devices, [800.0], [0.5], [current], log=lambda *_: None)
+    assert [c.id_ua for c in kept] == [current]
+
+
+def test_candidate_outside_the_table_fails(devices):
+    current = least_current(devices, 800.0) * 0.99
+    with pytest.raises(csa.SizingError, match="candidate W = 800.0 um.*outside the table"):
+        csa.search(csa.Plan(), devices, [800.0], [0.5], [current], log=lambda *_: None)
+
+
+def test_candidate_at_a_length_without_rows_fails(devices):
+    with pytest.raises(csa.SizingError, match="candidate W = 280.0 um.*L = 0.3 um"):
+        csa.search(csa.Plan(), devices, [280.0], [0.3], [55.0], log=lambda *_: None)
 
 
 @pytest.mark.parametrize("order", [1, -1])

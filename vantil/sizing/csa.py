@@ -72,9 +72,13 @@ def read_table(path):
     rows = []
     for number, row in enumerate(csv.DictReader(lines[1:]), start=3):
         try:
-            rows.append({k: (v if k == "process" else float(v)) for k, v in row.items()})
+            values = {k: (v if k == "process" else float(v)) for k, v in row.items()}
         except (TypeError, ValueError) as error:
             raise SizingError(f"{path}:{number}: unreadable value ({error})") from error
+        for key, value in values.items():
+            if key != "process" and not math.isfinite(value):
+                raise SizingError(f"{path}:{number}: {key} is {row[key]}, not a finite number")
+        rows.append(values)
     if not rows:
         raise SizingError(f"{path} holds no rows")
     return rows
@@ -174,7 +178,10 @@ def headroom(plan, pfet, w_um, l_um, id_ua):
 
 
 def headroom_ok(plan, window):
-    return min(window.values()) >= plan.tail_min_v
+    """Every point is a finite voltage of at least the tail minimum."""
+    if not window:
+        raise SizingError("the headroom window holds no points")
+    return all(math.isfinite(v) and v >= plan.tail_min_v for v in window.values())
 
 
 def noise_terms(plan, devices, w_um, l_um, id_ua, temp):
@@ -242,7 +249,10 @@ def pick(candidates):
 
 
 def search(plan, devices, widths, lengths, currents, log=print):
-    """Every candidate that meets the budget and the headroom, with its 27 C ENC."""
+    """Every candidate that meets the budget and the headroom, with its 27 C ENC.
+
+    Every candidate within the budget must lie inside the tables.
+    """
     kept = []
     for l_um in lengths:
         for id_ua in currents:
@@ -251,11 +261,12 @@ def search(plan, devices, widths, lengths, currents, log=print):
             for w_um in widths:
                 try:
                     window = headroom(plan, devices["pfet"], w_um, l_um, id_ua)
-                except SizingError:
-                    continue
-                if not headroom_ok(plan, window):
-                    continue
-                terms, _ = noise_terms(plan, devices, w_um, l_um, id_ua, 27)
+                    if not headroom_ok(plan, window):
+                        continue
+                    terms, _ = noise_terms(plan, devices, w_um, l_um, id_ua, 27)
+                except SizingError as error:
+                    raise SizingError(f"candidate W = {w_um} um, L = {l_um} um, "
+                                      f"ID = {id_ua} uA: {error}") from error
                 kept.append(Candidate(w_um, l_um, id_ua, terms["total"], terms))
         log(f"size: L = {l_um} um, {len(kept)} candidates kept so far")
     return kept
