@@ -196,6 +196,44 @@ def test_candidate_at_a_length_without_rows_fails(devices):
         csa.search(csa.Plan(), devices, [280.0], [0.3], [55.0], log=lambda *_: None)
 
 
+# Pair widths that diff_pair can draw
+
+@pytest.mark.parametrize("w_um, per_row", [(40.0, 2), (280.0, 14), (800.0, 40)])
+def test_drawable_width(w_um, per_row):
+    assert csa.pair_fingers(w_um) == per_row
+
+
+@pytest.mark.parametrize("w_um, finger_w_um, reason", [
+    (260.0, 10.0, "13 fingers per row"),
+    (250.0, 10.0, "not a whole number"),
+    (20.0, 10.0, "1 fingers per row"),
+    (4 * 0.415, 0.415, "below rule difftap.2"),
+    (4 * 0.4225, 0.4225, "off the 5 nm grid"),
+    (float("nan"), 10.0, "not a number"),
+])
+def test_undrawable_width_fails(w_um, finger_w_um, reason):
+    with pytest.raises(csa.SizingError, match=reason):
+        csa.pair_fingers(w_um, finger_w_um)
+
+
+def test_narrowest_finger_is_drawable():
+    assert csa.pair_fingers(4 * 0.42, 0.42) == 2
+
+
+def test_search_refuses_an_undrawable_width(devices):
+    with pytest.raises(csa.SizingError, match="13 fingers per row"):
+        csa.search(csa.Plan(), devices, [280.0, 260.0], [0.35], [55.0], log=lambda *_: None)
+
+
+def test_recorded_pair_is_drawn_as_stated():
+    pair = json.loads((ROOT / "design" / "csa_sizing.json").read_text())["input_pair"]
+    per_row = pair["fingers_per_row"]
+    assert per_row >= 2 and per_row % 2 == 0
+    assert pair["rows"] * per_row * pair["finger_w_um"] == pair["w_um"]
+    assert pair["fingers_per_device"] == 2 * per_row
+    assert pair["fingers_per_pair"] == 4 * per_row
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_pick_takes_least_enc(order):
     candidates = [csa.Candidate(100, 0.5, 40, 130.0), csa.Candidate(200, 0.5, 40, 120.0)][::order]

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..rules import FET_WIDTH, GRID
 from .enc import K_B, Q_E, enc_electrons
 from .tables import HEADER, OUT as TABLES
 
@@ -17,6 +18,7 @@ GENERATOR = "vantil/sizing/csa.py (python -m vantil size); do not edit"
 TEMPERATURES = (-40, 27, 85)
 PROCESSES = ("tt", "ss", "ff")
 T0 = 27.0
+FINGER_W_UM = 10.0
 
 
 class SizingError(RuntimeError):
@@ -184,6 +186,31 @@ def headroom_ok(plan, window):
     return all(math.isfinite(v) and v >= plan.tail_min_v for v in window.values())
 
 
+def pair_fingers(w_um, finger_w_um=FINGER_W_UM):
+    """Fingers in each row of each device when diff_pair draws a device of total width w_um.
+
+    diff_pair draws two rows, ABBA over BAAB, so a device is 2 x fingers x the
+    finger width, with an even finger count of at least 2.
+    """
+    if not (math.isfinite(w_um) and math.isfinite(finger_w_um)):
+        raise SizingError(f"pair width {w_um} um or finger width {finger_w_um} um is not a number")
+    finger_nm = finger_w_um * 1000
+    if round(finger_nm) < FET_WIDTH.value:
+        raise SizingError(f"finger width {finger_w_um} um is below rule {FET_WIDTH.name} "
+                          f"({FET_WIDTH.value} nm)")
+    if abs(finger_nm - round(finger_nm)) > 1e-6 or round(finger_nm) % GRID:
+        raise SizingError(f"finger width {finger_w_um} um is off the {GRID} nm grid")
+    per_row = w_um / (2 * finger_w_um)
+    if abs(per_row - round(per_row)) > 1e-9:
+        raise SizingError(f"W = {w_um} um is not a whole number of {finger_w_um} um fingers "
+                          f"in two rows")
+    per_row = round(per_row)
+    if per_row < 2 or per_row % 2:
+        raise SizingError(f"W = {w_um} um needs {per_row} fingers per row, and diff_pair "
+                          f"draws an even count of at least 2")
+    return per_row
+
+
 def noise_terms(plan, devices, w_um, l_um, id_ua, temp):
     """ENC of each noise source alone, in electrons, at temp (27 or 85 C)."""
     pfet, nfet = devices["pfet"], devices["nfet"]
@@ -251,8 +278,11 @@ def pick(candidates):
 def search(plan, devices, widths, lengths, currents, log=print):
     """Every candidate that meets the budget and the headroom, with its 27 C ENC.
 
-    Every candidate within the budget must lie inside the tables.
+    Every width must be one that diff_pair can draw, and every candidate within
+    the budget must lie inside the tables.
     """
+    for w_um in widths:
+        pair_fingers(w_um)
     kept = []
     for l_um in lengths:
         for id_ua in currents:
@@ -272,17 +302,25 @@ def search(plan, devices, widths, lengths, currents, log=print):
     return kept
 
 
+def pair_record(best):
+    """The chosen device in diff_pair's terms: two rows, fingers per row per device."""
+    per_row = pair_fingers(best.w_um)
+    return {"w_um": best.w_um, "l_um": best.l_um, "id_ua": best.id_ua,
+            "finger_w_um": FINGER_W_UM, "rows": 2, "fingers_per_row": per_row,
+            "fingers_per_device": 2 * per_row, "fingers_per_pair": 4 * per_row,
+            "w_per_pair_um": 2 * best.w_um}
+
+
 def size(plan=Plan(), folder=TABLES, log=print):
     devices = load_devices(folder)
-    widths = [float(w) for w in range(40, 801, 20)]
+    widths = [float(w) for w in range(40, 801, 40)]
     lengths = sorted({r["l_um"] for r in devices["pfet"].noise})
     currents = [float(i) for i in range(10, 81, 5)]
     best = pick(search(plan, devices, widths, lengths, currents, log))
     log(f"size: W = {best.w_um} um, L = {best.l_um} um, ID = {best.id_ua} uA, "
         f"ENC {best.enc_e:.1f} e- at 27 C")
     result = {"generator": GENERATOR, "plan": asdict(plan),
-              "input_pair": {"w_um": best.w_um, "l_um": best.l_um, "id_ua": best.id_ua,
-                             "finger_w_um": 10.0, "fingers": int(best.w_um // 10)},
+              "input_pair": pair_record(best),
               "enc_e": {}, "operating_point": {}, "current_ua": {}}
     for temp in (27, 85):
         terms, op = noise_terms(plan, devices, best.w_um, best.l_um, best.id_ua, temp)
