@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 from scipy.special import gamma
 
+from vantil.kit import KitError
 from vantil.sizing import csa
 from vantil.sizing.enc import (EULER, Q_E, enc_electrons, enc_flicker, enc_white_parallel,
                                enc_white_series)
@@ -120,6 +121,24 @@ def test_short_columns_fail(tmp_path):
 
 
 # Budget, headroom and choice
+
+def test_low_res_factor_comes_from_the_kit():
+    plan = csa.Plan()
+    print(f"low-resistance factor {plan.low_res_factor:.5f}")
+    assert plan.low_res_factor == pytest.approx(1 / 0.85, rel=1e-9)
+    assert csa.kit_low_res_factor() == plan.low_res_factor
+
+
+def test_low_res_factor_without_the_low_corner_fails():
+    with pytest.raises(KitError, match="parameters_res_low"):
+        csa.kit_low_res_factor(CASES / "kit_nokit")
+
+
+def test_plan_without_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(KitError):
+        csa.Plan()
+
 
 def test_current_budget_edges():
     plan = csa.Plan()

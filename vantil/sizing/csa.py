@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit import KitError
+from ..passives import kit_parameters
 from ..rules import FET_WIDTH, GRID
 from .enc import K_B, Q_E, enc_electrons
 from .tables import HEADER, OUT as TABLES
@@ -18,11 +20,25 @@ GENERATOR = "vantil/sizing/csa.py (python -m vantil size); do not edit"
 TEMPERATURES = (-40, 27, 85)
 PROCESSES = ("tt", "ss", "ff")
 T0 = 27.0
+SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
 FINGER_W_UM = 10.0
 
 
 class SizingError(RuntimeError):
     """A table that cannot be read, or a search with no candidate left."""
+
+
+def kit_low_res_factor(folder=None):
+    """Bias current at the kit's low-resistance corner over its nominal value."""
+    sheets = {}
+    for corner in ("nom", "low"):
+        values = kit_parameters("res", corner, folder)
+        if SHEET not in values:
+            raise KitError(f"parameter {SHEET} not found in the kit's {corner} resistor file")
+        sheets[corner] = values[SHEET]
+    if not all(math.isfinite(v) and v > 0 for v in sheets.values()):
+        raise KitError(f"{SHEET} must be a positive number at both corners, got {sheets}")
+    return sheets["nom"] / sheets["low"]
 
 
 @dataclass(frozen=True)
@@ -37,7 +53,7 @@ class Plan:
     tail_min_v: float = 0.25
     current_limit_ua: float = 250.0
     res_tc_per_k: float = -2.47e-3    # res_xhigh_po, sets the bias current's drift
-    low_res_factor: float = 1.15      # low-resistance corner on top of 85 C
+    low_res_factor: float = field(default_factory=kit_low_res_factor)   # from the kit
     fold_ua: float = 8.0              # each folded branch
     bias_ua: float = 20.0
     misc_ua: float = 4.0              # VREF, level shift and reset
@@ -311,7 +327,9 @@ def pair_record(best):
             "w_per_pair_um": 2 * best.w_um}
 
 
-def size(plan=Plan(), folder=TABLES, log=print):
+def size(plan=None, folder=TABLES, log=print):
+    if plan is None:
+        plan = Plan()
     devices = load_devices(folder)
     widths = [float(w) for w in range(40, 801, 40)]
     lengths = sorted({r["l_um"] for r in devices["pfet"].noise})
@@ -353,7 +371,7 @@ def size(plan=Plan(), folder=TABLES, log=print):
 def main(argv):
     try:
         result = size()
-    except SizingError as error:
+    except (SizingError, KitError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
     RESULT.parent.mkdir(parents=True, exist_ok=True)
