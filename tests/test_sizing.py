@@ -265,6 +265,20 @@ def test_pick_breaks_tie_on_current(order):
     assert csa.pick(candidates).id_ua == 30
 
 
+# Noise terms
+
+def test_sinks_and_load_keep_their_27_c_width(devices):
+    plan = csa.Plan()
+    _, cold = csa.noise_terms(plan, devices, 250.0, 0.5, 50.0, 27)
+    _, hot = csa.noise_terms(plan, devices, 250.0, 0.5, 50.0, 85)
+    scale = csa.current_scale(plan, 85)
+    assert cold["sink_w_um"] == hot["sink_w_um"] == 58.0
+    assert cold["load_w_um"] == hot["load_w_um"] == 16.0
+    assert hot["sink_ua_per_um"] == pytest.approx(scale * plan.sink_density_ua_um)
+    assert hot["load_ua_per_um"] == pytest.approx(scale * plan.load_density_ua_um)
+    assert hot["sink_ohm"] == pytest.approx(cold["sink_ohm"] * (1 + plan.res_tc_per_k * 58))
+
+
 # Hand calculation at W = 250 um, L = 0.5 um, ID = 50 uA (0.2 uA/um, a table row), 27 C
 
 def table_row(name, **match):

@@ -238,19 +238,22 @@ def noise_terms(plan, devices, w_um, l_um, id_ua, temp):
     pair = pfet.spectrum(temp, l_um, w_um, i_pair)
 
     # Degenerated sinks: each carries its pair half and its folded branch
-    i_sink = (id_ua + plan.fold_ua) * scale
-    w_sink = i_sink / plan.sink_density_ua_um
+    # The sink and its resistor are drawn once, for the 27 C current. Their
+    # density and the resistor's value follow the temperature.
+    i_sink_27 = id_ua + plan.fold_ua
+    w_sink = i_sink_27 / plan.sink_density_ua_um
+    i_sink = i_sink_27 * scale
     gm_sink = nfet.gm(temp, plan.sink_l_um, w_sink, i_sink)
     sink = nfet.spectrum(temp, plan.sink_l_um, w_sink, i_sink)
-    r_sink = plan.sink_drop_v / (i_sink * 1e-6)
+    r_sink = plan.sink_drop_v / (i_sink_27 * 1e-6) * (1 + plan.res_tc_per_k * (temp - T0))
 
     def sinks(f):
         current = (gm_sink ** 2 * sink(f) + gm_sink ** 2 * kt4 * r_sink) / (1 + gm_sink * r_sink) ** 2
         return 2 * current / gm1 ** 2
 
-    # Load mirror of the folded branches
+    # Load mirror of the folded branches, drawn for 27 C
+    w_load = plan.fold_ua / plan.load_density_ua_um
     i_load = plan.fold_ua * scale
-    w_load = i_load / plan.load_density_ua_um
     gm_load = pfet.gm(temp, plan.load_l_um, w_load, i_load)
     load = pfet.spectrum(temp, plan.load_l_um, w_load, i_load)
 
@@ -280,7 +283,8 @@ def noise_terms(plan, devices, w_um, l_um, id_ua, temp):
         tau, c_total, parallel=2 * Q_E * plan.leak_a,
         series=lambda f: 2 * pair(f) + sinks(f) + loads(f) + reference(f))
     op = {"gm_s": gm1, "cgg_f": cgg, "c_total_f": c_total, "id_ua": i_pair,
-          "sink_ohm": r_sink, "vref_v": vref(plan, temp)}
+          "sink_w_um": w_sink, "sink_ua_per_um": i_sink / w_sink, "sink_ohm": r_sink,
+          "load_w_um": w_load, "load_ua_per_um": i_load / w_load, "vref_v": vref(plan, temp)}
     return terms, op
 
 
