@@ -6,11 +6,12 @@ import math
 from pathlib import Path
 
 import pytest
+from scipy.integrate import quad
 from scipy.special import gamma
 
 from vantil.kit import KitError
 from vantil.sizing import csa
-from vantil.sizing.enc import (EULER, Q_E, enc_electrons, enc_flicker, enc_white_parallel,
+from vantil.sizing.enc import (EULER, K_B, Q_E, enc_electrons, enc_flicker, enc_white_parallel,
                                enc_white_series)
 from vantil.sizing.tables import TableError, dc_deck, read_columns, run_ngspice
 
@@ -279,7 +280,8 @@ def test_sinks_and_load_keep_their_27_c_width(devices):
     assert hot["sink_ohm"] == pytest.approx(cold["sink_ohm"] * (1 + plan.res_tc_per_k * 58))
 
 
-# Hand calculation at W = 250 um, L = 0.5 um, ID = 50 uA (0.2 uA/um, a table row), 27 C
+# Hand values at 250/0.5 um and 50 uA, 27 C, where the pair (0.2 uA/um), the sinks
+# (1 uA/um) and the load (0.5 uA/um) sit exactly on table rows
 
 def table_row(name, **match):
     lines = (TABLES / name).read_text().splitlines()[1:]
@@ -305,6 +307,89 @@ def test_hand_enc_of_input_pair_and_reset(devices):
     for name, value in hand.items():
         print(f"{name}: code {terms[name]:.1f} e-, hand {value:.1f} e-")
         assert terms[name] == pytest.approx(value, rel=0.05)
+
+
+def white_and_flicker(row, scale):
+    """A / f^alpha through the 10 Hz and 1 kHz points, and the white rest at 10 MHz."""
+    low, high = (row[f"en_{f}"] ** 2 * scale for f in ("10", "1000"))
+    alpha = math.log10(low / high) / 2
+    coefficient = high * 1000 ** alpha
+    white = row["en_1e+07"] ** 2 * scale - coefficient / 1e7 ** alpha
+    return white, coefficient, alpha
+
+
+def hand_white(density, c_total):
+    return math.sqrt(EULER ** 2 / 8 * density * c_total ** 2 / TAU) / Q_E
+
+
+def hand_flicker(coefficient, alpha, c_total):
+    s = 3 - alpha
+    return math.sqrt(EULER ** 2 * c_total ** 2 * coefficient * (2 * math.pi * TAU) ** (alpha - 1)
+                     * 0.5 * gamma(s / 2) * gamma(2 - s / 2)) / Q_E
+
+
+def hand_enc():
+    """ENC of the sinks, the load and the VREF filter at 250/0.5 um, 50 uA, 27 C."""
+    plan = csa.Plan()
+    kt4 = 4 * K_B * 300.15
+    pair = table_row("pfet_01v8_noise.csv", temp_c=27, l_um=0.5, id_ua_per_um=0.2)
+    gm1 = pair["gm_s"] * 250 / 10
+    c_total = plan.c_det_f + plan.c_f_f + plan.c_wiring_f + pair["cgg_f"] * 250 / 10
+
+    # Sinks of 58 uA at 1 uA/um, 58 um wide, with 0.25 V across Rs
+    sink = table_row("nfet_01v8_noise.csv", temp_c=27, l_um=2.0, id_ua_per_um=1.0)
+    gm = sink["gm_s"] * 58 / 10
+    rs = 0.25 / 58e-6
+    white, coefficient, alpha = white_and_flicker(sink, 10 / 58)
+    gain = 2 * gm ** 2 / (1 + gm * rs) ** 2 / gm1 ** 2
+    sinks = math.hypot(hand_white(gain * (white + kt4 * rs), c_total),
+                       hand_flicker(gain * coefficient, alpha, c_total))
+
+    # Load of 8 uA at 0.5 uA/um, 16 um wide
+    load = table_row("pfet_01v8_noise.csv", temp_c=27, l_um=2.0, id_ua_per_um=0.5)
+    gm = load["gm_s"] * 16 / 10
+    white, coefficient, alpha = white_and_flicker(load, 10 / 16)
+    gain = 2 * gm ** 2 / gm1 ** 2
+    loads = math.hypot(hand_white(gain * white, c_total),
+                       hand_flicker(gain * coefficient, alpha, c_total))
+
+    # VREF of 0.5 V / 2 uA and 150 Mohm through 8 pF: white ENC times a / (1 + a)
+    a = 2 * math.pi * TAU / (2 * math.pi * 150e6 * 8e-12)
+    reference = hand_white(kt4 * (0.5 / 2e-6 + 150e6), c_total) * a / (1 + a)
+    return {"degenerated sinks": sinks, "load mirror": loads, "VREF and its filter": reference}
+
+
+@pytest.fixture(scope="module")
+def hand_and_code(devices):
+    terms, _ = csa.noise_terms(csa.Plan(), devices, 250.0, 0.5, 50.0, 27)
+    return hand_enc(), terms
+
+
+@pytest.mark.parametrize("a", [1e-3, 0.3, 1.0, 10.0])
+def test_single_pole_white_closed_form(a):
+    # |H|^2 of CR-RC against 1 / (1 + (x/a)^2): (a / (1 + a))^2 of the white integral
+    def weighted(x):
+        return x * x / (1 + x * x) ** 2 / (1 + (x / a) ** 2)
+
+    below, _ = quad(weighted, 0, 1, points=[min(a, 0.5)], epsabs=0, epsrel=1e-10, limit=200)
+    above, _ = quad(weighted, 1, math.inf, epsabs=0, epsrel=1e-10, limit=200)
+    integral = below + above
+    assert integral == pytest.approx(math.pi / 4 * (a / (1 + a)) ** 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["degenerated sinks", "load mirror", "VREF and its filter"])
+def test_hand_enc_of_sinks_load_and_vref(hand_and_code, name):
+    hand, code = hand_and_code
+    print(f"{name}: code {code[name]:.2f} e-, hand {hand[name]:.2f} e-")
+    assert code[name] == pytest.approx(hand[name], rel=0.05)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2 ** -0.5, 2 ** 0.5, 2.0])
+@pytest.mark.parametrize("name", ["degenerated sinks", "load mirror", "VREF and its filter"])
+def test_hand_check_catches_a_factor_of_two(hand_and_code, name, factor):
+    # A factor of 2 in ENC, or in the density (root 2 in ENC), must fall outside 5 %
+    hand, code = hand_and_code
+    assert factor * code[name] != pytest.approx(hand[name], rel=0.05)
 
 
 def test_sizing_result_is_reproduced():
