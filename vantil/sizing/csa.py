@@ -338,7 +338,8 @@ def size(plan=None, folder=TABLES, log=print):
     widths = [float(w) for w in range(40, 801, 40)]
     lengths = sorted({r["l_um"] for r in devices["pfet"].noise})
     currents = [float(i) for i in range(10, 81, 5)]
-    best = pick(search(plan, devices, widths, lengths, currents, log))
+    kept = search(plan, devices, widths, lengths, currents, log)
+    best = pick(kept)
     log(f"size: W = {best.w_um} um, L = {best.l_um} um, ID = {best.id_ua} uA, "
         f"ENC {best.enc_e:.1f} e- at 27 C")
     result = {"generator": GENERATOR, "plan": asdict(plan),
@@ -358,6 +359,15 @@ def size(plan=None, folder=TABLES, log=print):
             "total": round(supply_ua(plan, best.id_ua) * scale, 2)}
     window = headroom(plan, devices["pfet"], best.w_um, best.l_um, best.id_ua)
     result["tail_headroom_v"] = {k: round(v, 4) for k, v in window.items()}
+
+    # Record the best of each length, which shows why the pick has its length
+    result["best_by_length"] = {}
+    for l_um in lengths:
+        choice = pick([c for c in kept if c.l_um == l_um])
+        result["best_by_length"][f"{l_um:g}"] = {
+            "w_um": choice.w_um, "id_ua": choice.id_ua, "enc_e": round(choice.enc_e, 2),
+            "input pair, white": round(choice.terms["input pair, white"], 2),
+            "input pair, 1/f": round(choice.terms["input pair, 1/f"], 2)}
 
     # Record the "input width quartered" fault's ENC, which the ENC row cannot catch
     quarter = {}
