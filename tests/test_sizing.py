@@ -6,10 +6,12 @@ import math
 from pathlib import Path
 
 import pytest
+from scipy.integrate import quad
 from scipy.special import gamma
 
+from vantil.kit import KitError
 from vantil.sizing import csa
-from vantil.sizing.enc import (EULER, Q_E, enc_electrons, enc_flicker, enc_white_parallel,
+from vantil.sizing.enc import (EULER, K_B, Q_E, enc_electrons, enc_flicker, enc_white_parallel,
                                enc_white_series)
 from vantil.sizing.tables import TableError, dc_deck, read_columns, run_ngspice
 
@@ -84,9 +86,22 @@ def test_table_without_generator_line_fails():
         csa.read_table(CASES / "tables_unsigned" / "pfet_01v8_dc.csv")
 
 
+@pytest.mark.parametrize("name, where", [("pfet_01v8_dc.csv", ":4: gm_s is nan"),
+                                         ("nfet_01v8_dc.csv", ":3: vgs_v is inf")])
+def test_table_with_non_finite_value_fails(name, where):
+    with pytest.raises(csa.SizingError, match=f"{name}{where}"):
+        csa.read_table(CASES / "tables_nonfinite" / name)
+
+
 def test_density_outside_table_fails(devices):
     with pytest.raises(csa.SizingError, match="outside"):
         devices["pfet"].op("tt", 27, 0.5, 10, 500)
+
+
+def test_tables_hold_the_input_pair_lengths(devices):
+    for table in (devices["pfet"].dc, devices["pfet"].noise):
+        assert {r["l_um"] for r in table} == {0.15, 0.25, 0.35, 0.5, 1.0, 2.0}
+    assert min(r["id_ua_per_um"] for r in devices["pfet"].dc) == 0.005
 
 
 def test_dc_deck_uses_each_length():
@@ -107,6 +122,24 @@ def test_short_columns_fail(tmp_path):
 
 
 # Budget, headroom and choice
+
+def test_low_res_factor_comes_from_the_kit():
+    plan = csa.Plan()
+    print(f"low-resistance factor {plan.low_res_factor:.5f}")
+    assert plan.low_res_factor == pytest.approx(1 / 0.85, rel=1e-9)
+    assert csa.kit_low_res_factor() == plan.low_res_factor
+
+
+def test_low_res_factor_without_the_low_corner_fails():
+    with pytest.raises(KitError, match="parameters_res_low"):
+        csa.kit_low_res_factor(CASES / "kit_nokit")
+
+
+def test_plan_without_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(KitError):
+        csa.Plan()
+
 
 def test_current_budget_edges():
     plan = csa.Plan()
@@ -131,6 +164,24 @@ def test_headroom_edges(devices):
     assert not csa.headroom_ok(csa.Plan(tail_min_v=least + 0.001), window)
 
 
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_non_finite_headroom_point_fails(bad):
+    window = {"tt,27": 0.40, "ss,-40": bad, "ff,85": 0.45}
+    assert not csa.headroom_ok(csa.Plan(), window)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_one_low_headroom_point_fails_in_either_order(order):
+    points = [("tt,27", 0.40), ("ss,-40", 0.249)][::order]
+    assert not csa.headroom_ok(csa.Plan(), dict(points))
+    assert csa.headroom_ok(csa.Plan(tail_min_v=0.249), dict(points))
+
+
+def test_empty_headroom_window_fails():
+    with pytest.raises(csa.SizingError, match="no points"):
+        csa.headroom_ok(csa.Plan(), {})
+
+
 def test_candidate_past_headroom_is_refused(devices):
     window = csa.headroom(csa.Plan(), devices["pfet"], 280.0, 0.35, 55.0)
     plan = csa.Plan(tail_min_v=min(window.values()) + 0.001)
@@ -140,6 +191,67 @@ def test_candidate_past_headroom_is_refused(devices):
 def test_slow_cold_is_the_tightest_point(devices):
     window = csa.headroom(csa.Plan(), devices["pfet"], 280.0, 0.35, 55.0)
     assert min(window, key=window.get).startswith("ss")
+
+
+def least_current(devices, w_um):
+    """Drain current whose -40 C density is the table's least density."""
+    least = min(r["id_ua_per_um"] for r in devices["pfet"].dc)
+    return least * w_um / csa.current_scale(csa.Plan(), -40)
+
+
+def test_candidate_just_inside_the_table_is_kept(devices):
+    current = least_current(devices, 800.0) * 1.01
+    kept = csa.search(csa.Plan(), devices, [800.0], [0.5], [current], log=lambda *_: None)
+    assert [c.id_ua for c in kept] == [current]
+
+
+def test_candidate_outside_the_table_fails(devices):
+    current = least_current(devices, 800.0) * 0.99
+    with pytest.raises(csa.SizingError, match="candidate W = 800.0 um.*outside the table"):
+        csa.search(csa.Plan(), devices, [800.0], [0.5], [current], log=lambda *_: None)
+
+
+def test_candidate_at_a_length_without_rows_fails(devices):
+    with pytest.raises(csa.SizingError, match="candidate W = 280.0 um.*L = 0.3 um"):
+        csa.search(csa.Plan(), devices, [280.0], [0.3], [55.0], log=lambda *_: None)
+
+
+# Pair widths that diff_pair can draw
+
+@pytest.mark.parametrize("w_um, per_row", [(40.0, 2), (280.0, 14), (800.0, 40)])
+def test_drawable_width(w_um, per_row):
+    assert csa.pair_fingers(w_um) == per_row
+
+
+@pytest.mark.parametrize("w_um, finger_w_um, reason", [
+    (260.0, 10.0, "13 fingers per row"),
+    (250.0, 10.0, "not a whole number"),
+    (20.0, 10.0, "1 fingers per row"),
+    (4 * 0.415, 0.415, "below rule difftap.2"),
+    (4 * 0.4225, 0.4225, "off the 5 nm grid"),
+    (float("nan"), 10.0, "not a number"),
+])
+def test_undrawable_width_fails(w_um, finger_w_um, reason):
+    with pytest.raises(csa.SizingError, match=reason):
+        csa.pair_fingers(w_um, finger_w_um)
+
+
+def test_narrowest_finger_is_drawable():
+    assert csa.pair_fingers(4 * 0.42, 0.42) == 2
+
+
+def test_search_refuses_an_undrawable_width(devices):
+    with pytest.raises(csa.SizingError, match="13 fingers per row"):
+        csa.search(csa.Plan(), devices, [280.0, 260.0], [0.35], [55.0], log=lambda *_: None)
+
+
+def test_recorded_pair_is_drawn_as_stated():
+    pair = json.loads((ROOT / "design" / "csa_sizing.json").read_text())["input_pair"]
+    per_row = pair["fingers_per_row"]
+    assert per_row >= 2 and per_row % 2 == 0
+    assert pair["rows"] * per_row * pair["finger_w_um"] == pair["w_um"]
+    assert pair["fingers_per_device"] == 2 * per_row
+    assert pair["fingers_per_pair"] == 4 * per_row
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -154,7 +266,22 @@ def test_pick_breaks_tie_on_current(order):
     assert csa.pick(candidates).id_ua == 30
 
 
-# Hand calculation at W = 250 um, L = 0.5 um, ID = 50 uA (0.2 uA/um, a table row), 27 C
+# Noise terms
+
+def test_sinks_and_load_keep_their_27_c_width(devices):
+    plan = csa.Plan()
+    _, cold = csa.noise_terms(plan, devices, 250.0, 0.5, 50.0, 27)
+    _, hot = csa.noise_terms(plan, devices, 250.0, 0.5, 50.0, 85)
+    scale = csa.current_scale(plan, 85)
+    assert cold["sink_w_um"] == hot["sink_w_um"] == 58.0
+    assert cold["load_w_um"] == hot["load_w_um"] == 16.0
+    assert hot["sink_ua_per_um"] == pytest.approx(scale * plan.sink_density_ua_um)
+    assert hot["load_ua_per_um"] == pytest.approx(scale * plan.load_density_ua_um)
+    assert hot["sink_ohm"] == pytest.approx(cold["sink_ohm"] * (1 + plan.res_tc_per_k * 58))
+
+
+# Hand values at 250/0.5 um and 50 uA, 27 C, where the pair (0.2 uA/um), the sinks
+# (1 uA/um) and the load (0.5 uA/um) sit exactly on table rows
 
 def table_row(name, **match):
     lines = (TABLES / name).read_text().splitlines()[1:]
@@ -180,6 +307,89 @@ def test_hand_enc_of_input_pair_and_reset(devices):
     for name, value in hand.items():
         print(f"{name}: code {terms[name]:.1f} e-, hand {value:.1f} e-")
         assert terms[name] == pytest.approx(value, rel=0.05)
+
+
+def white_and_flicker(row, scale):
+    """A / f^alpha through the 10 Hz and 1 kHz points, and the white rest at 10 MHz."""
+    low, high = (row[f"en_{f}"] ** 2 * scale for f in ("10", "1000"))
+    alpha = math.log10(low / high) / 2
+    coefficient = high * 1000 ** alpha
+    white = row["en_1e+07"] ** 2 * scale - coefficient / 1e7 ** alpha
+    return white, coefficient, alpha
+
+
+def hand_white(density, c_total):
+    return math.sqrt(EULER ** 2 / 8 * density * c_total ** 2 / TAU) / Q_E
+
+
+def hand_flicker(coefficient, alpha, c_total):
+    s = 3 - alpha
+    return math.sqrt(EULER ** 2 * c_total ** 2 * coefficient * (2 * math.pi * TAU) ** (alpha - 1)
+                     * 0.5 * gamma(s / 2) * gamma(2 - s / 2)) / Q_E
+
+
+def hand_enc():
+    """ENC of the sinks, the load and the VREF filter at 250/0.5 um, 50 uA, 27 C."""
+    plan = csa.Plan()
+    kt4 = 4 * K_B * 300.15
+    pair = table_row("pfet_01v8_noise.csv", temp_c=27, l_um=0.5, id_ua_per_um=0.2)
+    gm1 = pair["gm_s"] * 250 / 10
+    c_total = plan.c_det_f + plan.c_f_f + plan.c_wiring_f + pair["cgg_f"] * 250 / 10
+
+    # Sinks of 58 uA at 1 uA/um, 58 um wide, with 0.25 V across Rs
+    sink = table_row("nfet_01v8_noise.csv", temp_c=27, l_um=2.0, id_ua_per_um=1.0)
+    gm = sink["gm_s"] * 58 / 10
+    rs = 0.25 / 58e-6
+    white, coefficient, alpha = white_and_flicker(sink, 10 / 58)
+    gain = 2 * gm ** 2 / (1 + gm * rs) ** 2 / gm1 ** 2
+    sinks = math.hypot(hand_white(gain * (white + kt4 * rs), c_total),
+                       hand_flicker(gain * coefficient, alpha, c_total))
+
+    # Load of 8 uA at 0.5 uA/um, 16 um wide
+    load = table_row("pfet_01v8_noise.csv", temp_c=27, l_um=2.0, id_ua_per_um=0.5)
+    gm = load["gm_s"] * 16 / 10
+    white, coefficient, alpha = white_and_flicker(load, 10 / 16)
+    gain = 2 * gm ** 2 / gm1 ** 2
+    loads = math.hypot(hand_white(gain * white, c_total),
+                       hand_flicker(gain * coefficient, alpha, c_total))
+
+    # VREF of 0.5 V / 2 uA and 150 Mohm through 8 pF: white ENC times a / (1 + a)
+    a = 2 * math.pi * TAU / (2 * math.pi * 150e6 * 8e-12)
+    reference = hand_white(kt4 * (0.5 / 2e-6 + 150e6), c_total) * a / (1 + a)
+    return {"degenerated sinks": sinks, "load mirror": loads, "VREF and its filter": reference}
+
+
+@pytest.fixture(scope="module")
+def hand_and_code(devices):
+    terms, _ = csa.noise_terms(csa.Plan(), devices, 250.0, 0.5, 50.0, 27)
+    return hand_enc(), terms
+
+
+@pytest.mark.parametrize("a", [1e-3, 0.3, 1.0, 10.0])
+def test_single_pole_white_closed_form(a):
+    # |H|^2 of CR-RC against 1 / (1 + (x/a)^2): (a / (1 + a))^2 of the white integral
+    def weighted(x):
+        return x * x / (1 + x * x) ** 2 / (1 + (x / a) ** 2)
+
+    below, _ = quad(weighted, 0, 1, points=[min(a, 0.5)], epsabs=0, epsrel=1e-10, limit=200)
+    above, _ = quad(weighted, 1, math.inf, epsabs=0, epsrel=1e-10, limit=200)
+    integral = below + above
+    assert integral == pytest.approx(math.pi / 4 * (a / (1 + a)) ** 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["degenerated sinks", "load mirror", "VREF and its filter"])
+def test_hand_enc_of_sinks_load_and_vref(hand_and_code, name):
+    hand, code = hand_and_code
+    print(f"{name}: code {code[name]:.2f} e-, hand {hand[name]:.2f} e-")
+    assert code[name] == pytest.approx(hand[name], rel=0.05)
+
+
+@pytest.mark.parametrize("factor", [0.5, 2 ** -0.5, 2 ** 0.5, 2.0])
+@pytest.mark.parametrize("name", ["degenerated sinks", "load mirror", "VREF and its filter"])
+def test_hand_check_catches_a_factor_of_two(hand_and_code, name, factor):
+    # A factor of 2 in ENC, or in the density (root 2 in ENC), must fall outside 5 %
+    hand, code = hand_and_code
+    assert factor * code[name] != pytest.approx(hand[name], rel=0.05)
 
 
 def test_sizing_result_is_reproduced():

@@ -9,6 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+from ..kit import KitError
+from ..passives import kit_parameters
+from ..rules import FET_WIDTH, GRID
 from .enc import K_B, Q_E, enc_electrons
 from .tables import HEADER, OUT as TABLES
 
@@ -17,10 +20,25 @@ GENERATOR = "vantil/sizing/csa.py (python -m vantil size); do not edit"
 TEMPERATURES = (-40, 27, 85)
 PROCESSES = ("tt", "ss", "ff")
 T0 = 27.0
+SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
+FINGER_W_UM = 10.0
 
 
 class SizingError(RuntimeError):
     """A table that cannot be read, or a search with no candidate left."""
+
+
+def kit_low_res_factor(folder=None):
+    """Bias current at the kit's low-resistance corner over its nominal value."""
+    sheets = {}
+    for corner in ("nom", "low"):
+        values = kit_parameters("res", corner, folder)
+        if SHEET not in values:
+            raise KitError(f"parameter {SHEET} not found in the kit's {corner} resistor file")
+        sheets[corner] = values[SHEET]
+    if not all(math.isfinite(v) and v > 0 for v in sheets.values()):
+        raise KitError(f"{SHEET} must be a positive number at both corners, got {sheets}")
+    return sheets["nom"] / sheets["low"]
 
 
 @dataclass(frozen=True)
@@ -35,7 +53,7 @@ class Plan:
     tail_min_v: float = 0.25
     current_limit_ua: float = 250.0
     res_tc_per_k: float = -2.47e-3    # res_xhigh_po, sets the bias current's drift
-    low_res_factor: float = 1.15      # low-resistance corner on top of 85 C
+    low_res_factor: float = field(default_factory=kit_low_res_factor)   # from the kit
     fold_ua: float = 8.0              # each folded branch
     bias_ua: float = 20.0
     misc_ua: float = 4.0              # VREF, level shift and reset
@@ -72,9 +90,13 @@ def read_table(path):
     rows = []
     for number, row in enumerate(csv.DictReader(lines[1:]), start=3):
         try:
-            rows.append({k: (v if k == "process" else float(v)) for k, v in row.items()})
+            values = {k: (v if k == "process" else float(v)) for k, v in row.items()}
         except (TypeError, ValueError) as error:
             raise SizingError(f"{path}:{number}: unreadable value ({error})") from error
+        for key, value in values.items():
+            if key != "process" and not math.isfinite(value):
+                raise SizingError(f"{path}:{number}: {key} is {row[key]}, not a finite number")
+        rows.append(values)
     if not rows:
         raise SizingError(f"{path} holds no rows")
     return rows
@@ -174,7 +196,35 @@ def headroom(plan, pfet, w_um, l_um, id_ua):
 
 
 def headroom_ok(plan, window):
-    return min(window.values()) >= plan.tail_min_v
+    """Every point is a finite voltage of at least the tail minimum."""
+    if not window:
+        raise SizingError("the headroom window holds no points")
+    return all(math.isfinite(v) and v >= plan.tail_min_v for v in window.values())
+
+
+def pair_fingers(w_um, finger_w_um=FINGER_W_UM):
+    """Fingers in each row of each device when diff_pair draws a device of total width w_um.
+
+    diff_pair draws two rows, ABBA over BAAB, so a device is 2 x fingers x the
+    finger width, with an even finger count of at least 2.
+    """
+    if not (math.isfinite(w_um) and math.isfinite(finger_w_um)):
+        raise SizingError(f"pair width {w_um} um or finger width {finger_w_um} um is not a number")
+    finger_nm = finger_w_um * 1000
+    if round(finger_nm) < FET_WIDTH.value:
+        raise SizingError(f"finger width {finger_w_um} um is below rule {FET_WIDTH.name} "
+                          f"({FET_WIDTH.value} nm)")
+    if abs(finger_nm - round(finger_nm)) > 1e-6 or round(finger_nm) % GRID:
+        raise SizingError(f"finger width {finger_w_um} um is off the {GRID} nm grid")
+    per_row = w_um / (2 * finger_w_um)
+    if abs(per_row - round(per_row)) > 1e-9:
+        raise SizingError(f"W = {w_um} um is not a whole number of {finger_w_um} um fingers "
+                          f"in two rows")
+    per_row = round(per_row)
+    if per_row < 2 or per_row % 2:
+        raise SizingError(f"W = {w_um} um needs {per_row} fingers per row, and diff_pair "
+                          f"draws an even count of at least 2")
+    return per_row
 
 
 def noise_terms(plan, devices, w_um, l_um, id_ua, temp):
@@ -188,19 +238,22 @@ def noise_terms(plan, devices, w_um, l_um, id_ua, temp):
     pair = pfet.spectrum(temp, l_um, w_um, i_pair)
 
     # Degenerated sinks: each carries its pair half and its folded branch
-    i_sink = (id_ua + plan.fold_ua) * scale
-    w_sink = i_sink / plan.sink_density_ua_um
+    # The sink and its resistor are drawn once, for the 27 C current. Their
+    # density and the resistor's value follow the temperature.
+    i_sink_27 = id_ua + plan.fold_ua
+    w_sink = i_sink_27 / plan.sink_density_ua_um
+    i_sink = i_sink_27 * scale
     gm_sink = nfet.gm(temp, plan.sink_l_um, w_sink, i_sink)
     sink = nfet.spectrum(temp, plan.sink_l_um, w_sink, i_sink)
-    r_sink = plan.sink_drop_v / (i_sink * 1e-6)
+    r_sink = plan.sink_drop_v / (i_sink_27 * 1e-6) * (1 + plan.res_tc_per_k * (temp - T0))
 
     def sinks(f):
         current = (gm_sink ** 2 * sink(f) + gm_sink ** 2 * kt4 * r_sink) / (1 + gm_sink * r_sink) ** 2
         return 2 * current / gm1 ** 2
 
-    # Load mirror of the folded branches
+    # Load mirror of the folded branches, drawn for 27 C
+    w_load = plan.fold_ua / plan.load_density_ua_um
     i_load = plan.fold_ua * scale
-    w_load = i_load / plan.load_density_ua_um
     gm_load = pfet.gm(temp, plan.load_l_um, w_load, i_load)
     load = pfet.spectrum(temp, plan.load_l_um, w_load, i_load)
 
@@ -230,7 +283,8 @@ def noise_terms(plan, devices, w_um, l_um, id_ua, temp):
         tau, c_total, parallel=2 * Q_E * plan.leak_a,
         series=lambda f: 2 * pair(f) + sinks(f) + loads(f) + reference(f))
     op = {"gm_s": gm1, "cgg_f": cgg, "c_total_f": c_total, "id_ua": i_pair,
-          "sink_ohm": r_sink, "vref_v": vref(plan, temp)}
+          "sink_w_um": w_sink, "sink_ua_per_um": i_sink / w_sink, "sink_ohm": r_sink,
+          "load_w_um": w_load, "load_ua_per_um": i_load / w_load, "vref_v": vref(plan, temp)}
     return terms, op
 
 
@@ -242,7 +296,13 @@ def pick(candidates):
 
 
 def search(plan, devices, widths, lengths, currents, log=print):
-    """Every candidate that meets the budget and the headroom, with its 27 C ENC."""
+    """Every candidate that meets the budget and the headroom, with its 27 C ENC.
+
+    Every width must be one that diff_pair can draw, and every candidate within
+    the budget must lie inside the tables.
+    """
+    for w_um in widths:
+        pair_fingers(w_um)
     kept = []
     for l_um in lengths:
         for id_ua in currents:
@@ -251,27 +311,39 @@ def search(plan, devices, widths, lengths, currents, log=print):
             for w_um in widths:
                 try:
                     window = headroom(plan, devices["pfet"], w_um, l_um, id_ua)
-                except SizingError:
-                    continue
-                if not headroom_ok(plan, window):
-                    continue
-                terms, _ = noise_terms(plan, devices, w_um, l_um, id_ua, 27)
+                    if not headroom_ok(plan, window):
+                        continue
+                    terms, _ = noise_terms(plan, devices, w_um, l_um, id_ua, 27)
+                except SizingError as error:
+                    raise SizingError(f"candidate W = {w_um} um, L = {l_um} um, "
+                                      f"ID = {id_ua} uA: {error}") from error
                 kept.append(Candidate(w_um, l_um, id_ua, terms["total"], terms))
         log(f"size: L = {l_um} um, {len(kept)} candidates kept so far")
     return kept
 
 
-def size(plan=Plan(), folder=TABLES, log=print):
+def pair_record(best):
+    """The chosen device in diff_pair's terms: two rows, fingers per row per device."""
+    per_row = pair_fingers(best.w_um)
+    return {"w_um": best.w_um, "l_um": best.l_um, "id_ua": best.id_ua,
+            "finger_w_um": FINGER_W_UM, "rows": 2, "fingers_per_row": per_row,
+            "fingers_per_device": 2 * per_row, "fingers_per_pair": 4 * per_row,
+            "w_per_pair_um": 2 * best.w_um}
+
+
+def size(plan=None, folder=TABLES, log=print):
+    if plan is None:
+        plan = Plan()
     devices = load_devices(folder)
-    widths = [float(w) for w in range(40, 801, 20)]
+    widths = [float(w) for w in range(40, 801, 40)]
     lengths = sorted({r["l_um"] for r in devices["pfet"].noise})
     currents = [float(i) for i in range(10, 81, 5)]
-    best = pick(search(plan, devices, widths, lengths, currents, log))
+    kept = search(plan, devices, widths, lengths, currents, log)
+    best = pick(kept)
     log(f"size: W = {best.w_um} um, L = {best.l_um} um, ID = {best.id_ua} uA, "
         f"ENC {best.enc_e:.1f} e- at 27 C")
     result = {"generator": GENERATOR, "plan": asdict(plan),
-              "input_pair": {"w_um": best.w_um, "l_um": best.l_um, "id_ua": best.id_ua,
-                             "finger_w_um": 10.0, "fingers": int(best.w_um // 10)},
+              "input_pair": pair_record(best),
               "enc_e": {}, "operating_point": {}, "current_ua": {}}
     for temp in (27, 85):
         terms, op = noise_terms(plan, devices, best.w_um, best.l_um, best.id_ua, temp)
@@ -287,6 +359,15 @@ def size(plan=Plan(), folder=TABLES, log=print):
             "total": round(supply_ua(plan, best.id_ua) * scale, 2)}
     window = headroom(plan, devices["pfet"], best.w_um, best.l_um, best.id_ua)
     result["tail_headroom_v"] = {k: round(v, 4) for k, v in window.items()}
+
+    # Record the best of each length, which shows why the pick has its length
+    result["best_by_length"] = {}
+    for l_um in lengths:
+        choice = pick([c for c in kept if c.l_um == l_um])
+        result["best_by_length"][f"{l_um:g}"] = {
+            "w_um": choice.w_um, "id_ua": choice.id_ua, "enc_e": round(choice.enc_e, 2),
+            "input pair, white": round(choice.terms["input pair, white"], 2),
+            "input pair, 1/f": round(choice.terms["input pair, 1/f"], 2)}
 
     # Record the "input width quartered" fault's ENC, which the ENC row cannot catch
     quarter = {}
@@ -304,7 +385,7 @@ def size(plan=Plan(), folder=TABLES, log=print):
 def main(argv):
     try:
         result = size()
-    except SizingError as error:
+    except (SizingError, KitError) as error:
         print(f"size: {error}", file=sys.stderr)
         return 1
     RESULT.parent.mkdir(parents=True, exist_ok=True)
