@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+<< labels >>
+rlabel metal1 -20 548 1866 616 0 IN
+port one nsew
+<< end >>

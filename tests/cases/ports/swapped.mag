@@ -1,0 +1,11 @@
+magic
+tech sky130A
+magscale 1 2
+<< labels >>
+rlabel metal1 -20 656 1866 724 0 OUT
+port 1 nsew
+rlabel metal1 -20 548 1866 616 0 IN
+port 2 nsew
+rlabel metal1 -20 440 1866 508 0 VSS
+port 3 nsew
+<< end >>
