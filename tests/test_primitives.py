@@ -1,45 +1,197 @@
 """Current mirror, p-tap ring and their ports."""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from vantil.cells import build_cell
+from layout import (DEVICE_LAYERS, CheckError, Label, Placement, built, claim, claimed_cells,
+                    drop_labels, label_problems, labels, mag_ports, mos_devices, off_centre,
+                    placement, read_gds, report, shift, subckt_ports)
 from vantil.primitives import current_mirror, diff_pair, dnw_enclosure, nwell_ring, ptap_ring
 from vantil.primitives.rings import RING_WIDTH
 from vantil.rules import RuleError
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases" / "ports"
+
+MOS_CELLS = claimed_cells("current_mirror", "diff_pair", "dnw_sinks")
 
 
-def tcl_ports(tcl):
-    """Labels that the Tcl makes into ports, in port order."""
-    found = re.findall(r"^label (\S+) c \S+\nport make (\d+)$", tcl, re.M)
-    return [name for name, _ in sorted(found, key=lambda item: int(item[1]))]
+def built_ports(name):
+    return subckt_ports(built(name, "spice").read_text(), name, f"{name}.spice")
 
 
-def subckt_ports(spice):
-    header = [line for line in spice.splitlines() if line.startswith(".subckt")]
-    assert len(header) == 1
-    return header[0].split()[2:]
+# Port labels of the built cells
+
+def test_port_labels_match_subckt(cell_name):
+    ports = built_ports(cell_name)
+    found = labels(read_gds(built(cell_name, "gds")))
+    print(f"{cell_name}: .subckt {ports}, GDS labels "
+          f"{[f'{label.text}@{label.layer}/{label.datatype}' for label in found]}")
+    assert label_problems(found, ports) == []
 
 
-def test_port_labels_equal_subckt(cell_name):
-    cell = build_cell(cell_name)
-    print(f"{cell_name}: {subckt_ports(cell.spice)}")
-    assert tcl_ports(cell.tcl) == subckt_ports(cell.spice)
-    assert [port.name for port in cell.ports] == subckt_ports(cell.spice)
+def test_port_order_matches_subckt(cell_name):
+    ports = built_ports(cell_name)
+    order = mag_ports(built(cell_name, "mag").read_text(), f"{cell_name}.mag")
+    print(f"{cell_name}: .subckt {ports}, .mag port order {order}")
+    assert order == ports
 
 
-def test_mirror_abba_with_dummies():
+def made_up(*names, layer=68, datatype=5):
+    return [Label(name, layer, datatype, 0, 0) for name in names]
+
+
+def test_label_check_passes_exact_ports():
+    assert label_problems(made_up("IN", "OUT", "VSS"), ["IN", "OUT", "VSS"]) == []
+
+
+@pytest.mark.parametrize("found, problem", [
+    (made_up("IN", "VSS"), "port OUT has 0 labels"),
+    (made_up("IN", "OUT", "VSS", "G"), "label G on 68/5 is no port"),
+    (made_up("IN", "OUT", "OUT", "VSS"), "port OUT has 2 labels"),
+    (made_up("IN", "OUT") + made_up("VSS", datatype=20), "label VSS is on 68/20"),
+])
+def test_label_check_finds_wrong_labels(found, problem):
+    problems = label_problems(found, ["IN", "OUT", "VSS"])
+    print(f"{[label.text for label in found]}: {problems}")
+    assert any(problem in line for line in problems)
+
+
+def test_label_check_finds_repeated_port():
+    assert "port IN is listed 2 times" in label_problems(made_up("IN"), ["IN", "IN"])
+
+
+def test_gds_without_a_label_fails(cell_name, tmp_path):
+    layout = read_gds(built(cell_name, "gds"))
+    ports = built_ports(cell_name)
+    drop_labels(layout, ports[0])
+    layout.write(str(tmp_path / f"{cell_name}.gds"))
+    problems = label_problems(labels(read_gds(tmp_path / f"{cell_name}.gds")), ports)
+    print(f"{cell_name} without {ports[0]}: {problems}")
+    assert f"port {ports[0]} has 0 labels" in problems
+
+
+@pytest.mark.parametrize("kind", ["gds", "mag", "spice"])
+def test_missing_build_file_fails(kind, tmp_path):
+    with pytest.raises(CheckError, match="run make first"):
+        built("probe", kind, build=tmp_path)
+
+
+def test_garbled_gds_fails():
+    with pytest.raises(CheckError, match="not readable GDS"):
+        read_gds(CASES / "garbled.gds")
+
+
+def test_mag_order_differs_when_swapped():
+    order = mag_ports((CASES / "swapped.mag").read_text())
+    print(f"swapped.mag: {order}")
+    assert order == ["OUT", "IN", "VSS"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("port_without_label.mag", "without a label"),
+    ("port_index_garbled.mag", "port index"),
+    ("port_index_clash.mag", "both IN and OUT"),
+    ("no_ports.mag", "no ports"),
+    ("label_line_short.mag", "cannot read label"),
+])
+def test_garbled_mag_fails(case, message):
+    with pytest.raises(CheckError, match=message):
+        mag_ports((CASES / case).read_text(), case)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("two_subckt.spice", "2 .subckt lines"),
+    ("no_ports.spice", "no ports"),
+])
+def test_garbled_subckt_fails(case, message):
+    with pytest.raises(CheckError, match=message):
+        subckt_ports((CASES / case).read_text(), "probe", case)
+
+
+# Common-centroid placement of the MOS arrays
+
+def mos_placement(name, layout=None):
+    layout = layout or read_gds(built(name, "gds"))
+    return placement(layout, "mos", built(name, "spice").read_text())
+
+
+def test_every_mos_generator_has_cells():
+    for generator in ("current_mirror", "diff_pair"):
+        assert claimed_cells(generator), f"no cell of the library calls {generator}"
+
+
+@pytest.mark.parametrize("name", MOS_CELLS)
+def test_mos_array_is_common_centroid(name):
+    _, axes = claim(name)
+    found = mos_placement(name)
+    report(name, found)
+    assert len(found.groups) >= 2, f"{name} has matched devices {sorted(found.groups)}"
+    assert off_centre(found, axes) == []
+
+
+@pytest.mark.parametrize("name", MOS_CELLS)
+@pytest.mark.parametrize("step, fails", [(5, False), (6, True)])
+def test_mos_gates_moved_in_x(name, step, fails):
+    for group in sorted(mos_placement(name).groups):
+        layout = read_gds(built(name, "gds"))
+        shift(layout, mos_placement(name, layout).groups[group], DEVICE_LAYERS["mos"], step, 0)
+        problems = off_centre(mos_placement(name, layout), "x")
+        print(f"{name}: {group} gates moved {step} nm in x: {problems}")
+        assert bool(problems) == fails
+        assert all(group in line for line in problems)
+
+
+@pytest.mark.parametrize("name", [n for n in MOS_CELLS if "y" in claim(n)[1]])
+@pytest.mark.parametrize("step, fails", [(5, False), (6, True)])
+def test_mos_gates_moved_in_y(name, step, fails):
+    # Poly over one diffusion row cannot move a gate in y, so the traced gates are moved
+    found = mos_placement(name)
+    for group, region in found.groups.items():
+        moved = Placement({**found.groups, group: region.moved(0, step)}, found.centre)
+        problems = off_centre(moved, "y")
+        print(f"{name}: {group} gates moved {step} nm in y: {problems}")
+        assert bool(problems) == fails
+
+
+@pytest.mark.parametrize("name", MOS_CELLS)
+def test_mos_gds_without_labels_fails(name):
+    layout = read_gds(built(name, "gds"))
+    drop_labels(layout)
+    with pytest.raises(CheckError, match="labelled nothing"):
+        mos_placement(name, layout)
+
+
+@pytest.mark.parametrize("name", MOS_CELLS)
+def test_mos_netlist_of_other_terminals_fails(name):
+    # Rename the drain of every matched device to a net that no diffusion carries
+    lines = []
+    for line in built(name, "spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] == "X" and words[2] not in (words[3], words[4]):
+            words[1] += "_UNKNOWN"
+        lines.append(" ".join(words))
+    with pytest.raises(CheckError, match="matches no device"):
+        placement(read_gds(built(name, "gds")), "mos", "\n".join(lines))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("short_instance.spice", "cannot read MOS line"),
+    ("no_mos.spice", "no MOS instances"),
+])
+def test_garbled_mos_netlist_fails(case, message):
+    with pytest.raises(CheckError, match=message):
+        mos_devices((CASES / case).read_text(), case)
+
+
+def test_mirror_dummies_are_off():
     cell = current_mirror("probe", "nfet", fingers=2)
-    names = [line.split()[0] for line in cell.spice.splitlines()[1:-1]]
-    assert names == ["XDL1", "XA1", "XB1", "XB2", "XA2", "XDR1"]
     dummies = [line.split() for line in cell.spice.splitlines() if line.startswith("XD")]
     # Dummies are off: gate and source on the rail
+    assert len(dummies) == 2
     assert all(d[2] == "VSS" and d[3] == "VSS" for d in dummies)
 
 
@@ -88,13 +240,6 @@ def test_ring_encloses_device():
 def test_ring_bad_finger_count_fails(fingers):
     with pytest.raises(RuleError, match="fingers"):
         ptap_ring("probe", fingers=fingers)
-
-
-def test_pair_is_common_centroid():
-    cell = diff_pair("probe", "pfet", fingers=2)
-    names = [line.split()[0] for line in cell.spice.splitlines()[1:-1]]
-    assert names == ["XDL11", "XA1", "XB1", "XB2", "XA2", "XDR11",
-                     "XDL21", "XB3", "XA3", "XA4", "XB4", "XDR21"]
 
 
 def test_pmos_pair_body_is_common_source():
