@@ -1,7 +1,10 @@
 """MiM capacitor and poly resistor arrays."""
 
+import klayout.db as kdb
 import pytest
 
+from layout import (DEVICE_LAYERS, CheckError, built, centroid, claim, claimed_cells, drop_labels,
+                    off_centre, placement, read_gds, report, shift)
 from vantil.primitives import mim_array, resistor_array
 from vantil.primitives.mim import check_map
 from vantil.rules import RuleError
@@ -27,11 +30,6 @@ def test_mim_top_plate_first():
 
 def test_mim_checkerboard():
     assert check_map(["ABAB", "BABA", "ABAB", "BABA"]) == (4, 4, ["A", "B"])
-
-
-def test_mim_odd_array_puts_odd_group_in_centre():
-    cell = mim_array("probe", groups={"A": 1, "B": 2}, dummies=False)
-    assert [d[0] for d in devices(cell)] == ["XB1", "XA1", "XB2"]
 
 
 def test_mim_single_group_for_feedback():
@@ -109,3 +107,78 @@ def test_resistor_dummies_and_body_on_vss():
     cell = resistor_array("probe", groups={"A": 2, "B": 2})
     assert all(d[3] == "VSS" for d in devices(cell))
     assert [d[1:3] for d in devices(cell) if d[0].startswith("XD")] == [["VSS", "VSS"]] * 2
+
+
+# Common-centroid placement of the built arrays
+
+ARRAY_CELLS = claimed_cells("mim_array", "resistor_array")
+
+
+def array_placement(name, layout=None):
+    kind, _ = claim(name)
+    return placement(layout or read_gds(built(name, "gds")), kind)
+
+
+def test_every_array_generator_has_cells():
+    for generator in ("mim_array", "resistor_array"):
+        assert claimed_cells(generator), f"no cell of the library calls {generator}"
+
+
+@pytest.mark.parametrize("name", ARRAY_CELLS)
+def test_array_is_common_centroid(name):
+    _, axes = claim(name)
+    found = array_placement(name)
+    report(name, found)
+    assert off_centre(found, axes) == []
+
+
+@pytest.mark.parametrize("name", ARRAY_CELLS)
+@pytest.mark.parametrize("step, fails", [(5, False), (6, True)])
+def test_array_units_moved(name, step, fails):
+    kind, axes = claim(name)
+    for axis in axes:
+        for group in sorted(array_placement(name).groups):
+            layout = read_gds(built(name, "gds"))
+            region = array_placement(name, layout).groups[group]
+            shift(layout, region, DEVICE_LAYERS[kind], *((step, 0) if axis == "x" else (0, step)))
+            problems = off_centre(array_placement(name, layout), axis)
+            print(f"{name}: {group} moved {step} nm in {axis}: {problems}")
+            assert bool(problems) == fails
+            assert not fails or any(group in line for line in problems)
+
+
+@pytest.mark.parametrize("name", ARRAY_CELLS)
+def test_array_gds_without_labels_fails(name):
+    layout = read_gds(built(name, "gds"))
+    drop_labels(layout)
+    with pytest.raises(CheckError, match="no label|expected one"):
+        array_placement(name, layout)
+
+
+def test_array_of_unknown_kind_fails():
+    with pytest.raises(CheckError, match="unknown device kind"):
+        placement(read_gds(built(ARRAY_CELLS[0], "gds")), "nokit")
+
+
+@pytest.mark.parametrize("shapes, expected", [
+    ([kdb.Box(0, 0, 10, 20)], (5, 10)),
+    ([kdb.Box(0, 0, 30, 10), kdb.Box(0, 10, 10, 40)], (10, 15)),
+    ([kdb.Box(0, 0, 30, 30), kdb.Box(20, 0, 30, 30)], (15, 15)),
+])
+def test_centroid_of_known_shapes(shapes, expected):
+    region = kdb.Region()
+    for box in shapes:
+        region.insert(box)
+    assert centroid(region) == pytest.approx(expected)
+
+
+def test_centroid_of_ring_has_hole():
+    ring = kdb.Region(kdb.Box(0, 0, 40, 40)) - kdb.Region(kdb.Box(10, 10, 20, 20))
+    x, y = centroid(ring)
+    # 1600 nm2 at 20 less 100 nm2 at 15
+    assert (x, y) == pytest.approx(((1600 * 20 - 100 * 15) / 1500,) * 2)
+
+
+def test_centroid_of_empty_region_fails():
+    with pytest.raises(CheckError, match="no area"):
+        centroid(kdb.Region())
