@@ -82,7 +82,7 @@ def test_missing_build_file_fails(kind, tmp_path):
 
 def test_garbled_gds_fails():
     with pytest.raises(CheckError, match="not readable GDS"):
-        read_gds(CASES / "garbled.gds")
+        read_gds(CASES / "garbled_stream.txt")
 
 
 def test_mag_order_differs_when_swapped():
