@@ -34,6 +34,7 @@ CLAIMS = {
     "current_mirror": ("mos", "x"),
     "diff_pair": ("mos", "xy"),
     "dnw_sinks": ("mos", "xy"),
+    "sink_pair": ("mos", "xy"),
     "mim_array": ("mim", "xy"),
     "resistor_array": ("resistor", "x"),
 }

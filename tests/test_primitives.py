@@ -16,7 +16,7 @@ from vantil.rules import RuleError
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases" / "ports"
 
-MOS_CELLS = claimed_cells("current_mirror", "diff_pair", "dnw_sinks")
+MOS_CELLS = claimed_cells("current_mirror", "diff_pair", "dnw_sinks", "sink_pair")
 
 
 def built_ports(name):
@@ -120,7 +120,7 @@ def mos_placement(name, layout=None):
 
 
 def test_every_mos_generator_has_cells():
-    for generator in ("current_mirror", "diff_pair"):
+    for generator in ("current_mirror", "diff_pair", "sink_pair"):
         assert claimed_cells(generator), f"no cell of the library calls {generator}"
 
 
