@@ -368,6 +368,14 @@ fingers of 14.66 um at L = 2.85 um in deep n-well, ring 1.48 um wide) and
 a tap above the buses only, the first three failed LU.2, LU.3 and LU.2.1, and the
 last failed npc.2.
 
+The configuration also signs off fourteen ``edge_*`` cells in ``vantil/cells.py`` at
+the generators' limits: rows of 420 nm fingers and 150 nm gates, the widest fingers
+that the latch-up reach allows (see the row generator), 580 nm rings, a 1 um MiM
+unit, a single 6.92 um MiM unit (the size of a 100 fF feedback capacitor), an odd
+MiM array without dummies, 350 nm resistor strips 210 nm apart and a parallel group.
+A first run of these cells found metal 3 straps below the minimum area (met3.6) on
+single-line nets, and the straps are now at least 0.7 um long.
+
 The ``mirror`` bench (``benches/mirror.sp``) feeds each mirror its design current,
 holds OUT at the voltage of IN with an ideal source and prints Iout/Iin - 1 in
 percent, once as a magnitude (``small_error_pct``, ``large_error_pct``) and once
@@ -401,13 +409,6 @@ resistance, gave at most 1.6e-5 % and 2.6e-6 %. The source lines thus account fo
 almost all of the systematic error, which is still two orders of magnitude below the
 limit.
 
-The configuration also signs off eleven ``edge_*`` cells in ``vantil/cells.py`` at the
-generators' limits: rows of 420 nm fingers and 150 nm gates, 580 nm rings, a 1 um MiM
-unit, a single 6.92 um MiM unit (the size of a 100 fF feedback capacitor), an odd
-MiM array without dummies, 350 nm resistor strips 210 nm apart and a parallel group.
-A first run of these cells found metal 3 straps below the minimum area (met3.6) on
-single-line nets, and the straps are now at least 0.7 um long.
-
 The ``diffpair`` bench (``benches/diffpair.sp``) holds both drains of each pair at a
 DC voltage (1.2 V for the NMOS pair, 0.3 V for the PMOS pair) with both gates at one
 common-mode voltage (1.0 V and 0.5 V) and an ideal tail of twice the design current.
@@ -419,18 +420,18 @@ C(DA) - C(DB) over their mean. The specification allows 2 % for each size.
 =================== =================== ============ ============ ============
 Figure              Limit               tt           ss           ff
 =================== =================== ============ ============ ============
-small C(DA)         none                12.65 fF     13.00 fF     12.26 fF
-small mismatch      2 % at most         0.019 %      0.018 %      0.019 %
-large C(DA)         none                112.8 fF     114.6 fF     110.8 fF
-large mismatch      2 % at most         0.0042 %     0.0042 %     0.0043 %
+small C(DA)         none                12.76 fF     13.11 fF     12.37 fF
+small mismatch      2 % at most         0.020 %      0.020 %      0.021 %
+large C(DA)         none                112.9 fF     114.7 fF     110.9 fF
+large mismatch      2 % at most         0.0015 %     0.0015 %     0.0016 %
 =================== =================== ============ ============ ============
 
 The figures are from ``signoff run signoff/primitives.toml`` (run of 2026-12-21), at
 27 C. ``tests/test_drain_cap.py`` compares the small pair's C(DA) and C(DB) at tt with
 a hand estimate from the same extracted netlist: junction area and perimeter terms
 from the kit's ``nfet_01v8`` model card at 1.2 V of reverse bias, gate overlap, and
-every extracted wiring capacitor on the drain. The estimate was 14.0 fF against
-12.65 fF simulated, and the test holds the ratio between 0.75 and 1.33.
+every extracted wiring capacitor on the drain. The estimate was 14.1 fF against
+12.76 fF simulated, and the test holds the ratio between 0.75 and 1.33.
 
 A third copy of each pair measures the input offset. Its drains are held as above and
 GB is at the common-mode voltage. GA is driven by a behavioural source of 1e8 V/A from
