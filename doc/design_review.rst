@@ -27,7 +27,7 @@ Serious findings
        shifted 0.25 V above IN.
      - ``vantil/sizing/csa.py`` refuses any size with less than 0.25 V at the nine
        points (tests ``test_headroom_edges``, ``test_candidate_past_headroom_is_refused``,
-       ``test_slow_cold_is_the_tightest_point``). The chosen size keeps 0.355 V at ss,
+       ``test_slow_cold_is_the_tightest_point``). The chosen size keeps 0.425 V at ss,
        -40 C (``doc/sizing.rst``). The CSA op bench (``tail_headroom_mv``,
        ``output_margin_mv``) is not built yet: ``vantil:bench:csa_op``.
    * - R2 noise budget
@@ -45,7 +45,7 @@ Serious findings
        85 C.
      - A series element of many megohms into a MiM, corner at 1 kHz or lower, and the
        term in the budget.
-     - The term "VREF and its filter" of the sizing code (20.6 e- at 27 C with
+     - The term "VREF and its filter" of the sizing code (19.7 e- at 27 C with
        150 Mohm and 8 pF). The ENC row on the CSA: ``vantil:bench:csa_noise``.
    * - R4 reset and start-up
      - The reset gives at most about 67 pA, so charging IN takes 25 to 40 ms against
@@ -67,13 +67,13 @@ Serious findings
      - Bias in weak inversion, and the budget set at 27 C with its 85 C value shown.
      - The sizing search refuses any current whose total exceeds 250 uA at 85 C with
        low resistance (tests ``test_current_budget_edges``,
-       ``test_candidate_past_budget_is_refused``). The chosen size draws 240.3 uA
+       ``test_candidate_past_budget_is_refused``). The chosen size draws 245.8 uA
        there. The CSA's supply-current row: ``vantil:bench:csa_op``.
    * - R7 width fault
      - With a quarter of the input width, gm1 falls less than C_T, so ENC stays near
        150 e- against 250 e-.
      - None. The design is not weakened to catch a fault.
-     - ``python -m vantil size`` records 137.7 e- at 27 C and 145.8 e- at 85 C for the
+     - ``python -m vantil size`` records 135.8 e- at 27 C and 141.7 e- at 85 C for the
        quartered width. The fault entry, to be kept and listed as a miss, is not
        written yet: ``vantil:fault:input_width_quartered``.
    * - R8 lone rings
@@ -97,8 +97,8 @@ Serious findings
      - One row generator with a terminal map per device.
      - ``vantil/devices.py`` and ``tests/test_devices.py``
        (``test_shorting_pattern_fails``, ``test_garbled_terminal_map_fails``);
-       ``dnw_nfet_large`` holds two sinks with separate drains. The CSA's own LVS:
-       ``vantil:block:csa``.
+       ``sinks_large`` holds the CSA's two sinks with separate drains and sources,
+       across diffusion breaks. The CSA's own LVS: ``vantil:block:csa``.
    * - R11 ring check
      - Magic does not write its comment layer, so a marker there vanishes, and a
        marker drawn with the deep n-well would vanish with it.
@@ -108,6 +108,81 @@ Serious findings
        isolated p-tap in the GDS. The ring check, its marker test and its two faults
        are not built yet: ``vantil:check:rings``, ``vantil:fault:guard_ring_deleted``,
        ``vantil:fault:dnw_removed``.
+
+Repairs after the first primitives
+----------------------------------
+
+Trying the primitives and the sizing code as a new user would (random sizes in each
+generator's accepted range, a second reading of the benches, damaged tables) found
+six weaknesses, each repaired before the CSA schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 34 40
+
+   * - Weakness
+     - Repair
+     - Covered by
+   * - Fingers wider than about 13.2 um failed LU.2, LU.3 or LU.2.1, because a row
+       had one tap strip above its buses.
+     - A tap strip on both sides of every row, and a latch-up reach check that refuses
+       wider fingers with the rule's name.
+     - The cells ``wide_pair_n``, ``wide_mirror_p``, ``wide_dnw_row`` and the three
+       ``edge_widest_*`` cells in ``signoff run signoff/primitives.toml``; tests
+       ``test_row_has_tap_above_and_below``, ``test_widest_finger_passes``,
+       ``test_finger_past_widest_fails``, ``test_reach_just_inside_and_past``,
+       ``test_farthest_point_takes_nearest_contact``,
+       ``test_row_without_tap_fails_reach``.
+   * - At L = 0.355 um neighbouring NPC boxes stood 265 nm apart, which Magic does
+       not close and npc.2 refuses.
+     - Shared regions widened in 10 nm steps until no NPC gap lies between 250 and
+       270 nm.
+     - The cell ``npc_nwell_ring``; tests ``test_no_npc_gap_below_npc2_at_any_length``
+       (150 to 500 nm in 5 nm steps), ``test_npc_gap_model``,
+       ``test_npc_model_needs_contacts``.
+   * - Two NMOS with separate sources could only be drawn AA over BB, and
+       ``dnw_nfet_large`` joined the sinks' sources, which removes their degeneration.
+     - Diffusion breaks in the finger pattern, and ``sink_pair`` with SA and SB in
+       common-centroid order in deep n-well.
+     - The cells ``sinks_small`` and ``sinks_large``; tests
+       ``test_split_sources_without_break_fail``,
+       ``test_break_gives_each_segment_its_regions``,
+       ``test_mirrored_segments_get_mirrored_regions``,
+       ``test_break_separates_diffusion``, ``test_garbled_break_fails``,
+       ``test_sink_pair_is_common_centroid_by_rows``, and
+       ``test_mos_array_is_common_centroid`` on the built sinks.
+   * - The matching rows simulated no mismatch.
+     - Signed figures over 30 mismatch samples for every matched primitive, and the
+       mirrors extracted with wire resistance.
+     - The eight sigma rows of ``signoff run signoff/primitives.toml``;
+       ``test_sigma_matches_hand_value`` (one Pelgrom hand value per kind),
+       ``test_sigma_just_past_tolerance_fails``, ``test_missing_report_fails``,
+       ``test_missing_row_fails``, ``test_garbled_figure_fails``. Five sigma rows are
+       not met and are listed as ``vantil:stretch:`` rows.
+   * - ``read_table`` took NaN, ``headroom_ok`` passed a NaN point, and ``search``
+       dropped candidates outside the tables.
+     - Non-finite values refused, every headroom point finite and at least the limit,
+       a candidate outside the tables an error, the tables extended to L = 0.15 and
+       0.25 um and to 0.005 uA/um, the low-resistance factor read from the kit, and
+       only widths that ``diff_pair`` can draw.
+     - ``test_table_with_non_finite_value_fails``,
+       ``test_non_finite_headroom_point_fails``,
+       ``test_one_low_headroom_point_fails_in_either_order``,
+       ``test_candidate_outside_the_table_fails``,
+       ``test_candidate_just_inside_the_table_is_kept``,
+       ``test_low_res_factor_comes_from_the_kit``, ``test_undrawable_width_fails``,
+       ``test_search_refuses_an_undrawable_width``,
+       ``test_hand_enc_of_sinks_load_and_vref``,
+       ``test_hand_check_catches_a_factor_of_two``,
+       ``test_sizing_result_is_reproduced``.
+   * - The port-label test compared two copies of one list, and the common-centroid
+       tests read instance names.
+     - Labels read back from the built GDS against the written ``.subckt`` line, and
+       placement taken from the built geometry.
+     - ``test_port_labels_match_subckt``, ``test_port_order_matches_subckt``,
+       ``test_gds_without_a_label_fails``, ``test_mos_array_is_common_centroid``,
+       ``test_array_is_common_centroid``, ``test_mos_gates_moved_in_x``,
+       ``test_mos_gates_moved_in_y``, ``test_array_units_moved``.
 
 Second review
 -------------
