@@ -92,7 +92,9 @@ n-well and LU.3), and any MOS diffusion left outside that reach is an error. The
 check takes, for every diffusion, the largest distance of any point to the nearest
 contact of the opposite tap, sampled on a 20 nm grid and held 20 nm short of the
 reach, and refuses the cell with a ``RuleError`` that names the rule. With taps on
-both sides the widest fingers are:
+both sides the widest fingers are as follows, found on 2026-12-21 by stepping the
+width of each configuration in 5 nm steps until the check refused it (gate length
+150 nm):
 
 =========================================== ============ ==========
 Configuration                               Widest (um)  Rule

@@ -119,11 +119,6 @@ def array_placement(name, layout=None):
     return placement(layout or read_gds(built(name, "gds")), kind)
 
 
-def test_every_array_generator_has_cells():
-    for generator in ("mim_array", "resistor_array"):
-        assert claimed_cells(generator), f"no cell of the library calls {generator}"
-
-
 @pytest.mark.parametrize("name", ARRAY_CELLS)
 def test_array_is_common_centroid(name):
     _, axes = claim(name)

@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
+from layout import spice_lines
 from runs import ROOT, printed, run_files
 
 from vantil.cells import build_cell
@@ -46,18 +47,7 @@ class MismatchError(AssertionError):
 
 def statements(text):
     """Lower-case SPICE statements with continuations joined and comments dropped."""
-    joined = []
-    for line in text.lower().splitlines():
-        line = line.split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not joined:
-                raise KitError(f"continuation with nothing to continue: {line}")
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line.strip())
-    return joined
+    return spice_lines("\n".join(line.split(";", 1)[0] for line in text.lower().splitlines()))
 
 
 def assignments(text):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from layout import (DEVICE_LAYERS, CheckError, Label, Placement, built, claim, claimed_cells,
+from layout import (CLAIMS, DEVICE_LAYERS, CheckError, Label, Placement, built, claim, claimed_cells,
                     drop_labels, label_problems, labels, mag_ports, mos_devices, off_centre,
                     placement, read_gds, report, shift, subckt_ports)
 from vantil.primitives import current_mirror, diff_pair, dnw_enclosure, nwell_ring, ptap_ring
@@ -119,8 +119,8 @@ def mos_placement(name, layout=None):
     return placement(layout, "mos", built(name, "spice").read_text())
 
 
-def test_every_mos_generator_has_cells():
-    for generator in ("current_mirror", "diff_pair", "sink_pair"):
+def test_every_claiming_generator_has_cells():
+    for generator in CLAIMS:
         assert claimed_cells(generator), f"no cell of the library calls {generator}"
 
 
