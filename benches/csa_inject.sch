@@ -1,0 +1,191 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CSA charge collection, rise time and loop gain} -60 -420 0 0 0.6 0.6 {}
+T {Supply, detector and test charge} -60 -200 0 0 0.3 0.3 {}
+T {Ideal CR-RC shaper, tau = 1 us, unity gain} 980 -200 0 0 0.3 0.3 {}
+T {Loop-gain copy, 1 V AC into IN through 1 F} -60 380 0 0 0.3 0.3 {}
+N 0 -50 0 -30 {lab=vdda}
+N 0 30 0 50 {lab=0}
+N 140 -50 140 -30 {lab=test}
+N 140 30 140 50 {lab=0}
+N 260 -50 260 -30 {lab=test}
+N 260 30 260 50 {lab=in}
+N 380 -50 380 -30 {lab=in}
+N 380 30 380 50 {lab=0}
+N 510 0 530 0 {lab=in}
+N 710 0 730 0 {lab=out}
+N 620 -90 620 -70 {lab=vdda}
+N 620 70 620 90 {lab=0}
+N 860 -50 860 -30 {lab=out}
+N 860 30 860 50 {lab=0}
+N 1060 -50 1060 -30 {lab=buf1}
+N 1060 30 1060 50 {lab=0}
+N 1000 -20 1020 -20 {lab=out}
+N 1000 20 1020 20 {lab=0}
+N 1170 -50 1170 -30 {lab=buf1}
+N 1170 30 1170 50 {lab=diff}
+N 1280 -50 1280 -30 {lab=diff}
+N 1280 30 1280 50 {lab=0}
+N 1440 -50 1440 -30 {lab=buf2}
+N 1440 30 1440 50 {lab=0}
+N 1380 -20 1400 -20 {lab=diff}
+N 1380 20 1400 20 {lab=0}
+N 1550 -50 1550 -30 {lab=buf2}
+N 1550 30 1550 50 {lab=integ}
+N 1660 -50 1660 -30 {lab=integ}
+N 1660 30 1660 50 {lab=0}
+N 1820 -50 1820 -30 {lab=shaped}
+N 1820 30 1820 50 {lab=0}
+N 1760 -20 1780 -20 {lab=integ}
+N 1760 20 1780 20 {lab=0}
+N 0 530 0 550 {lab=lg_vdda}
+N 0 610 0 630 {lab=0}
+N 140 530 140 550 {lab=lg_drive}
+N 140 610 140 630 {lab=0}
+N 260 530 260 550 {lab=lg_drive}
+N 260 610 260 630 {lab=lg_in}
+N 380 530 380 550 {lab=lg_in}
+N 380 610 380 630 {lab=0}
+N 480 530 480 550 {lab=lg_in}
+N 480 610 480 630 {lab=0}
+N 610 580 630 580 {lab=lg_in}
+N 810 580 830 580 {lab=lg_out}
+N 720 490 720 510 {lab=lg_vdda}
+N 720 650 720 670 {lab=0}
+N 960 530 960 550 {lab=lg_out}
+N 960 610 960 630 {lab=0}
+C {devices/vsource.sym} 0 0 0 0 {name=Vvdda value=\{vdd\}}
+C {devices/lab_pin.sym} 0 -50 0 0 {name=l1 lab=vdda}
+C {devices/gnd.sym} 0 50 0 0 {name=l2 lab=0}
+C {devices/vsource.sym} 140 0 0 0 {name=Vtest value="dc 0 pwl(0 0 500n 0 501n \{-vstep\})"}
+C {devices/lab_pin.sym} 140 -50 0 0 {name=l3 lab=test}
+C {devices/gnd.sym} 140 50 0 0 {name=l4 lab=0}
+C {devices/capa.sym} 260 0 0 0 {name=Ctest value=50f m=1}
+C {devices/lab_pin.sym} 260 -50 0 0 {name=l5 lab=test}
+C {devices/lab_pin.sym} 260 50 0 0 {name=l6 lab=in}
+C {devices/capa.sym} 380 0 0 0 {name=Cdet value=2p m=1}
+C {devices/lab_pin.sym} 380 -50 0 0 {name=l7 lab=in}
+C {devices/gnd.sym} 380 50 0 0 {name=l8 lab=0}
+C {csa.sym} 620 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} 510 0 0 0 {name=l9 lab=in}
+C {devices/lab_pin.sym} 730 0 0 1 {name=l10 lab=out}
+C {devices/lab_pin.sym} 620 -90 0 0 {name=l11 lab=vdda}
+C {devices/gnd.sym} 620 90 0 0 {name=l12 lab=0}
+C {devices/capa.sym} 860 0 0 0 {name=Cload value=0.5p m=1}
+C {devices/lab_pin.sym} 860 -50 0 0 {name=l13 lab=out}
+C {devices/gnd.sym} 860 50 0 0 {name=l14 lab=0}
+C {devices/vcvs.sym} 1060 0 0 0 {name=Ebuf1 value=1}
+C {devices/lab_pin.sym} 1060 -50 0 0 {name=l15 lab=buf1}
+C {devices/gnd.sym} 1060 50 0 0 {name=l16 lab=0}
+C {devices/lab_pin.sym} 1000 -20 0 0 {name=l17 lab=out}
+C {devices/gnd.sym} 1000 20 0 0 {name=l18 lab=0}
+C {devices/capa.sym} 1170 0 0 0 {name=Cdiff value=1p m=1}
+C {devices/lab_pin.sym} 1170 -50 0 0 {name=l19 lab=buf1}
+C {devices/lab_pin.sym} 1170 50 0 0 {name=l20 lab=diff}
+C {devices/res.sym} 1280 0 0 0 {name=Rdiff value="1Meg noisy=0" m=1}
+C {devices/lab_pin.sym} 1280 -50 0 0 {name=l21 lab=diff}
+C {devices/gnd.sym} 1280 50 0 0 {name=l22 lab=0}
+C {devices/vcvs.sym} 1440 0 0 0 {name=Ebuf2 value=1}
+C {devices/lab_pin.sym} 1440 -50 0 0 {name=l23 lab=buf2}
+C {devices/gnd.sym} 1440 50 0 0 {name=l24 lab=0}
+C {devices/lab_pin.sym} 1380 -20 0 0 {name=l25 lab=diff}
+C {devices/gnd.sym} 1380 20 0 0 {name=l26 lab=0}
+C {devices/res.sym} 1550 0 0 0 {name=Rint value="1Meg noisy=0" m=1}
+C {devices/lab_pin.sym} 1550 -50 0 0 {name=l27 lab=buf2}
+C {devices/lab_pin.sym} 1550 50 0 0 {name=l28 lab=integ}
+C {devices/capa.sym} 1660 0 0 0 {name=Cint value=1p m=1}
+C {devices/lab_pin.sym} 1660 -50 0 0 {name=l29 lab=integ}
+C {devices/gnd.sym} 1660 50 0 0 {name=l30 lab=0}
+C {devices/vcvs.sym} 1820 0 0 0 {name=Eshaped value=1}
+C {devices/lab_pin.sym} 1820 -50 0 0 {name=l31 lab=shaped}
+C {devices/gnd.sym} 1820 50 0 0 {name=l32 lab=0}
+C {devices/lab_pin.sym} 1760 -20 0 0 {name=l33 lab=integ}
+C {devices/gnd.sym} 1760 20 0 0 {name=l34 lab=0}
+C {devices/vsource.sym} 0 580 0 0 {name=Vlg_vdda value=\{vdd\}}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l35 lab=lg_vdda}
+C {devices/gnd.sym} 0 630 0 0 {name=l36 lab=0}
+C {devices/vsource.sym} 140 580 0 0 {name=Vlg value="dc 0 ac 1"}
+C {devices/lab_pin.sym} 140 530 0 0 {name=l37 lab=lg_drive}
+C {devices/gnd.sym} 140 630 0 0 {name=l38 lab=0}
+C {devices/capa.sym} 260 580 0 0 {name=Clg_couple value=1 m=1}
+C {devices/lab_pin.sym} 260 530 0 0 {name=l39 lab=lg_drive}
+C {devices/lab_pin.sym} 260 630 0 0 {name=l40 lab=lg_in}
+C {devices/capa.sym} 380 580 0 0 {name=Clg_det value=2p m=1}
+C {devices/lab_pin.sym} 380 530 0 0 {name=l41 lab=lg_in}
+C {devices/gnd.sym} 380 630 0 0 {name=l42 lab=0}
+C {devices/capa.sym} 480 580 0 0 {name=Clg_test value=50f m=1}
+C {devices/lab_pin.sym} 480 530 0 0 {name=l43 lab=lg_in}
+C {devices/gnd.sym} 480 630 0 0 {name=l44 lab=0}
+C {csa.sym} 720 580 0 0 {name=xlg}
+C {devices/lab_pin.sym} 610 580 0 0 {name=l45 lab=lg_in}
+C {devices/lab_pin.sym} 830 580 0 1 {name=l46 lab=lg_out}
+C {devices/lab_pin.sym} 720 490 0 0 {name=l47 lab=lg_vdda}
+C {devices/gnd.sym} 720 670 0 0 {name=l48 lab=0}
+C {devices/capa.sym} 960 580 0 0 {name=Clg_load value=0.5p m=1}
+C {devices/lab_pin.sym} 960 530 0 0 {name=l49 lab=lg_out}
+C {devices/gnd.sym} 960 630 0 0 {name=l50 lab=0}
+C {devices/code_shown.sym} -60 800 0 0 {name=control only_toplevel=true value="* Step the test source by 0.2 V for 10 fC
+.param vstep = 0.2
+* Tighten the tolerances, because the figures rest on microvolts at IN
+.options reltol=1e-5 vntol=1e-9
+.control
+option noinit
+
+* Run AC on the loop-gain copy with 0.5 pF and then 1 pF on OUT
+ac dec 20 1 10g
+set first = $curplot
+alter clg_load 1p
+ac dec 20 1 10g
+
+* Split the current into IN as a v_in + b v_o and form T = b A / a
+let i1 = -\{$first\}.i(vlg)
+let i2 = -i(vlg)
+let out1 = \{$first\}.v(lg_out)
+let out2 = v(lg_out)
+let vin = \{$first\}.v(lg_in)
+let b = (i1 - i2) / (out1 - out2)
+let a = (i1 - b * out1) / vin
+let gain = out1 / vin
+let loop = b * gain / a
+let loop_mag = mag(loop)
+let loop_phase = 180 + cph(loop) * 180 / pi
+let gain_db = db(gain)
+
+* Read the phase margin at unity loop gain and A at 10 Hz
+meas ac unity_hz when loop_mag = 1 fall=1
+meas ac unity_margin find loop_phase at=unity_hz
+meas ac gain_10hz find gain_db at=10
+echo \\"phase_margin_deg = $&unity_margin\\"
+echo \\"a0_db = $&gain_10hz\\"
+
+* Disconnect the loop-gain drive for the transients.
+* The 1 F capacitor otherwise holds the time step to a fraction of a nanosecond.
+alter clg_couple 1e-18
+
+* Inject 10 fC and take IN at the output peak
+tran 0.1n 3u 0 1n
+let rest = v(in)[0]
+let top = v(out) ge vecmax(v(out))
+let at_peak = mean(v(in) * top) / mean(top)
+let charge = -50f * 0.2
+let cce = 1 - 2p * (at_peak - rest) / charge
+echo \\"cce = $&cce\\"
+
+* Inject 50 fC and time the 10 to 90 % rise
+alterparam vstep = 1
+reset
+alter clg_couple 1e-18
+tran 0.1n 3u 0 1n
+let base = v(out)[0]
+let peak = vecmax(v(out))
+let low = base + 0.1 * (peak - base)
+let high = base + 0.9 * (peak - base)
+meas tran t10 when v(out) = $&low rise=1 from=500n
+meas tran t90 when v(out) = $&high rise=1 from=500n
+let rise = (t90 - t10) * 1e9
+echo \\"rise_ns = $&rise\\"
+.endc"}

@@ -1,0 +1,171 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {CSA operating point and output margin} -60 -420 0 0 0.6 0.6 {}
+T {Supply, detector and test charge} -60 -200 0 0 0.3 0.3 {}
+T {Ideal CR-RC shaper, tau = 1 us, unity gain} 980 -200 0 0 0.3 0.3 {}
+T {Open-loop copy, IN forced by Vol_in} -60 380 0 0 0.3 0.3 {}
+N 0 -50 0 -30 {lab=vdda}
+N 0 30 0 50 {lab=0}
+N 140 -50 140 -30 {lab=test}
+N 140 30 140 50 {lab=0}
+N 260 -50 260 -30 {lab=test}
+N 260 30 260 50 {lab=in}
+N 380 -50 380 -30 {lab=in}
+N 380 30 380 50 {lab=0}
+N 510 0 530 0 {lab=in}
+N 710 0 730 0 {lab=out}
+N 620 -90 620 -70 {lab=vdda}
+N 620 70 620 90 {lab=0}
+N 860 -50 860 -30 {lab=out}
+N 860 30 860 50 {lab=0}
+N 1060 -50 1060 -30 {lab=buf1}
+N 1060 30 1060 50 {lab=0}
+N 1000 -20 1020 -20 {lab=out}
+N 1000 20 1020 20 {lab=0}
+N 1170 -50 1170 -30 {lab=buf1}
+N 1170 30 1170 50 {lab=diff}
+N 1280 -50 1280 -30 {lab=diff}
+N 1280 30 1280 50 {lab=0}
+N 1440 -50 1440 -30 {lab=buf2}
+N 1440 30 1440 50 {lab=0}
+N 1380 -20 1400 -20 {lab=diff}
+N 1380 20 1400 20 {lab=0}
+N 1550 -50 1550 -30 {lab=buf2}
+N 1550 30 1550 50 {lab=integ}
+N 1660 -50 1660 -30 {lab=integ}
+N 1660 30 1660 50 {lab=0}
+N 1820 -50 1820 -30 {lab=shaped}
+N 1820 30 1820 50 {lab=0}
+N 1760 -20 1780 -20 {lab=integ}
+N 1760 20 1780 20 {lab=0}
+N 0 530 0 550 {lab=ol_vdda}
+N 0 610 0 630 {lab=0}
+N 140 530 140 550 {lab=ol_in}
+N 140 610 140 630 {lab=0}
+N 510 580 530 580 {lab=ol_in}
+N 710 580 730 580 {lab=ol_out}
+N 620 490 620 510 {lab=ol_vdda}
+N 620 650 620 670 {lab=0}
+N 860 530 860 550 {lab=ol_out}
+N 860 610 860 630 {lab=0}
+C {devices/vsource.sym} 0 0 0 0 {name=Vvdda value=\{vdd\}}
+C {devices/lab_pin.sym} 0 -50 0 0 {name=l1 lab=vdda}
+C {devices/gnd.sym} 0 50 0 0 {name=l2 lab=0}
+C {devices/vsource.sym} 140 0 0 0 {name=Vtest value="dc 0 pwl(0 0 500n 0 501n \{-vstep\})"}
+C {devices/lab_pin.sym} 140 -50 0 0 {name=l3 lab=test}
+C {devices/gnd.sym} 140 50 0 0 {name=l4 lab=0}
+C {devices/capa.sym} 260 0 0 0 {name=Ctest value=50f m=1}
+C {devices/lab_pin.sym} 260 -50 0 0 {name=l5 lab=test}
+C {devices/lab_pin.sym} 260 50 0 0 {name=l6 lab=in}
+C {devices/capa.sym} 380 0 0 0 {name=Cdet value=2p m=1}
+C {devices/lab_pin.sym} 380 -50 0 0 {name=l7 lab=in}
+C {devices/gnd.sym} 380 50 0 0 {name=l8 lab=0}
+C {csa.sym} 620 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} 510 0 0 0 {name=l9 lab=in}
+C {devices/lab_pin.sym} 730 0 0 1 {name=l10 lab=out}
+C {devices/lab_pin.sym} 620 -90 0 0 {name=l11 lab=vdda}
+C {devices/gnd.sym} 620 90 0 0 {name=l12 lab=0}
+C {devices/capa.sym} 860 0 0 0 {name=Cload value=0.5p m=1}
+C {devices/lab_pin.sym} 860 -50 0 0 {name=l13 lab=out}
+C {devices/gnd.sym} 860 50 0 0 {name=l14 lab=0}
+C {devices/vcvs.sym} 1060 0 0 0 {name=Ebuf1 value=1}
+C {devices/lab_pin.sym} 1060 -50 0 0 {name=l15 lab=buf1}
+C {devices/gnd.sym} 1060 50 0 0 {name=l16 lab=0}
+C {devices/lab_pin.sym} 1000 -20 0 0 {name=l17 lab=out}
+C {devices/gnd.sym} 1000 20 0 0 {name=l18 lab=0}
+C {devices/capa.sym} 1170 0 0 0 {name=Cdiff value=1p m=1}
+C {devices/lab_pin.sym} 1170 -50 0 0 {name=l19 lab=buf1}
+C {devices/lab_pin.sym} 1170 50 0 0 {name=l20 lab=diff}
+C {devices/res.sym} 1280 0 0 0 {name=Rdiff value="1Meg noisy=0" m=1}
+C {devices/lab_pin.sym} 1280 -50 0 0 {name=l21 lab=diff}
+C {devices/gnd.sym} 1280 50 0 0 {name=l22 lab=0}
+C {devices/vcvs.sym} 1440 0 0 0 {name=Ebuf2 value=1}
+C {devices/lab_pin.sym} 1440 -50 0 0 {name=l23 lab=buf2}
+C {devices/gnd.sym} 1440 50 0 0 {name=l24 lab=0}
+C {devices/lab_pin.sym} 1380 -20 0 0 {name=l25 lab=diff}
+C {devices/gnd.sym} 1380 20 0 0 {name=l26 lab=0}
+C {devices/res.sym} 1550 0 0 0 {name=Rint value="1Meg noisy=0" m=1}
+C {devices/lab_pin.sym} 1550 -50 0 0 {name=l27 lab=buf2}
+C {devices/lab_pin.sym} 1550 50 0 0 {name=l28 lab=integ}
+C {devices/capa.sym} 1660 0 0 0 {name=Cint value=1p m=1}
+C {devices/lab_pin.sym} 1660 -50 0 0 {name=l29 lab=integ}
+C {devices/gnd.sym} 1660 50 0 0 {name=l30 lab=0}
+C {devices/vcvs.sym} 1820 0 0 0 {name=Eshaped value=1}
+C {devices/lab_pin.sym} 1820 -50 0 0 {name=l31 lab=shaped}
+C {devices/gnd.sym} 1820 50 0 0 {name=l32 lab=0}
+C {devices/lab_pin.sym} 1760 -20 0 0 {name=l33 lab=integ}
+C {devices/gnd.sym} 1760 20 0 0 {name=l34 lab=0}
+C {devices/vsource.sym} 0 580 0 0 {name=Vol_vdda value=\{vdd\}}
+C {devices/lab_pin.sym} 0 530 0 0 {name=l35 lab=ol_vdda}
+C {devices/gnd.sym} 0 630 0 0 {name=l36 lab=0}
+C {devices/vsource.sym} 140 580 0 0 {name=Vol_in value="dc 0.5"}
+C {devices/lab_pin.sym} 140 530 0 0 {name=l37 lab=ol_in}
+C {devices/gnd.sym} 140 630 0 0 {name=l38 lab=0}
+C {csa.sym} 620 580 0 0 {name=xol}
+C {devices/lab_pin.sym} 510 580 0 0 {name=l39 lab=ol_in}
+C {devices/lab_pin.sym} 730 580 0 1 {name=l40 lab=ol_out}
+C {devices/lab_pin.sym} 620 490 0 0 {name=l41 lab=ol_vdda}
+C {devices/gnd.sym} 620 670 0 0 {name=l42 lab=0}
+C {devices/capa.sym} 860 580 0 0 {name=Col_load value=0.5p m=1}
+C {devices/lab_pin.sym} 860 530 0 0 {name=l43 lab=ol_out}
+C {devices/gnd.sym} 860 630 0 0 {name=l44 lab=0}
+C {devices/code_shown.sym} -60 800 0 0 {name=control only_toplevel=true value="* Step the test source by 1 V for 50 fC
+.param vstep = 1
+* Tighten the tolerances for the fine sweep's steps of a few nanovolts
+.options reltol=1e-5 vntol=1e-9
+.control
+option noinit
+
+* Measure the operating point
+op
+let idd = -i(vvdda) * 1e6
+let baseline = v(out) * 1e3
+let headroom = (v(vdda) - v(xdut.tail)) * 1e3
+echo \\"idd_ua = $&idd\\"
+echo \\"baseline_mv = $&baseline\\"
+echo \\"tail_headroom_mv = $&headroom\\"
+let base = v(out)
+set opplot = $curplot
+
+* Inject 50 fC into the closed-loop copy
+tran 0.5n 3u 0 1n
+let out50 = vecmax(v(out)) * 1e3
+echo \\"out50_mv = $&out50\\"
+set tranplot = $curplot
+
+* Sweep the open-loop copy over VREF +/- 10 mV
+let low = \{$opplot\}.v(xdut.vref_f) - 10m
+let high = \{$opplot\}.v(xdut.vref_f) + 10m
+dc vol_in $&low $&high 10u
+let gain = abs(deriv(v(ol_out)))
+
+* Sweep again in 2000 steps across the points above 1 % of the peak gain.
+* At full gain one 10 uV step can take OUT across most of its range.
+let live = gain ge 0.01 * vecmax(gain)
+let low = vecmin(v(ol_in) + (1 - live)) - 10u
+let high = vecmax(v(ol_in) - (1 - live)) + 10u
+let step = (high - low) / 2000
+dc vol_in $&low $&high $&step
+let out = v(ol_out)
+let gain = abs(deriv(out))
+
+* Find the gain at the baseline and the highest OUT that keeps half of it
+let distance = abs(out - \{$opplot\}.base)
+let nearest = distance le vecmin(distance)
+let gain_base = vecmax(gain * nearest)
+let held = gain ge gain_base / 2
+
+* Print the ceiling only where the sweep reached the baseline
+if vecmin(distance) le 10m
+  let ceiling = vecmax(out * held - 10 * (1 - held)) * 1e3
+  let margin = ceiling - \{$tranplot\}.out50
+  echo \\"ceiling_mv = $&ceiling\\"
+  echo \\"output_margin_mv = $&margin\\"
+else
+  echo \\"note: the open-loop sweep did not reach the baseline, so no ceiling is printed\\"
+end
+.endc"}
