@@ -7,7 +7,8 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build signoff test tables size clean
+.PHONY: all build netlists signoff test tables size clean
+.DELETE_ON_ERROR:
 
 all: signoff
 
@@ -19,8 +20,32 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -r $(VENV)/requirements.txt
 	touch $@
 
-build: $(VENV)/installed
+build: $(VENV)/installed netlists
 	$(PY) -m vantil build
+
+# Netlist the CSA and its testbenches with xschem in batch
+XSCHEM_TCL := set undo_type memory
+XSCHEM = xschem --rcfile xschem/xschemrc -n -s -q -x --tcl '$(XSCHEM_TCL)'
+CSA_BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches/csa_*.sch))
+
+# xschem exits 0 when a symbol is missing and only marks the instance, so look for the mark too
+define netlist
+	@mkdir -p "$$HOME/.xschem" $(@D)
+	@echo "netlist $< -> $@"
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@test -s $@ || { echo "netlist: xschem wrote no $@" >&2; exit 1; }
+	@! grep -H 'IS MISSING' $@ >&2
+endef
+
+netlists: build/spice/csa.spice $(CSA_BENCHES)
+
+# Only the last --tcl option counts, so both settings go in one
+build/spice/csa.spice: XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
+build/spice/csa.spice: xschem/csa.sch xschem/csa.sym xschem/xschemrc
+	$(netlist)
+
+build/benches/%.spice: benches/%.sch xschem/csa.sch xschem/csa.sym xschem/xschemrc
+	$(netlist)
 
 # Sign off every configuration; a FAIL or ERROR stops make
 signoff: build
