@@ -6,7 +6,8 @@ that describes it, so that layout and schematic come from the same call. The lib
 is being proved on a charge-sensitive amplifier for a 2 pF CdZnTe or silicon pad
 detector and on a class-AB bus buffer.
 
-The user guide for the primitives is `doc/primitives.rst`.
+The user guide for the primitives is `doc/primitives.rst`, and the CSA's testbenches
+are described in `doc/csa_benches.rst`.
 
 ## Build and test
 
@@ -24,23 +25,25 @@ every layout and netlist into `build/` and runs `signoff run` on each configurat
 ## Tools
 
 The machine must provide Python 3.11, Magic 8.3, netgen, KLayout 0.30, ngspice 45,
-the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. `signoff`
-runs the kit's DRC, LVS with netgen, parasitic extraction and the benches in
+xschem 3.4, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command.
+`signoff` runs the kit's DRC, LVS with netgen, parasitic extraction and the benches in
 `benches/` over the corners of the specification in `signoff/*.limits.toml`.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, each row with its reason, and
 that list is printed at the end of every CI run.
 
-The requirements name xschem 3.4 for schematics and benches. The primitive benches are
-plain ngspice decks, so xschem is not yet called.
+The primitive benches are plain ngspice decks. The CSA's schematic and its testbenches
+are xschem schematics, which `make` netlists in batch into `build/spice/csa.spice` and
+`build/benches/` (`doc/csa_benches.rst`).
 
 ## Layout
 
 | Path | Contents |
 |---|---|
 | `vantil/` | Tcl writer (`magic.py`), rule table (`rules.py`), row generator (`devices.py`), primitives, cell list and build |
-| `benches/` | ngspice testbenches that `signoff` runs on the extracted netlists |
+| `xschem/` | the CSA's symbol and schematic, and the project's xschem rc |
+| `benches/` | ngspice testbenches and the CSA's xschem testbenches that `signoff` runs on the extracted netlists |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
 | `doc/` | user guide |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere, `tests/faults/` deliberate test bugs |
