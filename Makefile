@@ -31,6 +31,7 @@ CSA_BENCHES := $(patsubst benches/%.sch,build/benches/%.spice,$(wildcard benches
 # xschem exits 0 when a symbol is missing and only marks the instance, so look for the mark too
 define netlist
 	@mkdir -p "$$HOME/.xschem" $(@D)
+	@rm -f $@
 	@echo "netlist $< -> $@"
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@ || { echo "netlist: xschem wrote no $@" >&2; exit 1; }
