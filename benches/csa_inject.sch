@@ -7,7 +7,7 @@ E {}
 T {CSA charge collection, rise time and loop gain} -60 -420 0 0 0.6 0.6 {}
 T {Supply, detector and test charge} -60 -200 0 0 0.3 0.3 {}
 T {Ideal CR-RC shaper, tau = 1 us, unity gain} 980 -200 0 0 0.3 0.3 {}
-T {Loop-gain copy, 1 V AC into IN through 1 F} -60 380 0 0 0.3 0.3 {}
+T {Loop-gain copy, 1 V AC into IN over a servo that holds OUT at the baseline} -60 380 0 0 0.3 0.3 {}
 N 0 -50 0 -30 {lab=vdda}
 N 0 30 0 50 {lab=0}
 N 140 -50 140 -30 {lab=test}
@@ -108,10 +108,10 @@ C {devices/gnd.sym} 1760 20 0 0 {name=l34 lab=0}
 C {devices/vsource.sym} 0 580 0 0 {name=Vlg_vdda value=\{vdd\}}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l35 lab=lg_vdda}
 C {devices/gnd.sym} 0 630 0 0 {name=l36 lab=0}
-C {devices/vsource.sym} 140 580 0 0 {name=Vlg value="dc 0 ac 1"}
+C {devices/bsource.sym} 140 580 0 0 {name=Blg VAR=V FUNC="v(xlg.vref_f) + 0.05 * (v(lg_out) - v(out))" m=1}
 C {devices/lab_pin.sym} 140 530 0 0 {name=l37 lab=lg_drive}
 C {devices/gnd.sym} 140 630 0 0 {name=l38 lab=0}
-C {devices/capa.sym} 260 580 0 0 {name=Clg_couple value=1 m=1}
+C {devices/vsource.sym} 260 580 0 0 {name=Vlg value="dc 0 ac 1"}
 C {devices/lab_pin.sym} 260 530 0 0 {name=l39 lab=lg_drive}
 C {devices/lab_pin.sym} 260 630 0 0 {name=l40 lab=lg_in}
 C {devices/capa.sym} 380 580 0 0 {name=Clg_det value=2p m=1}
@@ -135,36 +135,42 @@ C {devices/code_shown.sym} -60 800 0 0 {name=control only_toplevel=true value="*
 .control
 option noinit
 
+* Reach every operating point through a 6 ms power-up transient, because the
+* reset holds IN with picoamps and Newton iterations from zero can settle on
+* false states of the poly resistor model
+optran 0 0 0 1u 6m 0
+
 * Run AC on the loop-gain copy with 0.5 pF and then 1 pF on OUT
 ac dec 20 1 10g
 set first = $curplot
 alter clg_load 1p
 ac dec 20 1 10g
 
-* Split the current into IN as a v_in + b v_o and form T = b A / a
-let i1 = -\{$first\}.i(vlg)
-let i2 = -i(vlg)
+* Split the current into IN as a v_in + b v_o from the two runs, form T = b A / a.
+* The servo moves IN with OUT, so v_in differs between the runs.
+let i1 = \{$first\}.i(vlg)
+let i2 = i(vlg)
 let out1 = \{$first\}.v(lg_out)
 let out2 = v(lg_out)
-let vin = \{$first\}.v(lg_in)
-let b = (i1 - i2) / (out1 - out2)
-let a = (i1 - b * out1) / vin
-let gain = out1 / vin
+let in1 = \{$first\}.v(lg_in)
+let in2 = v(lg_in)
+let det = in1 * out2 - in2 * out1
+let a = (i1 * out2 - i2 * out1) / det
+let b = (in1 * i2 - in2 * i1) / det
+let gain = out1 / in1
 let loop = b * gain / a
 let loop_mag = mag(loop)
 let loop_phase = 180 + cph(loop) * 180 / pi
 let gain_db = db(gain)
 
 * Read the phase margin at unity loop gain and A at 10 Hz
-meas ac unity_hz when loop_mag = 1 fall=1
+meas ac unity_hz when loop_mag = 1 fall=last
 meas ac unity_margin find loop_phase at=unity_hz
 meas ac gain_10hz find gain_db at=10
-echo \\"phase_margin_deg = $&unity_margin\\"
+let margin = unity_margin - 360 * floor((unity_margin + 180) / 360)
+echo \\"phase_margin_deg = $&margin\\"
 echo \\"a0_db = $&gain_10hz\\"
-
-* Disconnect the loop-gain drive for the transients.
-* The 1 F capacitor otherwise holds the time step to a fraction of a nanosecond.
-alter clg_couple 1e-18
+alter clg_load 0.5p
 
 * Inject 10 fC and take IN at the output peak
 tran 0.1n 3u 0 1n
@@ -178,7 +184,7 @@ echo \\"cce = $&cce\\"
 * Inject 50 fC and time the 10 to 90 % rise
 alterparam vstep = 1
 reset
-alter clg_couple 1e-18
+optran 0 0 0 1u 6m 0
 tran 0.1n 3u 0 1n
 let base = v(out)[0]
 let peak = vecmax(v(out))

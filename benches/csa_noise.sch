@@ -93,6 +93,11 @@ C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value="*
 .control
 option noinit
 
+* Reach every operating point through a 6 ms power-up transient, because the
+* reset holds IN with picoamps and Newton iterations from zero can settle on
+* false states of the poly resistor model
+optran 0 0 0 1u 6m 0
+
 * Integrate the shaper's output noise
 noise v(shaped) vtest dec 20 10 100meg
 let onoise = onoise_total * 1e6

@@ -7,7 +7,7 @@ E {}
 T {CSA operating point and output margin} -60 -420 0 0 0.6 0.6 {}
 T {Supply, detector and test charge} -60 -200 0 0 0.3 0.3 {}
 T {Ideal CR-RC shaper, tau = 1 us, unity gain} 980 -200 0 0 0.3 0.3 {}
-T {Open-loop copy, IN forced by Vol_in} -60 380 0 0 0.3 0.3 {}
+T {Open-loop copy, OUT held by a servo on IN} -60 380 0 0 0.3 0.3 {}
 N 0 -50 0 -30 {lab=vdda}
 N 0 30 0 50 {lab=0}
 N 140 -50 140 -30 {lab=test}
@@ -46,6 +46,8 @@ N 0 530 0 550 {lab=ol_vdda}
 N 0 610 0 630 {lab=0}
 N 140 530 140 550 {lab=ol_in}
 N 140 610 140 630 {lab=0}
+N 260 530 260 550 {lab=ol_set}
+N 260 610 260 630 {lab=0}
 N 510 580 530 580 {lab=ol_in}
 N 710 580 730 580 {lab=ol_out}
 N 620 490 620 510 {lab=ol_vdda}
@@ -102,9 +104,12 @@ C {devices/gnd.sym} 1760 20 0 0 {name=l34 lab=0}
 C {devices/vsource.sym} 0 580 0 0 {name=Vol_vdda value=\{vdd\}}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l35 lab=ol_vdda}
 C {devices/gnd.sym} 0 630 0 0 {name=l36 lab=0}
-C {devices/vsource.sym} 140 580 0 0 {name=Vol_in value="dc 0.5"}
+C {devices/bsource.sym} 140 580 0 0 {name=Bol_in VAR=V FUNC="v(xol.vref_f) + 0.05 * (v(ol_out) - v(ol_set))" m=1}
 C {devices/lab_pin.sym} 140 530 0 0 {name=l37 lab=ol_in}
 C {devices/gnd.sym} 140 630 0 0 {name=l38 lab=0}
+C {devices/vsource.sym} 260 580 0 0 {name=Vol_set value="dc \\\{vstart\\\} pwl(0 \\\{vstart\\\} 200u \\\{vstart\\\} 300u \\\{vstart - 0.1\\\} 1.2m 1.78)"}
+C {devices/lab_pin.sym} 260 530 0 0 {name=l45 lab=ol_set}
+C {devices/gnd.sym} 260 630 0 0 {name=l46 lab=0}
 C {csa.sym} 620 580 0 0 {name=xol}
 C {devices/lab_pin.sym} 510 580 0 0 {name=l39 lab=ol_in}
 C {devices/lab_pin.sym} 730 580 0 1 {name=l40 lab=ol_out}
@@ -115,10 +120,17 @@ C {devices/lab_pin.sym} 860 530 0 0 {name=l43 lab=ol_out}
 C {devices/gnd.sym} 860 630 0 0 {name=l44 lab=0}
 C {devices/code_shown.sym} -60 800 0 0 {name=control only_toplevel=true value="* Step the test source by 1 V for 50 fC
 .param vstep = 1
-* Tighten the tolerances for the fine sweep's steps of a few nanovolts
+* Start the open-loop copy's ramp at the baseline, set after the operating point
+.param vstart = 0.7
+* Tighten the tolerances for the microvolt steps of the servo sweep
 .options reltol=1e-5 vntol=1e-9
 .control
 option noinit
+
+* Reach every operating point through a 6 ms power-up transient, because the
+* reset holds IN with picoamps and Newton iterations from zero can settle on
+* false states of the poly resistor model
+optran 0 0 0 1u 6m 0
 
 * Measure the operating point
 op
@@ -131,41 +143,39 @@ echo \\"tail_headroom_mv = $&headroom\\"
 let base = v(out)
 set opplot = $curplot
 
-* Inject 50 fC into the closed-loop copy
-tran 0.5n 3u 0 1n
+* Start the open-loop copy at the baseline, then inject 50 fC into the
+* closed-loop copy while the open-loop copy's OUT ramps to 1.78 V. The servo
+* sets IN to its own VREF + (OUT - Vol_set) / 20, so OUT follows Vol_set within
+* about 1 % while the gain holds, and IN moves by 1/20 of the servo error.
+let start = base
+set start = $&start
+alterparam vstart = $start
+reset
+optran 0 0 0 1u 6m 0
+tran 0.5n 1.2m 0 1u
 let out50 = vecmax(v(out)) * 1e3
 echo \\"out50_mv = $&out50\\"
-set tranplot = $curplot
 
-* Sweep the open-loop copy over VREF +/- 10 mV
-let low = \{$opplot\}.v(xdut.vref_f) - 10m
-let high = \{$opplot\}.v(xdut.vref_f) + 10m
-dc vol_in $&low $&high 10u
-let gain = abs(deriv(v(ol_out)))
-
-* Sweep again in 2000 steps across the points above 1 % of the peak gain.
-* At full gain one 10 uV step can take OUT across most of its range.
-let live = gain ge 0.01 * vecmax(gain)
-let low = vecmin(v(ol_in) + (1 - live)) - 10u
-let high = vecmax(v(ol_in) - (1 - live)) + 10u
-let step = (high - low) / 2000
-dc vol_in $&low $&high $&step
-let out = v(ol_out)
-let gain = abs(deriv(out))
-
-* Find the gain at the baseline and the highest OUT that keeps half of it
-let distance = abs(out - \{$opplot\}.base)
+* Take the incremental gain along the ramp
+let ramp = (time ge 300u) and (time le 1.2m)
+let rout = v(ol_out)
+let rin = v(ol_in)
+let gain = abs(deriv(rout) / deriv(rin))
+let distance = abs(rout - $start) + 10 * (1 - ramp)
 let nearest = distance le vecmin(distance)
 let gain_base = vecmax(gain * nearest)
-let held = gain ge gain_base / 2
+let low = ramp and (rout gt $start) and (gain lt gain_base / 2)
+let reached = vecmin(distance)
 
-* Print the ceiling only where the sweep reached the baseline
-if vecmin(distance) le 10m
-  let ceiling = vecmax(out * held - 10 * (1 - held)) * 1e3
-  let margin = ceiling - \{$tranplot\}.out50
+* Print the ceiling only where the ramp passed the baseline and then lost the gain
+if reached le 10m and vecmax(low) gt 0
+  let ceiling = vecmin(rout + 10 * (1 - low)) * 1e3
+  let margin = ceiling - out50
+  let gain_db = 20 * log10(gain_base)
+  echo \\"open_loop_db = $&gain_db\\"
   echo \\"ceiling_mv = $&ceiling\\"
   echo \\"output_margin_mv = $&margin\\"
 else
-  echo \\"note: the open-loop sweep did not reach the baseline, so no ceiling is printed\\"
+  echo \\"note: the ramp did not pass the baseline or never lost half its gain, so no ceiling is printed\\"
 end
 .endc"}

@@ -88,18 +88,32 @@ C {devices/lab_pin.sym} 1820 -50 0 0 {name=l31 lab=shaped}
 C {devices/gnd.sym} 1820 50 0 0 {name=l32 lab=0}
 C {devices/lab_pin.sym} 1760 -20 0 0 {name=l33 lab=integ}
 C {devices/gnd.sym} 1760 20 0 0 {name=l34 lab=0}
-C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value=".control
+C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value="* Keep the simulator's junction shunts below the filtered VREF's leakage. At
+* the default 1 pS they pull the gigohm filter node a few millivolts off VREF.
+.options gmin=1e-15
+.control
 option noinit
 
-* Take the targets from the operating point at full VDDA
+* Reach every operating point through a 6 ms power-up transient, because the
+* reset holds IN with picoamps and Newton iterations from zero can settle on
+* false states of the poly resistor model
+optran 0 0 0 1u 6m 0
+
+* Take the targets from the operating point at full VDDA; the power-up
+* transient of the operating point starts from the ramp's first value, so
+* hold the supply at VDDA for it
+let supply = @vvdda[dc]
+alter @vvdda[pwl] = [ 0 $&supply 10u $&supply ]
 op
 let target = v(out)
 let vref_final = v(xdut.vref_f)
 let half = v(vdda) / 2
 set opplot = $curplot
 
-* Ramp VDDA from 0 V and find the release
-tran 1u 20m 0 5u
+* Ramp VDDA from 0 V and find the release. Steps of 5 us across the release
+* kick the filtered VREF by millivolts, so hold them to 1 us.
+alter @vvdda[pwl] = [ 0 0 10u $&supply ]
+tran 1u 20m 0 1u
 let half = \{$opplot\}.half
 meas tran released when v(xdut.hold) = $&half fall=1 from=10u
 meas tran vref_released find v(xdut.vref_f) at=released

@@ -4,7 +4,7 @@ import sys
 
 
 def main():
-    commands = ("build", "tables", "size")
+    commands = ("build", "tables", "size", "schematic")
     if len(sys.argv) < 2 or sys.argv[1] not in commands:
         print(f"usage: python -m vantil {{{'|'.join(commands)}}} [CELL ...]", file=sys.stderr)
         return 2
@@ -17,6 +17,9 @@ def main():
     if sys.argv[1] == "size":
         from .sizing.csa import main as size_main
         return size_main(sys.argv[2:])
+    if sys.argv[1] == "schematic":
+        from .schematic import main as schematic_main
+        return schematic_main(sys.argv[2:])
     return 2
 
 
