@@ -1,0 +1,205 @@
+"""CSA acceptance figures"""
+
+import json
+import math
+import re
+import tempfile
+from pathlib import Path
+
+from .sizing.tables import library, run_ngspice
+
+CDET_FF = 2000.0
+GAIN_TOLERANCE = 0.03
+ENC_TOLERANCE = 0.25
+CCE_TOLERANCE = 0.01
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+MIM_FREQUENCY = 1e6
+PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|\S+)")
+FIGURE = re.compile(r"(\w+)\.(\w+)")
+
+
+def number(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError(f"{what} is not a number: {value!r}")
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not finite: {value!r}")
+    return float(value)
+
+
+def positive(value, what):
+    value = number(value, what)
+    if value <= 0:
+        raise ValueError(f"{what} must be above zero: {value!r}")
+    return value
+
+
+# Report and run logs
+
+def load_report(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing: run make first")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path} is not readable JSON: {error}") from error
+    checks = report.get("checks") if isinstance(report, dict) else None
+    spec = checks.get("spec") if isinstance(checks, dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise ValueError(f"{path} has no spec section")
+    return report
+
+
+def printed_value(log, name):
+    """The one value printed as 'name = value' in a bench log."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", log, re.M)
+    if not found:
+        raise ValueError(f"the log prints no {name}")
+    if len(found) > 1:
+        raise ValueError(f"the log prints {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError as error:
+        raise ValueError(f"{name} = {found[0]} is not a number") from error
+    return number(value, name)
+
+
+def figure_at(report_path, figure, corner, temp, runs=None):
+    """A bench figure such as inject.cce at one corner and temperature of the run."""
+    load_report(report_path)
+    match = FIGURE.fullmatch(str(figure))
+    if not match:
+        raise ValueError(f"figure {figure!r} is not written as BENCH.NAME")
+    bench, name = match.groups()
+    temp = number(temp, "temperature")
+
+    # Find the point's log beside the report
+    runs = Path(runs) if runs else Path(report_path).parent / "spec"
+    if not (runs / bench).is_dir():
+        raise ValueError(f"the run has no bench {bench} in {runs}")
+    log = runs / bench / f"{corner}_temp_{temp:g}" / "run.log"
+    if not log.is_file():
+        raise ValueError(f"bench {bench} has no run at {corner}, {temp:g} C ({log})")
+    try:
+        return printed_value(log.read_text(), name)
+    except ValueError as error:
+        raise ValueError(f"{figure} at {corner}, {temp:g} C: {error}") from error
+
+
+# Netlist
+
+def statements(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise ValueError("the netlist starts with a continuation line")
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def instance(text, name, model):
+    """Upper-case parameters of the one instance called name, which must use model."""
+    found = [line for line in statements(text) if line.split()[0].upper() == name.upper()]
+    if len(found) != 1:
+        raise ValueError(f"the netlist has {len(found)} instances called {name}")
+    head, _, _ = found[0].partition("=")
+    if not re.search(rf"\s{re.escape(model)}\s", head + " "):
+        raise ValueError(f"{name} is not a {model}: {found[0]}")
+    return {key.upper(): value for key, value in PARAMETER.findall(found[0])}
+
+
+def size(parameters, key, name):
+    if key not in parameters:
+        raise ValueError(f"{name} has no {key}")
+    try:
+        value = float(parameters[key])
+    except ValueError as error:
+        raise ValueError(f"{name} has an unreadable {key}: {parameters[key]}") from error
+    return positive(value, f"{key} of {name}")
+
+
+def cf_from_netlist(text):
+    """W and L in um and MF of the feedback capacitor XCF."""
+    parameters = instance(text, "XCF", MIM_MODEL)
+    return {key.lower(): size(parameters, key, "XCF") for key in ("W", "L", "MF")}
+
+
+def pair_from_netlist(text):
+    """W and L in um, fingers and mult of the input pair XM1 and XM2."""
+    pair = {}
+    for name in ("XM1", "XM2"):
+        parameters = instance(text, name, "sky130_fd_pr__pfet_01v8")
+        device = {key.lower(): size(parameters, key, name) for key in ("W", "L", "MULT")}
+        device["nf"] = size(parameters, "NF", name) if "NF" in parameters else 1.0
+        pair[name] = device
+    return pair
+
+
+def pair_differences(pair, sizing):
+    """Where the netlisted input pair departs from the sizing's input_pair."""
+    want = {key: positive(sizing.get(key), f"input_pair {key}")
+            for key in ("w_um", "l_um", "finger_w_um", "fingers_per_device")}
+    differences = []
+    for name, device in pair.items():
+        have = {"w_um": device["w"] * device["mult"], "l_um": device["l"],
+                "finger_w_um": device["w"] / device["nf"],
+                "fingers_per_device": device["nf"] * device["mult"]}
+        differences += [f"{name} {key} is {have[key]:g}, the sizing has {want[key]:g}"
+                        for key in want if not math.isclose(have[key], want[key], rel_tol=1e-9)]
+    return differences
+
+
+# Kit capacitor
+
+def mim_capacitance_ff(w, l, work=None):
+    """Capacitance of one cap_mim_m3_1 of w x l um at tt, from an AC run of the device alone."""
+    w, l = positive(w, "MiM width"), positive(l, "MiM length")
+    deck = "\n".join([
+        "* cap_mim_m3_1 capacitance",
+        f".lib {library()} tt",
+        "Vtop top 0 dc 0 ac 1",
+        f"Xcap top 0 {MIM_MODEL} W={w:g} L={l:g} m=1",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {MIM_FREQUENCY:g} {MIM_FREQUENCY:g}",
+        f"let c_ff = abs(imag(i(vtop))) / (2 * pi * {MIM_FREQUENCY:g}) * 1e15",
+        'echo "c_ff = $&c_ff"',
+        ".endc",
+        ".end", ""])
+    with tempfile.TemporaryDirectory(prefix="mim_", dir=work) as folder:
+        log = run_ngspice(deck, Path(folder))
+    return positive(printed_value(log, "c_ff"), "MiM capacitance")
+
+
+# Comparisons
+
+def relative(measured, expected, tolerance):
+    error = (measured - expected) / expected
+    return error, abs(error) <= tolerance
+
+
+def gain_error(gain_mv_fc, cce, cf_ff):
+    """Charge gain against CCE / Cf."""
+    expected = 1000 * positive(cce, "CCE") / positive(cf_ff, "Cf")
+    return relative(number(gain_mv_fc, "gain"), expected, GAIN_TOLERANCE)
+
+
+def enc_error(enc_e, sizing_total_e):
+    """Simulated ENC against the sizing's total."""
+    return relative(number(enc_e, "ENC"), positive(sizing_total_e, "sizing ENC"), ENC_TOLERANCE)
+
+
+def cce_error(cce, a0_db, cf_ff, cdet_ff=CDET_FF):
+    """CCE against 1 - Cdet / (A Cf), as a share of the CCE."""
+    cce = positive(cce, "CCE")
+    loop = 10 ** (number(a0_db, "open-loop gain") / 20) * positive(cf_ff, "Cf")
+    expected = 1 - positive(cdet_ff, "Cdet") / loop
+    return (cce - expected) / cce, abs(cce - expected) <= CCE_TOLERANCE * cce
