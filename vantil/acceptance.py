@@ -157,6 +157,13 @@ def pair_differences(pair, sizing):
     return differences
 
 
+def check_pair(text, sizing):
+    """Refuse a netlist whose input pair is not the one that was sized."""
+    differences = pair_differences(pair_from_netlist(text), sizing)
+    if differences:
+        raise ValueError("input pair differs from the sizing: " + "; ".join(differences))
+
+
 # Kit capacitor
 
 def mim_capacitance_ff(w, l, work=None):

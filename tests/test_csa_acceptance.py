@@ -1,0 +1,225 @@
+"""CSA acceptance against hand values"""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+from runs import ROOT
+
+from vantil.acceptance import (CCE_TOLERANCE, CDET_FF, ENC_TOLERANCE, GAIN_TOLERANCE, cce_error,
+                               cf_from_netlist, check_pair, enc_error, figure_at, gain_error,
+                               mim_capacitance_ff, pair_from_netlist)
+
+# CSA_REPORT can name a copy of the report, whose run logs sit beside it in spec/
+REPORT = Path(os.environ.get("CSA_REPORT", ROOT / "build" / "signoff" / "csa" / "report.json"))
+NETLIST = ROOT / "build" / "spice" / "csa.spice"
+SIZING = ROOT / "design" / "csa_sizing.json"
+CASES = Path(__file__).parent / "cases"
+CASE_RUNS = CASES / "csa_runs"
+FIGURES = ("inject.cce", "inject.a0_db", "sweep.gain_mv_fc", "noise.enc_e")
+
+# Synthetic values for the tolerance cases
+CF_FF = 100.0
+CCE = 0.99
+A0_DB = 66.0
+ENC_TOTAL = 117.56
+INSIDE = 0.99
+PAST = 1.01
+
+
+def sizing():
+    return json.loads(SIZING.read_text())
+
+
+# Real run at tt, 27 C
+
+@pytest.fixture(scope="module")
+def real(tmp_path_factory):
+    values = {figure: figure_at(REPORT, figure, "tt", 27) for figure in FIGURES}
+    for figure, value in values.items():
+        print(f"{REPORT}: {figure} = {value:.6g} at tt, 27 C")
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make netlists first"
+    cf = cf_from_netlist(NETLIST.read_text())
+    unit = mim_capacitance_ff(cf["w"], cf["l"], tmp_path_factory.mktemp("mim"))
+    values["cf_ff"] = cf["mf"] * unit
+    print(f"XCF: {cf['mf']:g} x {cf['w']:g} x {cf['l']:g} um, {values['cf_ff']:.4g} fF at tt")
+    return values
+
+
+def test_gain_matches_cce_over_cf(real):
+    error, within = gain_error(real["sweep.gain_mv_fc"], real["inject.cce"], real["cf_ff"])
+    expected = 1000 * real["inject.cce"] / real["cf_ff"]
+    print(f"gain {real['sweep.gain_mv_fc']:.5g} mV/fC, CCE / Cf {expected:.5g} mV/fC, "
+          f"error {error * 100:+.2f} %")
+    assert within, f"gain is {error * 100:+.2f} % from CCE / Cf"
+
+
+def test_enc_matches_sizing(real):
+    total = sizing()["enc_e"]["27"]["total"]
+    error, within = enc_error(real["noise.enc_e"], total)
+    print(f"ENC {real['noise.enc_e']:.4g} e-, sizing {total:.4g} e-, error {error * 100:+.1f} %")
+    assert within, f"ENC is {error * 100:+.1f} % from the sizing"
+
+
+def test_cce_matches_loop_gain(real):
+    error, within = cce_error(real["inject.cce"], real["inject.a0_db"], real["cf_ff"])
+    expected = 1 - CDET_FF / (10 ** (real["inject.a0_db"] / 20) * real["cf_ff"])
+    print(f"CCE {real['inject.cce']:.6g}, 1 - Cdet / (A Cf) {expected:.6g} "
+          f"at A0 {real['inject.a0_db']:.4g} dB, error {error * 100:+.3f} % of CCE")
+    assert within, f"CCE is {error * 100:+.3f} % of itself from 1 - Cdet / (A Cf)"
+
+
+def test_netlisted_pair_matches_sizing():
+    assert NETLIST.is_file(), f"{NETLIST} is missing: run make netlists first"
+    pair = pair_from_netlist(NETLIST.read_text())
+    for name, device in pair.items():
+        print(f"{name}: W {device['w']:g} um, L {device['l']:g} um, "
+              f"{device['nf'] * device['mult']:g} fingers")
+    check_pair(NETLIST.read_text(), sizing()["input_pair"])
+
+
+def test_schematic_is_current():
+    result = subprocess.run([sys.executable, "-m", "vantil", "schematic", "--check"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0
+
+
+# Tolerances
+
+def gain_for(error):
+    return 1000 * CCE / CF_FF * (1 + error)
+
+
+def cce_for(error):
+    expected = 1 - CDET_FF / (10 ** (A0_DB / 20) * CF_FF)
+    return expected / (1 - error)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("share, within", [(INSIDE, True), (PAST, False)], ids=["inside", "past"])
+def test_gain_tolerance(share, within, sign):
+    error, passed = gain_error(gain_for(sign * share * GAIN_TOLERANCE), CCE, CF_FF)
+    print(f"gain error {error * 100:+.3f} %: {'pass' if passed else 'fail'}")
+    assert passed is within
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("share, within", [(INSIDE, True), (PAST, False)], ids=["inside", "past"])
+def test_enc_tolerance(share, within, sign):
+    error, passed = enc_error(ENC_TOTAL * (1 + sign * share * ENC_TOLERANCE), ENC_TOTAL)
+    print(f"ENC error {error * 100:+.2f} %: {'pass' if passed else 'fail'}")
+    assert passed is within
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("share, within", [(INSIDE, True), (PAST, False)], ids=["inside", "past"])
+def test_cce_tolerance(share, within, sign):
+    error, passed = cce_error(cce_for(sign * share * CCE_TOLERANCE), A0_DB, CF_FF)
+    print(f"CCE error {error * 100:+.4f} % of CCE: {'pass' if passed else 'fail'}")
+    assert passed is within
+
+
+@pytest.mark.parametrize("factor", [2, 0.5])
+def test_factor_of_two_fails(factor):
+    assert not gain_error(gain_for(0) * factor, CCE, CF_FF)[1]
+    assert not gain_error(gain_for(0), CCE, CF_FF * factor)[1]
+    assert not enc_error(ENC_TOTAL * factor, ENC_TOTAL)[1]
+    assert not cce_error(cce_for(0) * factor, A0_DB, CF_FF)[1]
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "9.9", True])
+def test_comparisons_refuse_garbled_numbers(value):
+    for call in (lambda: gain_error(value, CCE, CF_FF), lambda: gain_error(9.9, CCE, value),
+                 lambda: enc_error(value, ENC_TOTAL), lambda: enc_error(100.0, value),
+                 lambda: cce_error(value, A0_DB, CF_FF), lambda: cce_error(CCE, value, CF_FF)):
+        with pytest.raises(ValueError):
+            call()
+
+
+def test_zero_cf_is_refused():
+    with pytest.raises(ValueError, match="above zero"):
+        gain_error(9.9, CCE, 0.0)
+    with pytest.raises(ValueError, match="above zero"):
+        cce_error(CCE, A0_DB, 0.0)
+
+
+# Report and run logs
+
+def test_case_run_reads():
+    assert figure_at(CASES / "csa_report_run.json", "inject.cce", "tt", 27, CASE_RUNS) == 0.99
+    assert figure_at(CASES / "csa_report_run.json", "inject.cce", "tt", 85, CASE_RUNS) == 0.98
+
+
+@pytest.mark.parametrize("report, match", [
+    ("csa_report_missing.json", "missing"),
+    ("csa_report_garbled.json", "not readable JSON"),
+    ("csa_report_no_spec.json", "no spec section"),
+])
+def test_broken_report_is_refused(report, match):
+    with pytest.raises(ValueError, match=match):
+        figure_at(CASES / report, "inject.cce", "tt", 27, CASE_RUNS)
+
+
+@pytest.mark.parametrize("figure, corner, temp, match", [
+    ("sweep.gain_mv_fc", "tt", 27, "no bench sweep"),
+    ("inject.cce", "ss", 27, "no run at ss"),
+    ("inject.cce", "tt", -40, "no run at tt"),
+    ("inject.ringing_pct", "tt", 27, "prints no ringing_pct"),
+    ("inject.a0_db", "tt", 27, "not finite"),
+    ("inject.rise_ns", "tt", 27, "not a number"),
+    ("inject.phase_margin_deg", "tt", 27, "2 times"),
+    ("cce", "tt", 27, "BENCH.NAME"),
+    ("inject.cce", "tt", "27", "temperature"),
+])
+def test_missing_or_garbled_point_is_refused(figure, corner, temp, match):
+    with pytest.raises(ValueError, match=match):
+        figure_at(CASES / "csa_report_run.json", figure, corner, temp, CASE_RUNS)
+
+
+# Netlist cases
+
+def test_sized_pair_case_passes():
+    check_pair((CASES / "csa_pair_sized.spice").read_text(), sizing()["input_pair"])
+
+
+@pytest.mark.parametrize("case, match", [
+    ("csa_pair_wide.spice", "XM2 w_um is 336"),
+    ("csa_pair_fingers.spice", "XM1 fingers_per_device is 26"),
+])
+def test_changed_pair_is_refused(case, match):
+    with pytest.raises(ValueError, match=match):
+        check_pair((CASES / case).read_text(), sizing()["input_pair"])
+
+
+def test_cf_case_reads():
+    assert cf_from_netlist((CASES / "csa_pair_sized.spice").read_text()) == {
+        "w": 6.9, "l": 6.9, "mf": 1.0}
+
+
+@pytest.mark.parametrize("text, match", [
+    ((CASES / "csa_cf_garbled.spice").read_text(), "unreadable W"),
+    ("* empty\n.subckt csa IN OUT VDDA VSSA\n.ends\n", "0 instances called XCF"),
+    ("XCF OUT IN sky130_fd_pr__cap_mim_m3_2 W=6.9 L=6.9 MF=1\n", "is not a"),
+    ("XCF OUT IN sky130_fd_pr__cap_mim_m3_1 W=6.9 MF=1\n", "no L"),
+])
+def test_broken_cf_is_refused(text, match):
+    with pytest.raises(ValueError, match=match):
+        cf_from_netlist(text)
+
+
+def test_broken_pair_is_refused():
+    with pytest.raises(ValueError, match="0 instances called XM1"):
+        pair_from_netlist((CASES / "csa_cf_garbled.spice").read_text())
+    with pytest.raises(ValueError, match="no MULT"):
+        pair_from_netlist("XM1 a b c c sky130_fd_pr__pfet_01v8 L=0.25 W=10\n"
+                          "XM2 a b c c sky130_fd_pr__pfet_01v8 L=0.25 W=10 mult=28\n")
+
+
+@pytest.mark.parametrize("w, l", [(0, 6.9), (6.9, float("nan")), ("6.9", 6.9)])
+def test_mim_refuses_garbled_size(w, l):
+    with pytest.raises(ValueError):
+        mim_capacitance_ff(w, l)
