@@ -107,7 +107,7 @@ C {devices/gnd.sym} 0 630 0 0 {name=l36 lab=0}
 C {devices/bsource.sym} 140 580 0 0 {name=Bol_in VAR=V FUNC="v(xol.vref_f) + 0.05 * (v(ol_out) - v(ol_set))" m=1}
 C {devices/lab_pin.sym} 140 530 0 0 {name=l37 lab=ol_in}
 C {devices/gnd.sym} 140 630 0 0 {name=l38 lab=0}
-C {devices/vsource.sym} 260 580 0 0 {name=Vol_set value="dc \\\{vstart\\\} pwl(0 \\\{vstart\\\} 200u \\\{vstart\\\} 300u \\\{vstart - 0.1\\\} 1.2m 1.78)"}
+C {devices/vsource.sym} 260 580 0 0 {name=Vol_set value="dc \\\{vstart\\\} pwl(0 \\\{vstart\\\} 200u \\\{vstart\\\} 300u \\\{vstart - 0.35\\\} 1.4m 1.78)"}
 C {devices/lab_pin.sym} 260 530 0 0 {name=l45 lab=ol_set}
 C {devices/gnd.sym} 260 630 0 0 {name=l46 lab=0}
 C {csa.sym} 620 580 0 0 {name=xol}
@@ -141,10 +141,17 @@ echo \\"idd_ua = $&idd\\"
 echo \\"baseline_mv = $&baseline\\"
 echo \\"tail_headroom_mv = $&headroom\\"
 let base = v(out)
+let fold = v(xdut.fa) * 1e3
+let reset_tail = (v(vdda) - v(xdut.rt)) * 1e3
+let vref_level = v(xdut.vref_f) * 1e3
+echo \\"fold_mv = $&fold\\"
+echo \\"reset_headroom_mv = $&reset_tail\\"
+echo \\"vref_mv = $&vref_level\\"
 set opplot = $curplot
 
 * Start the open-loop copy at the baseline, then inject 50 fC into the
-* closed-loop copy while the open-loop copy's OUT ramps to 1.78 V. The servo
+* closed-loop copy while the open-loop copy's OUT falls 0.35 V below the baseline and then
+* ramps to 1.78 V. The servo
 * sets IN to its own VREF + (OUT - Vol_set) / 20, so OUT follows Vol_set within
 * about 1 % while the gain holds, and IN moves by 1/20 of the servo error.
 let start = base
@@ -152,12 +159,12 @@ set start = $&start
 alterparam vstart = $start
 reset
 optran 0 0 0 1u 6m 0
-tran 0.5n 1.2m 0 1u
+tran 0.5n 1.4m 0 1u
 let out50 = vecmax(v(out)) * 1e3
 echo \\"out50_mv = $&out50\\"
 
 * Take the incremental gain along the ramp
-let ramp = (time ge 300u) and (time le 1.2m)
+let ramp = (time ge 300u) and (time le 1.4m)
 let rout = v(ol_out)
 let rin = v(ol_in)
 let gain = abs(deriv(rout) / deriv(rin))
@@ -175,6 +182,15 @@ if reached le 10m and vecmax(low) gt 0
   echo \\"open_loop_db = $&gain_db\\"
   echo \\"ceiling_mv = $&ceiling\\"
   echo \\"output_margin_mv = $&margin\\"
+end
+
+* Print the floor where the gain below the baseline is under half its value
+let under = ramp and (rout lt $start) and (gain lt gain_base / 2)
+if reached le 10m and vecmax(under) gt 0
+  let floor = vecmax(rout * under - 10 * (1 - under)) * 1e3
+  echo \\"floor_mv = $&floor\\"
+else
+  echo \\"note: the gain holds down to the lowest point of the ramp, so no floor is printed\\"
 else
   echo \\"note: the ramp did not pass the baseline or never lost half its gain, so no ceiling is printed\\"
 end

@@ -42,7 +42,7 @@ def sections():
     nfet = lambda name, d, g, s, b, w, l, m=1: ("nfet", name, dict(D=d, G=g, S=s, B=b), dict(W=w, L=l, mult=m))
     pfet = lambda name, d, g, s, b, w, l, m=1: ("pfet", name, dict(D=d, G=g, S=s, B=b), dict(W=w, L=l, mult=m))
     mim = lambda name, top, bottom, w, l, m=1: ("mim", name, dict(c0=top, c1=bottom), dict(W=w, L=l, MF=m))
-    res = lambda name, p, n, w, l: ("res", name, dict(P=p, M=n, B="VSSA"), dict(W=w, L=l, mult=1))
+    res = lambda name, p, n, w, l, m=1: ("res", name, dict(P=p, M=n, B="VSSA"), dict(W=w, L=l, mult=m))
     return [
         ("Input pair in its own n-well, tail", [
             pfet("M1", "fa", "IN", "tail", "tail", w1, l1, f1),
@@ -54,8 +54,8 @@ def sections():
         ("Degenerated sinks and NMOS cascodes", [
             nfet("MN3", "fa", "ng", "sa", "VSSA", 8, 2, 8),
             nfet("MN4", "fb", "ng", "sb", "VSSA", 8, 2, 8),
-            res("R3", "sa", "VSSA", 1.41, 2.16),
-            res("R4", "sb", "VSSA", 1.41, 2.16),
+            res("R3", "sa", "VSSA", 1.41, 18, 8),
+            res("R4", "sb", "VSSA", 1.41, 18, 8),
             nfet("MN5", "OUT", "ncg", "fa", "VSSA", 4, 2, 4),
             nfet("MN6", "pg", "ncg", "fb", "VSSA", 4, 2, 4),
         ]),
@@ -163,7 +163,7 @@ def instance(kind, name, pins, sizes, x, y):
     elif kind == "mim":
         attrs = f"name={name} model=cap_mim_m3_1 W={fmt(sizes['W'])} L={fmt(sizes['L'])} MF={sizes['MF']} spiceprefix=X"
     else:
-        attrs = f"name={name} W={fmt(sizes['W'])} L={fmt(sizes['L'])} model=res_xhigh_po spiceprefix=X mult=1"
+        attrs = f"name={name} W={fmt(sizes['W'])} L={fmt(sizes['L'])} model=res_xhigh_po spiceprefix=X mult={sizes['mult']}"
     lines = [f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{{attrs}}}"]
     for pin, (dx, dy) in PINS[kind].items():
         px, py = x + dx, y + dy
