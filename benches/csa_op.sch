@@ -127,10 +127,10 @@ C {devices/code_shown.sym} -60 800 0 0 {name=control only_toplevel=true value="*
 .control
 option noinit
 
-* Reach every operating point through a 6 ms power-up transient, because the
-* reset holds IN with picoamps and Newton iterations from zero can settle on
-* false states of the poly resistor model
-optran 0 0 0 1u 6m 0
+* Reach every operating point through a 2 ms power-up transient at steps of
+* 100 ns or less, because the reset holds IN with picoamps and Newton iterations
+* from zero can settle on false states of the poly resistor model
+optran 0 0 0 100n 2m 0
 
 * Measure the operating point
 op
@@ -153,21 +153,23 @@ set opplot = $curplot
 * closed-loop copy while the open-loop copy's OUT falls 0.35 V below the baseline and then
 * ramps to 1.78 V. The servo
 * sets IN to its own VREF + (OUT - Vol_set) / 20, so OUT follows Vol_set within
-* about 1 % while the gain holds, and IN moves by 1/20 of the servo error.
+* about 1 % while the gain holds.
 let start = base
 set start = $&start
 alterparam vstart = $start
 reset
-optran 0 0 0 1u 6m 0
+optran 0 0 0 100n 2m 0
 tran 0.5n 1.4m 0 1u
 let out50 = vecmax(v(out)) * 1e3
 echo \\"out50_mv = $&out50\\"
 
-* Take the incremental gain along the ramp
-let ramp = (time ge 300u) and (time le 1.4m)
-let rout = v(ol_out)
-let rin = v(ol_in)
-let gain = abs(deriv(rout) / deriv(rin))
+* Take the gain over 20 time points against the copy's own differential input,
+* because its filtered VREF takes up charge from the tail during the ramp
+let last = length(time) - 1
+let ramp = (time[10,last - 10] ge 300u) and (time[10,last - 10] le 1.4m)
+let rout = v(ol_out)[10,last - 10]
+let rin = v(ol_in) - v(xol.vref_f)
+let gain = abs((v(ol_out)[20,last] - v(ol_out)[0,last - 20]) / (rin[20,last] - rin[0,last - 20]))
 let distance = abs(rout - $start) + 10 * (1 - ramp)
 let nearest = distance le vecmin(distance)
 let gain_base = vecmax(gain * nearest)

@@ -91,10 +91,10 @@ C {devices/gnd.sym} 1760 20 0 0 {name=l34 lab=0}
 C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value=".control
 option noinit
 
-* Reach every operating point through a 6 ms power-up transient, because the
-* reset holds IN with picoamps and Newton iterations from zero can settle on
-* false states of the poly resistor model
-optran 0 0 0 1u 6m 0
+* Reach every operating point through a 2 ms power-up transient at steps of
+* 100 ns or less, because the reset holds IN with picoamps and Newton iterations
+* from zero can settle on false states of the poly resistor model
+optran 0 0 0 100n 2m 0
 
 * Drive 1 V AC on VDDA
 ac lin 1 100k 100k

@@ -95,10 +95,10 @@ C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value="*
 .control
 option noinit
 
-* Reach every operating point through a 6 ms power-up transient, because the
-* reset holds IN with picoamps and Newton iterations from zero can settle on
-* false states of the poly resistor model
-optran 0 0 0 1u 6m 0
+* Reach every operating point through a 2 ms power-up transient at steps of
+* 100 ns or less, because the reset holds IN with picoamps and Newton iterations
+* from zero can settle on false states of the poly resistor model
+optran 0 0 0 100n 2m 0
 
 * Space eleven charges evenly in log from 0.5 to 50 fC
 setplot const
@@ -113,7 +113,7 @@ while k < count
   let vstep = charge_fc[k] / 50
   alterparam vstep = $&vstep
   reset
-  optran 0 0 0 1u 6m 0
+  optran 0 0 0 100n 2m 0
   tran 0.5n 4u 0 2n
   let const.step_mv[const.k] = (vecmax(v(out)) - v(out)[0]) * 1e3
   let const.shaped_mv[const.k] = vecmax(v(shaped)) * 1e3

@@ -46,10 +46,11 @@ shaper               CR-RC, tau = 1 us, unity gain, buffered by three VCVS, with
                      ``noisy=0`` on both resistors
 ==================== ==========================================================
 
-The benches probe three inner nets of the CSA: ``xdut.tail`` (the input pair's common
-source), ``xdut.vref_f`` (the filtered VREF at the reference device's gate) and
-``xdut.hold`` (the power-on hold, high while the switches are closed). A schematic of
-the CSA must keep these names.
+The benches probe five inner nets of the CSA: ``tail`` (the input pair's common
+source), ``fa`` (the fold node on IN's side), ``rt`` (the reset pair's tail),
+``vref_f`` (the filtered VREF at the reference device's gate) and ``hold`` (the
+power-on hold, high while the switches are closed). A schematic of the CSA must keep
+these names.
 
 Figures
 -------
@@ -60,9 +61,16 @@ Bench        Figure                       Definition
 op           ``idd_ua``                   quiescent current from ``Vvdda``
 op           ``baseline_mv``              OUT at the operating point
 op           ``tail_headroom_mv``         VDDA minus ``xdut.tail``
+op           ``fold_mv``                  the fold node ``xdut.fa``
+op           ``vref_mv``                  the filtered VREF ``xdut.vref_f``
+op           ``reset_headroom_mv``        VDDA minus the reset pair's tail ``xdut.rt``
 op           ``out50_mv``                 highest OUT after 50 fC
-op           ``ceiling_mv``               highest OUT at which the open-loop gain is at
-                                          least half of its value at the baseline
+op           ``open_loop_db``             open-loop gain at the baseline, from the ramp
+op           ``ceiling_mv``               lowest OUT above the baseline at which the
+                                          open-loop gain is below half of its value at
+                                          the baseline
+op           ``floor_mv``                 highest OUT below the baseline at which the
+                                          gain is below half of that value
 op           ``output_margin_mv``         ``ceiling_mv`` minus ``out50_mv``
 inject       ``cce``                      1 - 2 pF x dVin / Q at 10 fC, with dVin taken
                                           at OUT's peak
@@ -89,25 +97,44 @@ startup      ``settle_ms``                last time OUT is more than 10 mV from 
 Bench notes
 -----------
 
-The op bench measures the output ceiling on a second copy, ``xol``, whose IN is forced
-by ``Vol_in`` and which has its own supply, so that ``idd_ua`` counts ``xdut`` alone.
-The copy is swept over ``xdut.vref_f`` +/- 10 mV in 10 uV steps, and then again in
-2000 steps across the points whose gain exceeds 1 % of the peak. At an open-loop gain
-of 40,000 one 10 uV step moves OUT by 0.4 V, so the first sweep alone cannot place
-the ceiling. When no point of the second sweep lies within 10 mV of the baseline,
-the bench prints a note and no ceiling, and the ``output_margin_mv`` row fails.
+The reset holds IN with a few picoamps, so the DC problem of the CSA has more than
+one solution, and Newton iterations from zero can also settle on false states of the
+kit's ``res_xhigh_po`` model. Every bench therefore sets ``optran 0 0 0 100n 2m 0``,
+which reaches each operating point through a 2 ms power-up transient from zero at
+steps of 100 ns or less. Steps of 1 us, or a 20 us supply ramp, left some corners
+without an operating point. The CSA settles within 0.6 ms of power-up at
+every corner, so 2 ms is enough. ``reset`` drops this setting, so a bench that resets
+sets it again. signoff notes that the operating points converged through the
+transient fallback, which is this setting.
 
-The inject bench finds the loop gain on a third copy, ``xlg``. Its IN is driven by
-1 V AC through 1 F, so that its DC stays the circuit's own, and AC is run with 0.5 pF
-and then 1 pF on OUT. With i the current into IN and v_o the output of each run, the
-bench solves b = (i1 - i2) / (v_o1 - v_o2), a = (i1 - b v_o1) / v_in and A = v_o1 / v_in,
-and forms T = b A / a. The 1 F capacitor is set to 1e-18 F for the transients,
-because it otherwise holds the time step to a fraction of a nanosecond.
+The op bench finds the output ceiling and floor on a second copy, ``xol``, with its
+own supply, so that ``idd_ua`` counts ``xdut`` alone. A servo ``Bol_in`` sets the copy's
+IN to its own filtered VREF plus (OUT - ``Vol_set``) / 20, so that OUT follows
+``Vol_set`` within about 1 % while the gain holds. After the operating point, ``Vol_set`` starts at the baseline, falls
+0.35 V and then ramps to 1.78 V between 0.3 and 1.4 ms. The gain is taken along the
+ramp as the change of OUT over 20 time points against the change of the copy's
+differential input, IN minus its own filtered VREF, because that node takes up
+charge from the tail during the ramp and would otherwise make the gain look
+infinite where IN turns. A copy with its IN on a fixed source instead has no
+reliable operating point at full gain. When the ramp does not pass within 10 mV of
+the baseline, or the gain never falls to half, the bench prints a note and no
+figure.
+
+The inject bench finds the loop gain on a third copy, ``xlg``, whose IN is driven by
+1 V AC in series with a servo that holds its OUT at the closed-loop baseline. AC is
+run with 0.5 pF and then 1 pF on OUT. With i the current into IN and v_i, v_o the
+input and output of each run, the bench solves i = a v_i + b v_o from the two runs,
+forms A = v_o1 / v_i1 and T = b A / a, and reads the phase margin where \|T\| last
+falls through 1. The servo is part of the measured a and b, so it does not bias T.
 
 The startup bench ramps VDDA from 0 V to ``{vdd}`` in 10 us and runs 20 ms from that
-state, without ``uic``. Its targets come from an operating point at full VDDA. It
-prints ``settle_ms`` only when OUT ends the run inside the 10 mV band; otherwise it
-prints a note, and the start-up row fails for want of a figure.
+state at steps of 1 us or less, without ``uic``. Steps of 5 us across the release kick
+the filtered VREF by millivolts. Its targets come from an operating point at full
+VDDA, taken with the ramp's first value set to ``{vdd}``. It sets ``gmin=1e-15``,
+because at the default 1 pS the simulator's junction shunts pull the gigaohm filter
+node a few millivolts off VREF. It prints ``settle_ms`` only when OUT ends the run
+inside the 10 mV band, otherwise a note, and the start-up row then fails for want of
+a figure.
 
 Running one bench
 -----------------

@@ -28,8 +28,10 @@ Serious findings
      - ``vantil/sizing/csa.py`` refuses any size with less than 0.25 V at the nine
        points (tests ``test_headroom_edges``, ``test_candidate_past_headroom_is_refused``,
        ``test_slow_cold_is_the_tightest_point``). The chosen size keeps 0.425 V at ss,
-       -40 C (``doc/sizing.rst``). The CSA op bench (``tail_headroom_mv``,
-       ``output_margin_mv``) is not built yet: ``vantil:bench:csa_op``.
+       -40 C (``doc/sizing.rst``). The CSA's op bench prints ``tail_headroom_mv`` and
+       ``output_margin_mv`` at the nine points, held by own rows of
+       ``signoff/csa.toml`` (at least 250 mV and 50 mV), and ``doc/csa.rst`` shows the
+       whole window.
    * - R2 noise budget
      - gm of 0.86 mS, not 1.2 mS, and the kit's NMOS (white factor near 2.3, flicker
        as f^-0.84) left out. Undegenerated sinks give about 248 e- at 85 C.
@@ -37,30 +39,34 @@ Serious findings
        ``.noise`` spectrum.
      - ``noise_terms`` in ``vantil/sizing/csa.py`` on the tables of ``make tables``;
        tests ``test_flicker_slope_is_not_assumed`` and
-       ``test_hand_enc_of_input_pair_and_reset``. The CSA noise bench and the test of
-       its ENC against the sizing code are not built yet: ``vantil:bench:csa_noise``,
-       ``vantil:test:enc_vs_sizing``.
+       ``test_hand_enc_of_input_pair_and_reset``. The CSA's noise bench (ENC row at the
+       nine points) and ``test_enc_matches_sizing`` in
+       ``tests/test_csa_acceptance.py`` (within 25 % of the sizing total at tt, 27 C).
    * - R3 VREF noise
      - The 5 uA diode gives 8.5 nV/rtHz in series with the input, 245 to 260 e- at
        85 C.
      - A series element of many megohms into a MiM, corner at 1 kHz or lower, and the
        term in the budget.
      - The term "VREF and its filter" of the sizing code (19.7 e- at 27 C with
-       150 Mohm and 8 pF). The ENC row on the CSA: ``vantil:bench:csa_noise``.
+       150 Mohm and 8 pF). The CSA filters VREF through gigaohms of weak-inversion
+       NMOS into 2.3 pF, and its noise bench holds the ENC row at the nine points.
    * - R4 reset and start-up
      - The reset gives at most about 67 pA, so charging IN takes 25 to 40 ms against
        10 ms, and 1 nA of shot noise would add 107 e-.
      - A power-on switch from IN to the filtered VREF during start-up, and 2qI of
        100 pA in the budget.
      - The term "reset and switch leakage" (34.0 e-), held to its closed form by
-       ``test_white_parallel_closed_form``. The start-up row is not built yet:
-       ``vantil:bench:csa_startup``.
+       ``test_white_parallel_closed_form``. The CSA's startup bench holds the start-up
+       row at the nine points, and its noise bench the ENC row with the reset and the
+       switches in place.
    * - R5 PSRR path
      - VDDA ripple moves the tail current, and through M1's Cgs the input, giving
        29 dB at 10 V of Early voltage and 21 dB at 0.15 V of headroom.
      - A long or cascoded tail, cascoded bias, PMOS gate lines decoupled to VDDA, and
        less than 2 fF from IN to nets that follow VDDA.
-     - Not built yet: ``vantil:bench:csa_psrr``, ``vantil:test:in_vdda_cap``.
+     - The CSA's psrr bench holds the PSRR row at the nine points. The test of the
+       extracted capacitance from IN to nets that follow VDDA needs the layout:
+       ``vantil:test:in_vdda_cap``.
    * - R6 supply current
      - The constant-gm bias scales with T/R, so 156 uA at 27 C becomes 215 to 271 uA
        at 85 C.
@@ -68,7 +74,7 @@ Serious findings
      - The sizing search refuses any current whose total exceeds 250 uA at 85 C with
        low resistance (tests ``test_current_budget_edges``,
        ``test_candidate_past_budget_is_refused``). The chosen size draws 245.8 uA
-       there. The CSA's supply-current row: ``vantil:bench:csa_op``.
+       there. The CSA's op bench holds the supply-current row at the nine points.
    * - R7 width fault
      - With a quarter of the input width, gm1 falls less than C_T, so ENC stays near
        150 e- against 250 e-.
@@ -88,8 +94,9 @@ Serious findings
      - Nominal passives at the binding corners, Cf as one large unit, and the passives
        crossing run and listed.
      - The spread is computed by ``vantil/passives.py`` (``doc/primitives.rst``), and
-       the single 6.92 um unit ``edge_mim_single`` is signed off. The gain row and
-       the crossing are not built yet: ``vantil:bench:csa_sweep``,
+       the single 6.92 um unit ``edge_mim_single`` is signed off. The CSA's sweep bench
+       holds the gain row at the nine points, and ``test_gain_matches_cce_over_cf``
+       compares it with CCE/Cf. The crossing is not run yet:
        ``vantil:study:crossings``.
    * - R10 assembly
      - Cascode pairs share a gate but not a source, so a mirror or pair with a forced
@@ -98,7 +105,8 @@ Serious findings
      - ``vantil/devices.py`` and ``tests/test_devices.py``
        (``test_shorting_pattern_fails``, ``test_garbled_terminal_map_fails``);
        ``sinks_large`` holds the CSA's two sinks with separate drains and sources,
-       across diffusion breaks. The CSA's own LVS: ``vantil:block:csa``.
+       across diffusion breaks. The CSA's own LVS needs its layout:
+       ``vantil:layout:csa``.
    * - R11 ring check
      - Magic does not write its comment layer, so a marker there vanishes, and a
        marker drawn with the deep n-well would vanish with it.
@@ -189,8 +197,9 @@ Second review
 
 Two more cases were found by reading the plan and the specification after the first
 primitives had landed. Both held for the plan as it then stood, which was changed.
-Neither part exists yet, so neither could be simulated. The numbers below are hand
-calculations from the plan's own values and from ``design/csa_sizing.json``.
+The failing cases below are hand calculations from the plan's own values and from
+``design/csa_sizing.json``, made before the CSA existed. R12 is now covered on the
+CSA schematic. R13 needs the layout.
 
 .. list-table::
    :header-rows: 1
@@ -210,10 +219,10 @@ calculations from the plan's own values and from ``design/csa_sizing.json``.
      - A power-on timer (a bias current into a MiM, into an inverter) holds IN on the
        filtered VREF node and bypasses the filter's series element until VREF has
        settled, then opens both switches together.
-     - Not built yet: the startup bench must print ``release_us`` and
-       ``vref_error_mv`` beside ``settle_ms`` at every corner
-       (``vantil:bench:csa_startup``), and the case stays open as
-       ``vantil:review:power_on_release``.
+     - The CSA's startup bench prints ``release_us``, ``vref_error_mv`` and
+       ``settle_ms`` at the nine points. In the signoff run named in ``doc/csa.rst``
+       the switches open 130 to 340 us after the ramp, with the filtered VREF within
+       a few millivolts of its final value, and OUT settles within 0.8 ms.
    * - R13 guarded devices
      - The sensitive region listed the input pair, its tail, the NMOS sinks and
        cascodes, the VREF filter and Cf, but not the cascoded PMOS load, the reset's
@@ -241,23 +250,27 @@ Minor findings
      - Covered by
    * - A rising test step injects positive charge, and OUT falls into its floor.
      - A falling step, gain against the magnitude of Q.
-     - The charge-division bench ``tests/cases/charge_division.sp`` uses a falling
-       step. The CSA's inject and sweep benches: ``vantil:bench:csa_inject``,
-       ``vantil:bench:csa_sweep``.
+     - The charge-division bench ``tests/cases/charge_division.sp`` and the CSA's
+       inject and sweep benches use a falling step.
    * - CCE at 10 fC depends on 33 to 100 uV at IN, below default tolerances.
      - ``reltol=1e-5``, ``vntol=1e-9`` and a cross-check against 1 - Cdet/(A Cf).
      - The charge-division bench runs at ``reltol=1e-6``, ``vntol=1e-12`` and matches
-       its closed form within 0.5 % (``tests/test_charge_division.py``). The CSA
-       inject bench: ``vantil:bench:csa_inject``.
+       its closed form within 0.5 % (``tests/test_charge_division.py``). The CSA's
+       inject bench runs at ``reltol=1e-5``, ``vntol=1e-9``, and
+       ``test_cce_matches_loop_gain`` compares its CCE with 1 - Cdet/(A Cf).
    * - A start-up time read from the run's own end cannot exceed the run.
      - Target from the op bench, at least 20 ms, no value when unsettled.
-     - ``vantil:bench:csa_startup``.
+     - The CSA's startup bench takes its target from an operating point at the same
+       corner, runs 20 ms and prints a note instead of ``settle_ms`` when OUT ends
+       outside the band.
    * - The rise is about 51 ns at 27 C and the 50 fC step slews.
      - More branch current or less load, or the stretch row listed.
-     - ``vantil:bench:csa_inject``.
+     - The CSA's inject bench. With about 10 uA per folded branch the stretch rise row
+       is met at the nine points on the schematic.
    * - Baseline sigma from the reset's output mismatch is about 32 mV.
      - Large output-path devices, or the stretch row listed.
-     - ``vantil:bench:csa_mc``.
+     - The baseline_sigma row runs 30 samples of the op bench in CI. On the schematic
+       it is not met and is listed as ``vantil:stretch:baseline_sigma``.
    * - The Verilog-A decay cannot match while the reset saturates.
      - Model the saturation current, compare the decay at 2 fC or less.
      - ``vantil:view:csa_verilog_a``.

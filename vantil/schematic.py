@@ -131,7 +131,7 @@ def sections():
         ("Power-on timer and switches", [
             pfet("MPT1", "tmr", "pbl", "tmc", "VDDA", 0.42, 8),
             pfet("MPT2", "tmc", "pbl", "VDDA", "VDDA", 0.42, 8),
-            mim("CT", "tmr", "VSSA", 10, 10, 8),
+            mim("CT", "tmr", "VSSA", 10, 10, 16),
             pfet("MIP", "hold", "tmr", "VDDA", "VDDA", 0.42, 1),
             nfet("MIN", "hold", "tmr", "VSSA", "VSSA", 0.42, 1),
             nfet("MW1", "IN", "hold", "vref_f", "VSSA", 0.42, 0.5),

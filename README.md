@@ -6,8 +6,8 @@ that describes it, so that layout and schematic come from the same call. The lib
 is being proved on a charge-sensitive amplifier for a 2 pF CdZnTe or silicon pad
 detector and on a class-AB bus buffer.
 
-The user guide for the primitives is `doc/primitives.rst`, and the CSA's testbenches
-are described in `doc/csa_benches.rst`.
+The user guide for the primitives is `doc/primitives.rst`. The CSA is described in
+`doc/csa.rst` and its testbenches in `doc/csa_benches.rst`.
 
 ## Build and test
 
@@ -35,7 +35,9 @@ that list is printed at the end of every CI run.
 
 The primitive benches are plain ngspice decks. The CSA's schematic and its testbenches
 are xschem schematics, which `make` netlists in batch into `build/spice/csa.spice` and
-`build/benches/` (`doc/csa_benches.rst`).
+`build/benches/` (`doc/csa_benches.rst`). `xschem/csa.sch` is written by
+`python -m vantil schematic` from the device table in `vantil/schematic.py`, so edit
+the table and run that command rather than editing the schematic.
 
 ## Layout
 
