@@ -222,7 +222,9 @@ CSA schematic. R13 needs the layout.
      - The CSA's startup bench prints ``release_us``, ``vref_error_mv`` and
        ``settle_ms`` at the nine points. In the signoff run named in ``doc/csa.rst``
        the switches open 130 to 340 us after the ramp, with the filtered VREF within
-       a few millivolts of its final value, and OUT settles within 0.8 ms.
+       a few millivolts of its final value, and OUT settles within 0.8 ms. The own
+       row ``release_vref_error_mv`` of ``signoff/csa.toml`` holds VREF within 10 mV
+       at release.
    * - R13 guarded devices
      - The sensitive region listed the input pair, its tail, the NMOS sinks and
        cascodes, the VREF filter and Cf, but not the cascoded PMOS load, the reset's
