@@ -122,7 +122,7 @@ C {devices/code_shown.sym} -60 800 0 0 {name=control only_toplevel=true value="*
 .param vstep = 1
 * Start the open-loop copy's ramp at the baseline, set after the operating point
 .param vstart = 0.7
-* Tighten the tolerances for the microvolt steps of the servo sweep
+* Tighten the tolerances for the microvolt steps of the servo ramp
 .options reltol=1e-5 vntol=1e-9
 .control
 option noinit
@@ -150,10 +150,10 @@ echo \\"vref_mv = $&vref_level\\"
 set opplot = $curplot
 
 * Start the open-loop copy at the baseline, then inject 50 fC into the
-* closed-loop copy while the open-loop copy's OUT falls 0.35 V below the baseline and then
-* ramps to 1.78 V. The servo
-* sets IN to its own VREF + (OUT - Vol_set) / 20, so OUT follows Vol_set within
-* about 1 % while the gain holds.
+* closed-loop copy while the open-loop copy's OUT falls 0.35 V below the
+* baseline and ramps to 1.78 V. The servo sets IN to its own VREF +
+* (OUT - Vol_set) / 20, so OUT follows Vol_set within about 1 % while the gain
+* holds.
 let start = base
 set start = $&start
 alterparam vstart = $start
@@ -184,6 +184,8 @@ if reached le 10m and vecmax(low) gt 0
   echo \\"open_loop_db = $&gain_db\\"
   echo \\"ceiling_mv = $&ceiling\\"
   echo \\"output_margin_mv = $&margin\\"
+else
+  echo \\"note: the ramp did not pass the baseline or never lost half its gain, so no ceiling is printed\\"
 end
 
 * Print the floor where the gain below the baseline is under half its value
@@ -193,7 +195,5 @@ if reached le 10m and vecmax(under) gt 0
   echo \\"floor_mv = $&floor\\"
 else
   echo \\"note: the gain holds down to the lowest point of the ramp, so no floor is printed\\"
-else
-  echo \\"note: the ramp did not pass the baseline or never lost half its gain, so no ceiling is printed\\"
 end
 .endc"}
