@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from vantil import netlist
 from vantil.cells import CELLS, EDGES
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -91,18 +92,10 @@ def claimed_cells(*generators):
 
 def spice_lines(text):
     """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise CheckError("netlist starts with a continuation line")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
+    try:
+        return netlist.spice_lines(text)
+    except ValueError as error:
+        raise CheckError(str(error)) from error
 
 
 def subckt_ports(text, name=None, source="netlist"):

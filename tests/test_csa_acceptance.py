@@ -99,27 +99,21 @@ def cce_for(error):
     return expected / (1 - error)
 
 
+# Each comparison given a value that sits a signed share of its tolerance away
+TOLERANCE_CASES = {
+    "gain": (GAIN_TOLERANCE, lambda error: gain_error(gain_for(error), CCE, CF_FF)),
+    "enc": (ENC_TOLERANCE, lambda error: enc_error(ENC_TOTAL * (1 + error), ENC_TOTAL)),
+    "cce": (CCE_TOLERANCE, lambda error: cce_error(cce_for(error), A0_DB, CF_FF)),
+}
+
+
+@pytest.mark.parametrize("comparison", TOLERANCE_CASES)
 @pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
 @pytest.mark.parametrize("share, within", [(INSIDE, True), (PAST, False)], ids=["inside", "past"])
-def test_gain_tolerance(share, within, sign):
-    error, passed = gain_error(gain_for(sign * share * GAIN_TOLERANCE), CCE, CF_FF)
-    print(f"gain error {error * 100:+.3f} %: {'pass' if passed else 'fail'}")
-    assert passed is within
-
-
-@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
-@pytest.mark.parametrize("share, within", [(INSIDE, True), (PAST, False)], ids=["inside", "past"])
-def test_enc_tolerance(share, within, sign):
-    error, passed = enc_error(ENC_TOTAL * (1 + sign * share * ENC_TOLERANCE), ENC_TOTAL)
-    print(f"ENC error {error * 100:+.2f} %: {'pass' if passed else 'fail'}")
-    assert passed is within
-
-
-@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
-@pytest.mark.parametrize("share, within", [(INSIDE, True), (PAST, False)], ids=["inside", "past"])
-def test_cce_tolerance(share, within, sign):
-    error, passed = cce_error(cce_for(sign * share * CCE_TOLERANCE), A0_DB, CF_FF)
-    print(f"CCE error {error * 100:+.4f} % of CCE: {'pass' if passed else 'fail'}")
+def test_tolerance(comparison, share, within, sign):
+    tolerance, compare = TOLERANCE_CASES[comparison]
+    error, passed = compare(sign * share * tolerance)
+    print(f"{comparison} error {error * 100:+.4f} %: {'pass' if passed else 'fail'}")
     assert passed is within
 
 

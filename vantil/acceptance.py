@@ -6,6 +6,7 @@ import re
 import tempfile
 from pathlib import Path
 
+from .netlist import spice_lines
 from .sizing.tables import library, run_ngspice
 
 CDET_FF = 2000.0
@@ -89,25 +90,9 @@ def figure_at(report_path, figure, corner, temp, runs=None):
 
 # Netlist
 
-def statements(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError("the netlist starts with a continuation line")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def instance(text, name, model):
     """Upper-case parameters of the one instance called name, which must use model."""
-    found = [line for line in statements(text) if line.split()[0].upper() == name.upper()]
+    found = [line for line in spice_lines(text) if line.split()[0].upper() == name.upper()]
     if len(found) != 1:
         raise ValueError(f"the netlist has {len(found)} instances called {name}")
     head, _, _ = found[0].partition("=")

@@ -4,6 +4,8 @@ import json
 import sys
 from pathlib import Path
 
+from .rules import on_grid
+
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "design" / "csa_sizing.json"
 TARGET = ROOT / "xschem" / "csa.sch"
@@ -23,7 +25,6 @@ SYMBOLS = {
     "mim": "sky130_fd_pr/cap_mim_m3_1.sym",
     "res": "sky130_fd_pr/res_xhigh_po.sym",
 }
-GRID = 5
 
 
 def pair_size():
@@ -146,11 +147,12 @@ def fmt(value):
 
 
 def check_grid(name, sizes):
-    """Refuse a size off the 5 nm grid."""
+    """Refuse a size off the drawing grid."""
     for key in ("W", "L"):
         nm = sizes[key] * 1000
-        if abs(nm - round(nm)) > 1e-6 or round(nm) % GRID:
-            raise ValueError(f"{name}: {key} = {sizes[key]} um is off the {GRID} nm grid")
+        if abs(nm - round(nm)) > 1e-6:
+            raise ValueError(f"{name}: {key} = {sizes[key]} um is not a whole number of nanometres")
+        on_grid(round(nm), f"{name} {key}")
 
 
 def instance(kind, name, pins, sizes, x, y):
