@@ -1,7 +1,7 @@
 CSA testbenches
 ===============
 
-The CSA is signed off by six testbenches. Each is an xschem schematic in
+The CSA is signed off by seven testbenches. Each is an xschem schematic in
 ``benches/`` that places the symbol ``xschem/csa.sym`` as ``xdut``, with ideal
 sources and elements from xschem's ``devices`` library, and holds its ngspice
 commands in a ``code_shown`` block. ``make`` netlists every ``benches/csa_*.sch`` into
@@ -92,6 +92,15 @@ startup      ``vref_error_mv``            ``xdut.vref_f`` at release against its
                                           operating point
 startup      ``settle_ms``                last time OUT is more than 10 mV from its
                                           operating point, from the ramp's end
+aggressor    ``shaper_peak_mv_per_fc``    shaper peak for 1 fC with the logic quiet
+aggressor    ``pickup_fc``                largest distance of the shaper output from its
+                                          value before the logic starts, while it
+                                          toggles, over ``shaper_peak_mv_per_fc``
+aggressor    ``bounce_mv``                largest \|VSSA\| against the board ground
+aggressor    ``peak_ma``                  largest \|current\| in the return
+aggressor    ``slew_ma_ns``               largest \|slope\| of that current
+aggressor    ``period_pc``                the return's charge over one clock period, less
+                                          the quiescent current
 ============ ============================ ================================================
 
 Bench notes
@@ -135,6 +144,43 @@ because at the default 1 pS the simulator's junction shunts pull the gigaohm fil
 node a few millivolts off VREF. It prints ``settle_ms`` only when OUT ends the run
 inside the 10 mV band, otherwise a note, and the start-up row then fails for want of
 a figure.
+
+The aggressor bench
+-------------------
+
+The aggressor bench puts on-die logic beside the CSA. Its elements differ from the
+common conditions above:
+
+==================== ==========================================================
+Element              Value
+==================== ==========================================================
+``xinv[15:0]``       16 ``sky130_fd_sc_hd__inv_4``, all driven by ``Vclk``, on VDDD
+                     and VSSD; signoff supplies the kit's cell, extracted by Magic
+``Cy[15:0]``         20 fF from each inverter's output to VSSD
+``Vclk``             0 to ``{vdd}`` at 10 MHz, 100 ps edges, from the board ground
+``Vvddd``            ``{vdd}`` on VDDD from the board ground
+``Rret``, ``Lret``   1 ohm in series with 1 nH from the die ground to the board
+                     ground, with ``Vret`` (0 V) to read the current
+die ground           VSSA and VSSD are one net, ``vssa``
+``Cload``            0.5 pF from OUT to the die ground, as the next stage's input
+                     on the die
+``Cdet``, ``Ctest``  to the board ground, as are ``Vvdda``, ``Vtest`` and the shaper
+==================== ==========================================================
+
+The bench first injects 1 fC at 1 us with the logic quiet, for the shaper's peak
+per fC. It then starts again from the operating point with no charge, starts the
+logic at 0.2 us and runs to 2.7 us at steps of 10 ps or less. The return rings near
+6 GHz with the capacitance of the die ground, and steps of 1 ns do not resolve it.
+In scratch runs at tt, 27 C with the logic started at 1 us, the disturbance was
+largest 0.9 to 1.0 us after the start, both in a 2 us run and in an 8 us run, so
+2.5 us of toggling takes it in. The same scratch runs at steps of at most 1 ns,
+20 ps and 10 ps gave disturbances of 0.69, 0.72 and 0.57 mV, so the pickup figure
+carries about 25 % of step error.
+
+The return's charge over one period is checked against the inverters' loads,
+16 x 20 fF x VDD, and the bounce against R i + L di/dt from ``peak_ma`` and
+``slew_ma_ns``, by ``tests/test_csa_aggressor.py`` at tt, 27 C. A bench whose logic
+does not toggle carries almost no charge and fails the first.
 
 Running one bench
 -----------------

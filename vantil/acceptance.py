@@ -14,10 +14,18 @@ GAIN_TOLERANCE = 0.03
 ENC_TOLERANCE = 0.25
 CCE_TOLERANCE = 0.01
 
+# The aggressor bench: bounce within a factor of 1.5 of R i + L di/dt, and the
+# charge of one clock period between one and two times the inverters' loads
+BOUNCE_FACTOR = 1.5
+PERIOD_CHARGE_RANGE = (1.0, 2.0)
+INVERTER = "sky130_fd_sc_hd__inv_4"
+
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 MIM_FREQUENCY = 1e6
 PARAMETER = re.compile(r"(\w+)\s*=\s*('[^']*'|\"[^\"]*\"|\{[^}]*\}|\S+)")
 FIGURE = re.compile(r"(\w+)\.(\w+)")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+VALUE = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?[a-z]*", re.I)
 
 
 def number(value, what):
@@ -195,3 +203,61 @@ def cce_error(cce, a0_db, cf_ff, cdet_ff=CDET_FF):
     loop = 10 ** (number(a0_db, "open-loop gain") / 20) * positive(cf_ff, "Cf")
     expected = 1 - positive(cdet_ff, "Cdet") / loop
     return (cce - expected) / cce, abs(cce - expected) <= CCE_TOLERANCE * cce
+
+
+# Aggressor bench
+
+def spice_value(text, what):
+    """A SPICE number with its scale suffix, such as 1n or 20f."""
+    match = VALUE.fullmatch(str(text).strip())
+    if not match:
+        raise ValueError(f"{what} is not a SPICE number: {text!r}")
+    return number(float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0), what)
+
+
+def aggressor_elements(text):
+    """The return's R and L, and the inverters and their loads, of the aggressor deck."""
+    lines = [line.split() for line in spice_lines(text)]
+    by_name = {}
+    for fields in lines:
+        by_name.setdefault(fields[0].lower(), []).append(fields)
+
+    def value(name, what):
+        found = by_name.get(name, [])
+        if len(found) != 1 or len(found[0]) < 4:
+            raise ValueError(f"the deck has {len(found)} elements {name} with a value")
+        return spice_value(found[0][3], what)
+
+    inverters = [fields for fields in lines if fields[0].lower().startswith("x") and fields[-1] == INVERTER]
+    loads = [fields for fields in lines if fields[0].lower().startswith("cy")]
+    if not inverters:
+        raise ValueError(f"the deck has no {INVERTER}")
+    outputs = {fields[-2] for fields in inverters}
+    loaded = {fields[1] for fields in loads} | {fields[2] for fields in loads}
+    if len(loads) != len(inverters) or not outputs <= loaded:
+        raise ValueError(f"{len(inverters)} inverters but {len(loads)} loads on their outputs")
+    load_ff = {spice_value(fields[3], f"load {fields[0]}") * 1e15 for fields in loads}
+    if len(load_ff) != 1:
+        raise ValueError(f"the inverters' loads differ: {sorted(load_ff)} fF")
+    return dict(r_ohm=value("rret", "return resistance"), l_nh=value("lret", "return inductance") * 1e9,
+                inverters=len(inverters), load_ff=load_ff.pop())
+
+
+def bounce_hand_mv(peak_ma, slew_ma_ns, r_ohm, l_nh):
+    """R i + L di/dt of the return in mV, from its peak current and steepest slope."""
+    return (positive(r_ohm, "return resistance") * positive(peak_ma, "peak current")
+            + positive(l_nh, "return inductance") * positive(slew_ma_ns, "current slope"))
+
+
+def bounce_error(bounce_mv, peak_ma, slew_ma_ns, r_ohm, l_nh):
+    """The bounce over R i + L di/dt, and whether it lies within BOUNCE_FACTOR."""
+    ratio = positive(bounce_mv, "bounce") / bounce_hand_mv(peak_ma, slew_ma_ns, r_ohm, l_nh)
+    return ratio, 1 / BOUNCE_FACTOR <= ratio <= BOUNCE_FACTOR
+
+
+def period_charge_error(period_pc, vdd, inverters, load_ff):
+    """One period's return charge over the loads' charge N C VDD, and whether it is in range."""
+    loads_pc = positive(inverters, "inverters") * positive(load_ff, "load") * positive(vdd, "VDD") / 1000
+    ratio = number(period_pc, "period charge") / loads_pc
+    low, high = PERIOD_CHARGE_RANGE
+    return ratio, low <= ratio < high
