@@ -4,7 +4,7 @@ import sys
 
 
 def main():
-    commands = ("build", "tables", "size", "schematic")
+    commands = ("build", "tables", "size", "schematic", "mc")
     if len(sys.argv) < 2 or sys.argv[1] not in commands:
         print(f"usage: python -m vantil {{{'|'.join(commands)}}} [CELL ...]", file=sys.stderr)
         return 2
@@ -20,6 +20,9 @@ def main():
     if sys.argv[1] == "schematic":
         from .schematic import main as schematic_main
         return schematic_main(sys.argv[2:])
+    if sys.argv[1] == "mc":
+        from .mc import main as mc_main
+        return mc_main(sys.argv[2:])
     return 2
 
 

@@ -1,0 +1,185 @@
+"""Monte Carlo summary of make mc"""
+
+import pytest
+
+from vantil import mc
+
+ROWS = [
+    {"name": "gain", "figure": "sweep.gain_mv_fc", "min": 8.5, "max": 11.5},
+    {"name": "enc", "figure": "noise.enc_e", "max": 250},
+    {"name": "baseline_sigma", "figure": "op.baseline_mv", "samples": 30, "statistic": "sigma", "max": 10},
+    {"name": "rise", "figure": "inject.rise_ns", "max": 50, "stretch": True},
+]
+FIGURES = {"op": ("baseline_mv", 650.0), "sweep": ("gain_mv_fc", 10.0), "noise": ("enc_e", 130.0)}
+
+
+def write_runs(root, count, values=None, skip=()):
+    """Sample folders of the three benches, each log printing its figure."""
+    values = values or {}
+    for bench, (name, base) in FIGURES.items():
+        for n in range(1, count + 1):
+            if (bench, n) in skip:
+                continue
+            folder = root / bench / f"tt_temp_27.0_sample_{n}"
+            folder.mkdir(parents=True)
+            value = values.get((bench, n), base + n * 0.01)
+            (folder / "run.log").write_text(f"Note: run\n{name} = {value}\nnonlinearity_pct = 0.1\n")
+        (root / bench / "tt_temp_27.0").mkdir(parents=True, exist_ok=True)
+    return root
+
+
+def test_bounds_take_binding_rows_only():
+    assert mc.bounds(ROWS, "sweep.gain_mv_fc") == (8.5, 11.5)
+    assert mc.bounds(ROWS, "noise.enc_e") == (None, 250)
+    assert mc.bounds(ROWS, "op.baseline_mv") == (None, None)
+    assert mc.bounds(ROWS, "inject.rise_ns") == (None, None)
+
+
+def test_bounds_take_the_tighter_of_two_rows_in_both_orders():
+    tight = {"name": "a", "figure": "x.y", "min": 2, "max": 5}
+    loose = {"name": "b", "figure": "x.y", "min": 1, "max": 6}
+    assert mc.bounds([tight, loose], "x.y") == (2, 5)
+    assert mc.bounds([loose, tight], "x.y") == (2, 5)
+
+
+def test_bounds_refuse_a_limit_that_is_not_a_number():
+    with pytest.raises(ValueError, match="not a number"):
+        mc.bounds([{"name": "a", "figure": "x.y", "max": "ten"}], "x.y")
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({1: 9.0, 2: 8.6}, 2),        # nearer the least limit, second
+    ({1: 8.6, 2: 9.0}, 1),        # nearer the least limit, first
+    ({1: 11.4, 2: 10.0}, 1),      # nearer the greatest limit, first
+    ({1: 10.0, 2: 11.4}, 2),      # nearer the greatest limit, second
+    ({1: 8.4, 2: 8.6}, 1),        # just past the least limit
+    ({1: 11.4, 2: 11.6}, 2),      # just past the greatest limit
+])
+def test_worst_is_nearest_a_limit(values, expected):
+    assert mc.worst(values, 8.5, 11.5)[0] == expected
+
+
+@pytest.mark.parametrize("values, expected", [
+    ({1: 10.0, 2: 14.0, 3: 12.0, 4: 11.0}, 2),
+    ({1: 14.0, 2: 11.0, 3: 12.0, 4: 11.5}, 1),
+])
+def test_worst_without_a_limit_is_farthest_from_the_mean(values, expected):
+    assert mc.worst(values, None, None)[0] == expected
+
+
+def test_worst_with_a_greatest_limit_only_in_both_orders():
+    assert mc.worst({1: 120.0, 2: 140.0}, None, 250)[0] == 2
+    assert mc.worst({1: 140.0, 2: 120.0}, None, 250)[0] == 1
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError, match="no sample"):
+        mc.worst({}, None, 250)
+
+
+def test_summary_figures(tmp_path):
+    runs = write_runs(tmp_path, 3, {("sweep", 2): 8.7})
+    table = {row["label"]: row for row in mc.summary(runs, 3, ROWS)}
+    gain = table["gain"]
+    assert gain["sample"] == 2 and gain["worst"] == 8.7
+    assert gain["least"] == 8.7 and gain["greatest"] == pytest.approx(10.03)
+    assert gain["mean"] == pytest.approx((10.01 + 8.7 + 10.03) / 3)
+    assert table["ENC"]["sample"] == 3
+    assert table["nonlinearity"]["sigma"] == 0
+
+
+def test_summary_fails_on_a_missing_sample(tmp_path):
+    runs = write_runs(tmp_path, 3, skip={("noise", 2)})
+    with pytest.raises(ValueError, match="noise.enc_e has 2 samples"):
+        mc.summary(runs, 3, ROWS)
+
+
+def test_summary_fails_on_fewer_samples_than_asked(tmp_path):
+    runs = write_runs(tmp_path, 3)
+    with pytest.raises(ValueError, match="not samples 1 to 4"):
+        mc.summary(runs, 4, ROWS)
+
+
+def test_summary_fails_on_a_sample_without_its_figure(tmp_path):
+    runs = write_runs(tmp_path, 2)
+    (runs / "op" / "tt_temp_27.0_sample_2" / "run.log").write_text("Error: no such vector\n")
+    with pytest.raises(ValueError, match="sample_2: the log prints no baseline_mv"):
+        mc.summary(runs, 2, ROWS)
+
+
+def test_summary_fails_on_a_garbled_figure(tmp_path):
+    runs = write_runs(tmp_path, 2, {("sweep", 1): "9.9.9"})
+    with pytest.raises(ValueError, match="is not a number"):
+        mc.summary(runs, 2, ROWS)
+
+
+def test_summary_fails_on_a_sample_without_a_log(tmp_path):
+    runs = write_runs(tmp_path, 2)
+    (runs / "noise" / "tt_temp_27.0_sample_1" / "run.log").unlink()
+    with pytest.raises(ValueError, match="has no run.log"):
+        mc.summary(runs, 2, ROWS)
+
+
+def test_summary_fails_on_a_missing_bench(tmp_path):
+    runs = write_runs(tmp_path, 2)
+    for child in (runs / "noise").iterdir():
+        (child / "run.log").unlink(missing_ok=True)
+        child.rmdir()
+    (runs / "noise").rmdir()
+    with pytest.raises(ValueError, match="no bench noise"):
+        mc.summary(runs, 2, ROWS)
+
+
+OUTPUT = """op tt temp=27.0: idd_ua=126.4
+row gain_mc, met on the schematic: 9.91 mV/fC (at least 8.5, at most 11.5) at tt temp=27.0
+row enc_mc, missed on the schematic: 251 e- rms (at most 250) at tt temp=27.0
+Not a sign-off.
+"""
+
+
+def test_verdicts_read_met_and_missed():
+    found = mc.verdicts(OUTPUT, ["gain_mc", "enc_mc"])
+    assert found["gain_mc"][0] == "met"
+    assert found["enc_mc"][0] == "missed"
+    assert found["enc_mc"][1].startswith("251 e- rms")
+
+
+def test_verdicts_fail_on_a_row_without_one():
+    with pytest.raises(ValueError, match="no verdict for tail_mc"):
+        mc.verdicts(OUTPUT, ["gain_mc", "tail_mc"])
+
+
+def test_verdicts_fail_on_a_row_printed_twice():
+    with pytest.raises(ValueError, match="twice"):
+        mc.verdicts(OUTPUT + OUTPUT, ["gain_mc"])
+
+
+def test_verdicts_fail_on_empty_output():
+    with pytest.raises(ValueError, match="no verdict"):
+        mc.verdicts("", ["gain_mc"])
+
+
+def test_config_rows_follow_includes():
+    rows = mc.config_rows(mc.CONFIG)
+    names = {row["name"] for row in rows}
+    assert {"gain", "baseline_sigma", "output_margin_mc_mv", "gain_mc"} <= names
+
+
+def test_config_rows_fail_on_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        mc.config_rows(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = ")
+    with pytest.raises(ValueError, match="not readable TOML"):
+        mc.config_rows(garbled)
+
+
+def test_written_page_names_the_run(tmp_path):
+    runs = write_runs(tmp_path, 3)
+    table = mc.summary(runs, 3, ROWS)
+    rows = [{"name": "gain_mc", "figure": "sweep.gain_mv_fc", "min": 8.5, "max": 11.5, "unit": "mV/fC"},
+            {"name": "enc_mc", "figure": "noise.enc_e", "max": 250, "unit": "e- rms"}]
+    text = mc.write(table, rows, mc.verdicts(OUTPUT, ["gain_mc", "enc_mc"]), 3, "signoff sim x", "2026-12-22")
+    assert "``signoff sim x`` on 2026-12-22: 3 mismatch samples" in text
+    assert "at least 8.5, at most 11.5 mV/fC" in text
+    assert "missed" in text
