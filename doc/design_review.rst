@@ -80,8 +80,10 @@ Serious findings
        150 e- against 250 e-.
      - None. The design is not weakened to catch a fault.
      - ``python -m vantil size`` records 135.8 e- at 27 C and 141.7 e- at 85 C for the
-       quartered width. The fault entry, to be kept and listed as a miss, is not
-       written yet: ``vantil:fault:input_width_quartered``.
+       quartered width. The fault ``input_width_quartered`` in ``signoff/csa.toml``
+       plants it; in a ``signoff sim`` of the patched schematic (2026-12-22) the ENC
+       was 138.8 to 157.8 e- at the nine points, so the ENC row does not fail, and
+       the miss is listed as ``csa:faults:input_width_quartered``.
    * - R8 lone rings
      - netgen reports a cell without devices as not checked.
      - Each ring cell encloses one device whose body is the ring's net.
@@ -96,8 +98,9 @@ Serious findings
      - The spread is computed by ``vantil/passives.py`` (``doc/primitives.rst``), and
        the single 6.92 um unit ``edge_mim_single`` is signed off. The CSA's sweep bench
        holds the gain row at the nine points, and ``test_gain_matches_cce_over_cf``
-       compares it with CCE/Cf. The crossing is not run yet:
-       ``vantil:study:crossings``.
+       compares it with CCE/Cf. The passives crossing is run by ``make crossings``
+       (``doc/crossings.rst``), and its gain miss is listed as
+       ``vantil:crossing:gain_passives``.
    * - R10 assembly
      - Cascode pairs share a gate but not a source, so a mirror or pair with a forced
        common source would short the fold nodes.
@@ -278,8 +281,40 @@ Minor findings
      - ``vantil:view:csa_verilog_a``.
    * - Fault runs were missing from the CI time budget.
      - Each fault runs only its own row or check.
-     - The fault entries: ``vantil:fault:*`` rows.
+     - The faults ``cf_doubled`` (gain row) and ``input_width_quartered`` (ENC row) in
+       ``signoff/csa.toml`` each run one bench at the nine points; the ring faults
+       are ``vantil:fault:*`` rows.
    * - The kit's models ignore ``mult=`` for size.
      - ``m=`` or ``nf=`` on kit devices, never ``m=`` on the project's own subcircuits.
      - Every generator writes one kit device line per finger, unit or strip, and the
        lvs items of all cells in ``signoff/primitives.toml`` compare them.
+
+Findings of the crossing runs
+-----------------------------
+
+The crossing runs of ``doc/crossings.rst`` broke the CSA's schematic at two points
+beyond the nine. Both were mended, and each point is kept as an own row of
+``signoff/csa.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - ff, 85 C, 1.62 V: PSRR 11.0 dB and output margin 6.3 mV, with the load's NMOS
+       cascode MN6 and the bias cascode MB6 out of saturation.
+     - A wider PMOS load mirror, MB6's gate on ``ng``, and the ``pcg`` and ``pcas``
+       diodes resized.
+     - The rows ``psrr_low_supply_db`` and ``output_margin_low_supply_mv``.
+   * - ss, -40 C, 1.62 V: the bias cell does not start, because the start-up device
+       fed MB1 from a node below MB1's threshold.
+     - The start-up device feeds MB1 from VDDA.
+     - The row ``startup_low_supply_ms``.
+   * - A scratch run found the bias resistor's node at 9e7 V, a negative-resistance
+       state of the kit's ``res_xhigh_po`` model.
+     - An off PMOS junction to VDDA on every resistor node that had none.
+     - Every bench's operating point at the nine points; a clamp that failed would
+       not be seen unless the state came back.
+
