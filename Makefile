@@ -5,9 +5,10 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# The Monte Carlo and crossing configurations run only with make mc and make crossings
+CONFIGS := $(filter-out %.limits.toml signoff/csa_mc.toml signoff/csa_crossings.toml,$(CONFIGS))
 
-.PHONY: all build netlists signoff test tables size clean
+.PHONY: all build netlists signoff test tables size mc crossings clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -57,6 +58,23 @@ signoff: build
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	exit $$status
+
+# Run 200 mismatch samples of the CSA at tt, 27 C and write doc/mc.rst (not in CI)
+MC_SAMPLES := 200
+MC_COMMAND := signoff sim signoff/csa_mc.toml op sweep noise --corner tt --at temp=27 --samples $(MC_SAMPLES) --out build/mc
+mc: build
+	set -o pipefail; $(MC_COMMAND) | tee build/mc.txt
+	$(PY) -m vantil mc build/mc build/mc.txt $(MC_SAMPLES) "$(MC_COMMAND)" doc/mc.rst
+
+# Run the CSA's crossing cases once each, beyond the nine points (not in CI)
+CROSS := signoff sim signoff/csa_crossings.toml
+crossings: build
+	@mkdir -p build/crossings
+	set -o pipefail; $(CROSS) op startup --corner ss --at temp=-40 --samples 0 --out build/crossings/ss_cold | tee build/crossings/ss_cold.txt
+	set -o pipefail; $(CROSS) op psrr startup --corner ss --at temp=-40 --at vdd=1.62 --samples 0 --out build/crossings/ss_cold_low_supply | tee build/crossings/ss_cold_low_supply.txt
+	set -o pipefail; $(CROSS) op inject sweep noise psrr startup --corner ff_low_supply --at temp=85 --samples 0 --out build/crossings/ff_hot_low_supply | tee build/crossings/ff_hot_low_supply.txt
+	set -o pipefail; $(CROSS) sweep --corner ss_low_rc,ff_high_rc --samples 0 --out build/crossings/passives | tee build/crossings/passives.txt
+	set -o pipefail; $(CROSS) op --corner ss_low_rc --at temp=85 --samples 0 --out build/crossings/ss_hot_low_r | tee build/crossings/ss_hot_low_r.txt
 
 # Regenerate the committed device tables and the sizing result
 tables: $(VENV)/installed

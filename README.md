@@ -7,7 +7,9 @@ is being proved on a charge-sensitive amplifier for a 2 pF CdZnTe or silicon pad
 detector and on a class-AB bus buffer.
 
 The user guide for the primitives is `doc/primitives.rst`. The CSA is described in
-`doc/csa.rst` and its testbenches in `doc/csa_benches.rst`.
+`doc/csa.rst`, its testbenches in `doc/csa_benches.rst`, its Monte Carlo run in
+`doc/mc.rst` and its runs beyond the specification's nine points in
+`doc/crossings.rst`.
 
 ## Build and test
 
@@ -19,8 +21,15 @@ make test
 ```
 
 `make` installs the Python packages that `pyproject.toml` names into `.venv`, builds
-every layout and netlist into `build/` and runs `signoff run` on each configuration in
-`signoff/`. `make test` runs pytest.
+every layout and netlist into `build/` and runs `signoff run` on `signoff/csa.toml`
+and `signoff/primitives.toml`. `make test` runs pytest.
+
+Two more targets are not part of CI, because they take hours of CPU time:
+
+| Target | What it runs |
+|---|---|
+| `make mc` | 200 mismatch samples of the CSA's `op`, `sweep` and `noise` benches at tt, 27 C through `signoff sim signoff/csa_mc.toml`, and writes `doc/mc.rst` |
+| `make crossings` | the CSA's benches at the crossings beyond the nine points through `signoff sim signoff/csa_crossings.toml`, into `build/crossings/`; `doc/crossings.rst` reports them |
 
 ## Tools
 
