@@ -81,9 +81,9 @@ Serious findings
      - None. The design is not weakened to catch a fault.
      - ``python -m vantil size`` records 135.8 e- at 27 C and 141.7 e- at 85 C for the
        quartered width. The fault ``input_width_quartered`` in ``signoff/csa.toml``
-       plants it; in a ``signoff sim`` of the patched schematic (2026-12-22) the ENC
-       was 138.8 to 157.8 e- at the nine points, so the ENC row does not fail, and
-       the miss is listed as ``csa:faults:input_width_quartered``.
+       plants it; in ``signoff run signoff/csa.toml`` of 2026-12-22 the ENC under the
+       fault was 138.8 to 157.8 e- at the nine points, so the ENC row does not fail,
+       and the miss is listed as ``csa:faults:input_width_quartered``.
    * - R8 lone rings
      - netgen reports a cell without devices as not checked.
      - Each ring cell encloses one device whose body is the ring's net.
