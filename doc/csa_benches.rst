@@ -171,11 +171,12 @@ The bench first injects 1 fC at 1 us with the logic quiet, for the shaper's peak
 per fC. It then starts again from the operating point with no charge, starts the
 logic at 0.2 us and runs to 2.7 us at steps of 10 ps or less. The return rings near
 6 GHz with the capacitance of the die ground, and steps of 1 ns do not resolve it.
-In scratch runs at tt, 27 C with the logic started at 1 us, the disturbance was
-largest 0.9 to 1.0 us after the start, both in a 2 us run and in an 8 us run, so
-2.5 us of toggling takes it in. The same scratch runs at steps of at most 1 ns,
-20 ps and 10 ps gave disturbances of 0.69, 0.72 and 0.57 mV, so the pickup figure
-carries about 25 % of step error.
+In scratch runs of an earlier schematic at tt, 27 C with the logic started at 1 us,
+the disturbance was largest 0.9 to 1.0 us after the start, both in a 2 us run and in
+an 8 us run, so 2.5 us of toggling takes it in. The same scratch runs at steps of
+at most 1 ns, 20 ps and 10 ps gave disturbances of 0.69, 0.72 and 0.57 mV, so the
+pickup figure carries about 25 % of step error. Neither the window nor the step was
+checked again on the current schematic.
 
 The return's charge over one period is checked against the inverters' loads,
 16 x 20 fF x VDD, and the bounce against R i + L di/dt from ``peak_ma`` and
