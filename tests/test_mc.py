@@ -23,7 +23,8 @@ def write_runs(root, count, values=None, skip=()):
             folder = root / bench / f"tt_temp_27.0_sample_{n}"
             folder.mkdir(parents=True)
             value = values.get((bench, n), base + n * 0.01)
-            (folder / "run.log").write_text(f"Note: run\n{name} = {value}\nnonlinearity_pct = 0.1\n")
+            (folder / "run.log").write_text(f"Note: run\n{name} = {value}\nnonlinearity_pct = 0.1\n"
+                                            "vref_mv = 450\n")
         (root / bench / "tt_temp_27.0").mkdir(parents=True, exist_ok=True)
     return root
 

@@ -12,6 +12,7 @@ from .acceptance import number, printed_value
 # The figures summarised, and the configuration whose rows give their limits
 FIGURES = (
     ("baseline", "op.baseline_mv", "mV"),
+    ("filtered VREF", "op.vref_mv", "mV"),
     ("gain", "sweep.gain_mv_fc", "mV/fC"),
     ("nonlinearity", "sweep.nonlinearity_pct", "% of full scale"),
     ("ENC", "noise.enc_e", "e- rms"),
@@ -149,7 +150,8 @@ def write(table, rows, found, count, command, date):
         "-------",
         "",
         "The worst sample is the one nearest a limit of the figure's binding row, or for the",
-        "baseline, which has no such row, the one farthest from the mean.",
+        "baseline and the filtered VREF, which have no such row, the one farthest from the",
+        "mean.",
         "",
     ]
     lines += rst_table(
