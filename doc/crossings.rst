@@ -2,10 +2,10 @@ CSA crossing runs
 =================
 
 Every CI run holds the CSA's rows at nine points: tt, ss and ff with nominal
-resistors and capacitors and VDDA at 1.8 V, each at -40, 27 and 85 C. The
-specification's ranges allow more than that: VDDA down to 1.62 V, and the kit's low
-and high resistor and capacitor corners against any transistor corner. This page
-holds one run of each such crossing, outside CI, on the CSA's schematic.
+resistors and capacitors and VDDA at 1.8 V, each at -40, 27 and 85 C. The plan's
+crossings go beyond them: VDDA at 1.62 V, and the kit's low and high resistor and
+capacitor corners against the transistor corners. This page holds one run of each
+crossing, outside CI, on the CSA's schematic.
 
 You run them with::
 
