@@ -184,3 +184,47 @@ def test_written_page_names_the_run(tmp_path):
     assert "``signoff sim x`` on 2026-12-22: 3 mismatch samples" in text
     assert "at least 8.5, at most 11.5 mV/fC" in text
     assert "missed" in text
+
+
+SPREAD_LINE = ("op tt temp=27.0 mismatch: idd_ua=128.53..134.42(sigma 4.16), "
+               "baseline_mv=651.62..704.74(sigma 37.6), vref_mv=442.09..498.27(sigma 39.7)\n")
+
+
+def spread_row(least, greatest, sigma):
+    return {"figure": "op.baseline_mv", "least": least, "greatest": greatest, "sigma": sigma}
+
+
+def test_spreads_read_signoffs_line():
+    found = mc.spreads(SPREAD_LINE, "op")
+    assert found["baseline_mv"] == (651.62, 704.74, 37.6)
+    assert found["idd_ua"] == (128.53, 134.42, 4.16)
+
+
+@pytest.mark.parametrize("row, fails", [
+    (spread_row(651.62, 704.74, 37.6 * 1.009), False),
+    (spread_row(651.62, 704.74, 37.6 * 1.011), True),
+    (spread_row(651.62, 704.74, 37.6 * 0.989), True),
+    (spread_row(651.62 * 1.011, 704.74, 37.6), True),
+    (spread_row(651.62, 704.74 * 0.989, 37.6), True),
+    (spread_row(651.62, 704.74, 37.6 * 2), True),
+])
+def test_check_spreads_against_signoff(row, fails):
+    if fails:
+        with pytest.raises(ValueError, match="in signoff's line"):
+            mc.check_spreads([row], SPREAD_LINE)
+    else:
+        mc.check_spreads([row], SPREAD_LINE)
+
+
+def test_check_spreads_fails_without_the_line_or_the_figure():
+    with pytest.raises(ValueError, match="0 mismatch lines for op"):
+        mc.check_spreads([spread_row(1, 2, 3)], "op tt temp=27.0: idd_ua=126.4\n")
+    with pytest.raises(ValueError, match="2 mismatch lines"):
+        mc.check_spreads([spread_row(1, 2, 3)], SPREAD_LINE + SPREAD_LINE)
+    with pytest.raises(ValueError, match="no spread of op.floor_mv"):
+        mc.check_spreads([{"figure": "op.floor_mv", "least": 1, "greatest": 2, "sigma": 3}], SPREAD_LINE)
+
+
+def test_spreads_refuse_a_garbled_number():
+    with pytest.raises(ValueError, match="not a number"):
+        mc.spreads("op tt temp=27.0 mismatch: baseline_mv=6x1..704(sigma 37.6)\n", "op")

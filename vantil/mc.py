@@ -20,6 +20,8 @@ FIGURES = (
 CONFIG = Path("signoff/csa_mc.toml")
 SAMPLE = re.compile(r"^(?P<point>.+)_sample_(?P<n>[0-9]+)$")
 VERDICT = re.compile(r"^row (\w+), (met|missed|not measured)\b[^:]*: (.*)$")
+SPREAD = re.compile(r"(\w+)=(\S+?)\.\.(\S+?)\(sigma (\S+?)\)")
+SPREAD_TOLERANCE = 0.01
 
 
 def config_rows(path):
@@ -118,6 +120,33 @@ def verdicts(text, names):
     return found
 
 
+def spreads(text, bench):
+    """Least, greatest and sigma of each figure from signoff's mismatch line of a bench."""
+    lines = [line for line in text.splitlines() if line.startswith(f"{bench} ") and " mismatch: " in line]
+    if len(lines) != 1:
+        raise ValueError(f"signoff printed {len(lines)} mismatch lines for {bench}")
+    found = {}
+    for name, least, greatest, sigma in SPREAD.findall(lines[0].split(" mismatch: ", 1)[1]):
+        try:
+            found[name] = tuple(float(value) for value in (least, greatest, sigma))
+        except ValueError as error:
+            raise ValueError(f"signoff's spread of {bench}.{name} is not a number: {error}") from error
+    return found
+
+
+def check_spreads(table, text):
+    """Hold the summary's least, greatest and sigma to the ones signoff printed."""
+    for row in table:
+        bench, name = row["figure"].split(".")
+        printed = spreads(text, bench)
+        if name not in printed:
+            raise ValueError(f"signoff printed no spread of {row['figure']}")
+        for key, value in zip(("least", "greatest", "sigma"), printed[name]):
+            scale = max(abs(value), abs(row[key]), 1e-12)
+            if abs(row[key] - value) > SPREAD_TOLERANCE * scale:
+                raise ValueError(f"{row['figure']}: {key} is {row[key]:.6g} here and {value:.6g} in signoff's line")
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -185,7 +214,9 @@ def main(argv):
         rows = config_rows(CONFIG)
         every = [row for row in rows if row.get("samples") and not row.get("statistic")]
         table = summary(Path(runs) / "spec", count, rows)
-        found = verdicts(Path(output).read_text(), [row["name"] for row in every])
+        text = Path(output).read_text()
+        check_spreads(table, text)
+        found = verdicts(text, [row["name"] for row in every])
     except (ValueError, OSError) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
