@@ -169,11 +169,14 @@ let last = length(time) - 1
 let ramp = (time[10,last - 10] ge 300u) and (time[10,last - 10] le 1.4m)
 let rout = v(ol_out)[10,last - 10]
 let rin = v(ol_in) - v(xol.vref_f)
-let gain = abs((v(ol_out)[20,last] - v(ol_out)[0,last - 20]) / (rin[20,last] - rin[0,last - 20]))
-let distance = abs(rout - $start) + 10 * (1 - ramp)
+* Leave out the points where the differential input did not move at all
+let din = abs(rin[20,last] - rin[0,last - 20])
+let moved = din gt 0
+let gain = abs(v(ol_out)[20,last] - v(ol_out)[0,last - 20]) / (din + 1e-15)
+let distance = abs(rout - $start) + 10 * (1 - (ramp and moved))
 let nearest = distance le vecmin(distance)
 let gain_base = vecmax(gain * nearest)
-let low = ramp and (rout gt $start) and (gain lt gain_base / 2)
+let low = ramp and moved and (rout gt $start) and (gain lt gain_base / 2)
 let reached = vecmin(distance)
 
 * Print the ceiling only where the ramp passed the baseline and then lost the gain
@@ -189,7 +192,7 @@ else
 end
 
 * Print the floor where the gain below the baseline is under half its value
-let under = ramp and (rout lt $start) and (gain lt gain_base / 2)
+let under = ramp and moved and (rout lt $start) and (gain lt gain_base / 2)
 if reached le 10m and vecmax(under) gt 0
   let floor = vecmax(rout * under - 10 * (1 - under)) * 1e3
   echo \\"floor_mv = $&floor\\"

@@ -124,7 +124,9 @@ IN to its own filtered VREF plus (OUT - ``Vol_set``) / 20, so that OUT follows
 ramp as the change of OUT over 20 time points against the change of the copy's
 differential input, IN minus its own filtered VREF, because that node takes up
 charge from the tail during the ramp and would otherwise make the gain look
-infinite where IN turns. A copy with its IN on a fixed source instead has no
+infinite where IN turns. Points where that differential input did not move at all
+over the 20 time points are left out; one Monte Carlo sample of ``make mc`` divided
+by zero there before. A copy with its IN on a fixed source instead has no
 reliable operating point at full gain. When the ramp does not pass within 10 mV of
 the baseline, or the gain never falls to half, the bench prints a note and no
 figure.
