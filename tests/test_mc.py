@@ -228,3 +228,10 @@ def test_check_spreads_fails_without_the_line_or_the_figure():
 def test_spreads_refuse_a_garbled_number():
     with pytest.raises(ValueError, match="not a number"):
         mc.spreads("op tt temp=27.0 mismatch: baseline_mv=6x1..704(sigma 37.6)\n", "op")
+
+
+def test_runs_text_names_one_or_several_commands():
+    assert mc.runs_text("signoff sim a") == "the run of ``signoff sim a``"
+    assert mc.runs_text("signoff sim a; signoff sim b") == "the runs of ``signoff sim a``, then ``signoff sim b``"
+    with pytest.raises(ValueError, match="no command"):
+        mc.runs_text(" ; ")

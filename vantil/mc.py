@@ -163,6 +163,16 @@ def rst_table(header, body):
     return [rule, line(header), rule] + [line(cells) for cells in body] + [rule]
 
 
+def runs_text(command):
+    """Name the run, or the runs where the command holds several joined by ';'."""
+    commands = [part.strip() for part in command.split(";") if part.strip()]
+    if not commands:
+        raise ValueError("no command names the run")
+    if len(commands) == 1:
+        return f"the run of ``{commands[0]}``"
+    return "the runs of " + ", then ".join(f"``{part}``" for part in commands)
+
+
 def write(table, rows, found, count, command, date):
     """The text of doc/mc.rst."""
     lines = [
@@ -171,8 +181,8 @@ def write(table, rows, found, count, command, date):
         "CSA Monte Carlo",
         "===============",
         "",
-        f"This page holds the run of ``{command}`` on {date}: {count} mismatch samples",
-        "of the ``op``, ``sweep`` and ``noise`` benches on the CSA's schematic at tt, 27 C, with",
+        f"This page holds {runs_text(command)} on {date}: {count} mismatch samples of the",
+        "``op``, ``sweep`` and ``noise`` benches on the CSA's schematic at tt, 27 C, with",
         "signoff's fixed seeds. ``make mc`` makes it again; CI does not run it.",
         "",
         "Figures",
