@@ -1,10 +1,14 @@
-"""Files that the tt run of signoff/primitives.toml leaves in build/."""
+"""Files that the runs of signoff/primitives.toml and signoff/csa.toml leave in build/."""
 
+import os
 import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "primitives" / "spec"
+
+# The CSA's report; CSA_REPORT can name a copy, whose run logs sit beside it in spec/
+CSA_REPORT = Path(os.environ.get("CSA_REPORT", ROOT / "build" / "signoff" / "csa" / "report.json"))
 
 
 def run_files(bench):

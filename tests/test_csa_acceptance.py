@@ -1,20 +1,18 @@
 """CSA acceptance against hand values"""
 
 import json
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
-from runs import ROOT
+from runs import CSA_REPORT, ROOT
 
 from vantil.acceptance import (CCE_TOLERANCE, CDET_FF, ENC_TOLERANCE, GAIN_TOLERANCE, cce_error,
                                cf_from_netlist, check_pair, enc_error, figure_at, gain_error,
                                mim_capacitance_ff, pair_from_netlist)
 
-# CSA_REPORT can name a copy of the report, whose run logs sit beside it in spec/
-REPORT = Path(os.environ.get("CSA_REPORT", ROOT / "build" / "signoff" / "csa" / "report.json"))
+REPORT = CSA_REPORT
 NETLIST = ROOT / "build" / "spice" / "csa.spice"
 SIZING = ROOT / "design" / "csa_sizing.json"
 CASES = Path(__file__).parent / "cases"

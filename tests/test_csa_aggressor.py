@@ -1,16 +1,14 @@
 """CSA aggressor bench against hand values"""
 
-import os
 from pathlib import Path
 
 import pytest
-from runs import ROOT
+from runs import CSA_REPORT, ROOT
 
 from vantil.acceptance import (BOUNCE_FACTOR, PERIOD_CHARGE_RANGE, aggressor_elements, bounce_error,
                                bounce_hand_mv, figure_at, period_charge_error)
 
-# CSA_REPORT can name a copy of the report, whose run logs sit beside it in spec/
-REPORT = Path(os.environ.get("CSA_REPORT", ROOT / "build" / "signoff" / "csa" / "report.json"))
+REPORT = CSA_REPORT
 DECK = ROOT / "build" / "benches" / "csa_aggressor.spice"
 CASES = Path(__file__).parent / "cases"
 FIGURES = ("bounce_mv", "peak_ma", "slew_ma_ns", "period_pc")
