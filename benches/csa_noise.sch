@@ -98,10 +98,15 @@ option noinit
 * from zero can settle on false states of the poly resistor model
 optran 0 0 0 100n 2m 0
 
-* Integrate the shaper's output noise
-noise v(shaped) vtest dec 20 10 100meg
+* Integrate the shaper's output noise at 2, 1 and 3 pF, with each source's share
+* (the last argument of noise) for the command bench that adds the poly body noise
+foreach c_det 2p 1p 3p
+alter cdet = $c_det
+noise v(shaped) vtest dec 20 10 100meg 1
+echo \\"cdet = $c_det\\"
 let onoise = onoise_total * 1e6
 echo \\"onoise_uv = $&onoise\\"
+print all
 set noiseplot = $curplot
 
 * Inject 1 fC (6241.5 electrons) for the shaper's peak
@@ -110,4 +115,5 @@ let per_electron = vecmax(v(shaped)) / 6241.5 * 1e6
 let enc = \{$noiseplot\}.onoise / per_electron
 echo \\"shaper_peak_uv_per_e = $&per_electron\\"
 echo \\"enc_e = $&enc\\"
+end
 .endc"}
