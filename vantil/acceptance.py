@@ -14,6 +14,10 @@ GAIN_TOLERANCE = 0.03
 ENC_TOLERANCE = 0.25
 CCE_TOLERANCE = 0.01
 
+# The noise bench against hand values; each must catch a factor of 2
+SLOPE_TOLERANCE = 0.35
+BODY_TOLERANCE = 0.35
+
 # The aggressor bench: bounce within a factor of 1.5 of R i + L di/dt, and the
 # charge of one clock period between one and two times the inverters' loads
 BOUNCE_FACTOR = 1.5
@@ -74,6 +78,13 @@ def printed_value(log, name):
     return number(value, name)
 
 
+def bench_log(folder):
+    """The log of one run: a deck's run.log, or the output of a command bench."""
+    folder = Path(folder)
+    command = folder / "command.log"
+    return command if command.is_file() and not (folder / "run.log").is_file() else folder / "run.log"
+
+
 def figure_at(report_path, figure, corner, temp, runs=None):
     """A bench figure such as inject.cce at one corner and temperature of the run."""
     load_report(report_path)
@@ -87,7 +98,7 @@ def figure_at(report_path, figure, corner, temp, runs=None):
     runs = Path(runs) if runs else Path(report_path).parent / "spec"
     if not (runs / bench).is_dir():
         raise ValueError(f"the run has no bench {bench} in {runs}")
-    log = runs / bench / f"{corner}_temp_{temp:g}" / "run.log"
+    log = bench_log(runs / bench / f"{corner}_temp_{temp:g}")
     if not log.is_file():
         raise ValueError(f"bench {bench} has no run at {corner}, {temp:g} C ({log})")
     try:
@@ -261,3 +272,23 @@ def period_charge_error(period_pc, vdd, inverters, load_ff):
     ratio = number(period_pc, "period charge") / loads_pc
     low, high = PERIOD_CHARGE_RANGE
     return ratio, low <= ratio < high
+
+
+# Noise bench
+
+def slope_error(slope_e_pf, hand_e_pf):
+    """Simulated ENC slope against the input pair's white noise alone."""
+    return relative(positive(slope_e_pf, "ENC slope"), positive(hand_e_pf, "hand slope"), SLOPE_TOLERANCE)
+
+
+def body_share_e(enc_e, heads_only_e):
+    """The ENC that the poly bodies add in quadrature."""
+    enc_e, heads_only_e = positive(enc_e, "ENC"), positive(heads_only_e, "ENC without bodies")
+    if heads_only_e > enc_e:
+        raise ValueError(f"the ENC without bodies ({heads_only_e}) exceeds the ENC ({enc_e})")
+    return math.sqrt(enc_e ** 2 - heads_only_e ** 2)
+
+
+def body_error(enc_e, heads_only_e, hand_e):
+    """The bodies' share of the ENC against the hand value for the sink resistors."""
+    return relative(body_share_e(enc_e, heads_only_e), positive(hand_e, "hand body ENC"), BODY_TOLERANCE)

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from .acceptance import number, printed_value
+from .acceptance import bench_log, number, printed_value
 
 # The figures summarised, and the configuration whose rows give their limits
 FIGURES = (
@@ -64,7 +64,7 @@ def samples(runs, figure):
         match = SAMPLE.match(run.name)
         if not match:
             continue
-        log = run / "run.log"
+        log = bench_log(run)
         if not log.is_file():
             raise ValueError(f"sample {run.name} of {bench} has no run.log")
         try:

@@ -59,3 +59,27 @@ def enc_white_parallel(tau, density):
 def enc_flicker(c_total, coefficient):
     """Closed form for e^2 = A_f / f: ENC^2 = e^2/2 A_f C^2."""
     return math.sqrt(EULER ** 2 / 2 * coefficient * c_total ** 2) / Q_E
+
+
+def pair_slope_e_per_pf(gm_s, gamma, tau, temp_c=27.0, devices=2):
+    """ENC per pF of input capacitance from the white channel noise of the input pair.
+
+    Each device adds 4kT gamma / gm at the input, and the pair has two.
+    """
+    if gm_s <= 0 or gamma <= 0 or devices < 1:
+        raise ValueError("gm and gamma must be positive and the pair must have a device")
+    density = devices * 4 * K_B * (temp_c + 273.15) * gamma / gm_s
+    return enc_white_series(tau, 1e-12, density)
+
+
+def degenerated_sink_enc(r_ohm, gm_sink_s, gm_pair_s, tau, c_total, temp_c=27.0, sinks=2):
+    """ENC from the resistors under degenerated sinks, referred through the pair's gm.
+
+    A resistor R under a sink of transconductance gm puts 4kT/R x (gm R / (1 + gm R))^2
+    into the sink's drain.
+    """
+    if min(r_ohm, gm_sink_s, gm_pair_s) <= 0:
+        raise ValueError("R and both transconductances must be positive")
+    share = gm_sink_s * r_ohm / (1 + gm_sink_s * r_ohm)
+    current = 4 * K_B * (temp_c + 273.15) / r_ohm * share ** 2
+    return enc_white_series(tau, c_total, sinks * current / gm_pair_s ** 2)

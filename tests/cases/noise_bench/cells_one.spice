@@ -1,0 +1,4 @@
+* case cells of one poly resistor from IN to ground
+.subckt csa IN OUT VDDA VSSA
+XR3 VSSA IN VSSA sky130_fd_pr__res_xhigh_po W=1.41 L=18 mult=8 m=8
+.ends
