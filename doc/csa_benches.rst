@@ -82,9 +82,16 @@ sweep        ``gain_mv_fc``               least-squares slope of the OUT step ag
 sweep        ``nonlinearity_pct``         largest deviation from that line over the
                                           50 fC step
 sweep        ``shaped_nonlinearity_pct``  the same on the shaper's peaks
-noise        ``onoise_uv``                shaper output noise, 10 Hz to 100 MHz
+noise        ``onoise_uv``                shaper output noise, 10 Hz to 100 MHz, with the
+                                          poly body noise
 noise        ``shaper_peak_uv_per_e``     shaper peak for 1 fC over 6241.5
 noise        ``enc_e``                    ``onoise_uv`` over ``shaper_peak_uv_per_e``
+noise        ``enc_1pf_e``                the same with ``Cdet`` at 1 pF
+noise        ``enc_3pf_e``                the same with ``Cdet`` at 3 pF
+noise        ``enc_slope_e_pf``           ``enc_3pf_e`` minus ``enc_1pf_e``, over 2 pF
+noise        ``enc_heads_only_e``         ``enc_e`` without the poly body noise, as
+                                          ngspice's .noise gives it (also
+                                          ``enc_1pf_heads_only_e``, ``enc_3pf_heads_only_e``)
 psrr         ``psrr_db``                  20 log10 of 1 V on VDDA over OUT at 100 kHz
 startup      ``release_us``               first fall of ``xdut.hold`` through VDD/2
                                           after the 10 us ramp, from the ramp's end
@@ -137,6 +144,28 @@ run with 0.5 pF and then 1 pF on OUT. With i the current into IN and v_i, v_o th
 input and output of each run, the bench solves i = a v_i + b v_o from the two runs,
 forms A = v_o1 / v_i1 and T = b A / a, and reads the phase margin where \|T\| last
 falls through 1. The servo is part of the measured a and b, so it does not bias T.
+
+The kit's ``res_xhigh_po`` writes its body as a voltage-dependent resistor, which
+ngspice's .noise leaves out, so only the two head resistors of each strip make
+noise. The noise bench is therefore a command bench, ``python3 -m vantil
+noise_bench``. It copies the netlist that signoff supplies and places a generator of
+4kT/R across the body of every ``res_xhigh_po`` instance: a resistor of the body's
+zero-bias value, shorted by a 0 V source whose current a unity CCCS copies across
+the body. The value is the kit's own body expression with the instance's W, L and
+``m``, without the mismatch draw, and the resistor carries the body's model card, so
+its tc1 and tc2 as well. It then runs the netlisted deck with ngspice on one thread
+in the run's folder and prints the figures. It fails when a netlist, the deck or the
+kit model is missing or cannot be read, when ngspice reports an error, or when a
+figure is missing. The deck computes every analysis at 2, 1 and 3 pF with ``alter``
+on ``Cdet``, and ``print all`` on the integrated noise gives each source's share, from
+which the script takes the bodies' share for ``enc_heads_only_e``. The script
+also prints the ENC of each body at 2 pF. ngspice's log is ``ngspice.log`` in the
+run's folder, and the figures are in ``command.log``.
+
+Note that ngspice drops the tc1 and tc2 of the kit's body resistor, so the body that
+sets the bias does not follow temperature, while the generator does. In a scratch run
+of one instance at tt, R3 measured 3329.1, 3329.6 and 3328.3 Ohm at -40, 27 and
+85 C.
 
 The startup bench ramps VDDA from 0 V to ``{vdd}`` in 10 us and runs 20 ms from that
 state at steps of 1 us or less, without ``uic``. Steps of 5 us across the release kick
