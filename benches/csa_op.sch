@@ -195,7 +195,9 @@ end
 let under = ramp and moved and (rout lt $start) and (gain lt gain_base / 2)
 if reached le 10m and vecmax(under) gt 0
   let floor = vecmax(rout * under - 10 * (1 - under)) * 1e3
+  let floor_margin = $start * 1e3 - floor
   echo \\"floor_mv = $&floor\\"
+  echo \\"floor_margin_mv = $&floor_margin\\"
 else
   echo \\"note: the gain holds down to the lowest point of the ramp, so no floor is printed\\"
 end
