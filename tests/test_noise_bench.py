@@ -152,6 +152,41 @@ def test_case_log_reads():
     assert bodies == {"xr3": pytest.approx(60)}
 
 
+def pair_lines(point_values):
+    """Add the pair's noise totals to the case log, as the schematic's netlist names them."""
+    log = (CASES / "run.log").read_text()
+    for point, (m1, m2) in point_values.items():
+        log = log.replace(f"cdet = {point}\n", f"cdet = {point}\n"
+                          f"onoise_total.m.xdut.xm1.msky130_fd_pr__pfet_01v8 = {m1}\n"
+                          f"onoise_total.m.xdut.xm2.msky130_fd_pr__pfet_01v8 = {m2}\n")
+    return log
+
+
+def test_pair_share_reads():
+    _, generators = case_generators("cells_one.spice")
+    log = pair_lines({"2p": (3e-5, 4e-5), "1p": (3e-6, 4e-6), "3p": (6e-5, 8e-5)})
+    out, _ = figures(log, generators)
+    assert out["enc_pair_e"] == pytest.approx(100)
+    assert out["enc_1pf_pair_e"] == pytest.approx(10)
+    assert out["enc_pair_slope_e_pf"] == pytest.approx((200 - 10) / 2)
+
+
+def test_pair_share_left_out_without_the_pair():
+    _, generators = case_generators("cells_one.spice")
+    out, _ = figures((CASES / "run.log").read_text(), generators)
+    assert "enc_pair_slope_e_pf" not in out
+    out, _ = figures(pair_lines({"2p": (3e-5, 4e-5), "1p": (3e-6, 4e-6)}), generators)
+    assert "enc_pair_slope_e_pf" not in out
+
+
+def test_pair_share_refuses_two_totals():
+    _, generators = case_generators("cells_one.spice")
+    log = pair_lines({"2p": (3e-5, 4e-5)}).replace(
+        "cdet = 2p\n", "cdet = 2p\nonoise_total.m.xlg.xm1.msky130_fd_pr__pfet_01v8 = 1e-5\n")
+    with pytest.raises(BenchError, match="2 noise totals of xm1"):
+        figures(log, generators)
+
+
 @pytest.mark.parametrize("edit, match", [
     (lambda log: log.replace("cdet = 3p", "cdet = 4p"), "not"),
     (lambda log: log.replace("onoise_uv = 100", "onoise_uv = nan"), "not finite"),
@@ -205,10 +240,12 @@ def test_body_share_refuses_garbled_figures(enc, heads):
 # Real run at tt, 27 C
 
 def test_slope_matches_pair_alone():
-    slope = figure_at(CSA_REPORT, "noise.enc_slope_e_pf", "tt", 27)
+    slope = figure_at(CSA_REPORT, "noise.enc_pair_slope_e_pf", "tt", 27)
+    total = figure_at(CSA_REPORT, "noise.enc_slope_e_pf", "tt", 27)
     hand = pair_slope_e_per_pf(PAIR_GM_S, PAIR_GAMMA, TAU_S)
     error, within = slope_error(slope, hand)
-    print(f"ENC slope {slope:.4g} e-/pF, pair alone {hand:.4g} e-/pF, error {error * 100:+.1f} %")
+    print(f"the pair's share of the ENC slope {slope:.4g} e-/pF, by hand {hand:.4g} e-/pF, "
+          f"error {error * 100:+.1f} %; the whole slope is {total:.4g} e-/pF")
     assert within
 
 

@@ -14,6 +14,7 @@ CELL = "csa"
 KIT_NAME = re.compile(r"sky130_fd_pr__res_xhigh_po\w*$", re.I)
 PREFIX = "bodynoise_"
 POINTS = {"2p": "", "1p": "_1pf", "3p": "_3pf"}
+PAIR = ("xm1", "xm2")
 NGSPICE_TIMEOUT = 1800
 
 # The settings of signoff's own decks, which ngspice must read before the deck
@@ -324,6 +325,9 @@ def figures(log, generators):
         heads = total ** 2 - sum(v ** 2 for v in share.values())
         if heads < 0:
             raise BenchError(f"the bodies make more noise than the total at cdet = {point}")
+        pair = pair_share(values)
+        if pair is not None:
+            out[f"enc{suffix}_pair_e"] = pair * 1e6 / peak
         out[f"enc{suffix}_e"] = total * 1e6 / peak
         out[f"enc{suffix}_heads_only_e"] = math.sqrt(heads) * 1e6 / peak
         if point == "2p":
@@ -331,7 +335,23 @@ def figures(log, generators):
             out["shaper_peak_uv_per_e"] = peak
             bodies = {name: value * 1e6 / peak for name, value in share.items()}
     out["enc_slope_e_pf"] = (out["enc_3pf_e"] - out["enc_1pf_e"]) / 2
+    if "enc_1pf_pair_e" in out and "enc_3pf_pair_e" in out:
+        out["enc_pair_slope_e_pf"] = (out["enc_3pf_pair_e"] - out["enc_1pf_pair_e"]) / 2
     return out, bodies
+
+
+def pair_share(values):
+    """The input pair's own output noise, when the netlist names M1 and M2 as the schematic does."""
+    shares = []
+    for device in PAIR:
+        keys = [key for key in values if key.startswith("onoise_total.m.")
+                and key.split(".")[-2] == device and key.count(".") == 4]
+        if len(keys) > 1:
+            raise BenchError(f"the log prints {len(keys)} noise totals of {device}")
+        if not keys:
+            return None
+        shares.append(values[keys[0]])
+    return math.sqrt(sum(value ** 2 for value in shares))
 
 
 def main(argv):
