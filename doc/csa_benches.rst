@@ -72,6 +72,7 @@ op           ``ceiling_mv``               lowest OUT above the baseline at which
 op           ``floor_mv``                 highest OUT below the baseline at which the
                                           gain is below half of that value
 op           ``output_margin_mv``         ``ceiling_mv`` minus ``out50_mv``
+op           ``floor_margin_mv``          ``baseline_mv`` minus ``floor_mv``
 inject       ``cce``                      1 - 2 pF x dVin / Q at 10 fC, with dVin taken
                                           at OUT's peak
 inject       ``rise_ns``                  10 to 90 % rise of OUT at 50 fC
@@ -89,6 +90,9 @@ noise        ``enc_e``                    ``onoise_uv`` over ``shaper_peak_uv_pe
 noise        ``enc_1pf_e``                the same with ``Cdet`` at 1 pF
 noise        ``enc_3pf_e``                the same with ``Cdet`` at 3 pF
 noise        ``enc_slope_e_pf``           ``enc_3pf_e`` minus ``enc_1pf_e``, over 2 pF
+noise        ``enc_pair_slope_e_pf``      the same slope of the input pair's own share
+                                          (M1 and M2 by name, printed only where the
+                                          netlist has them)
 noise        ``enc_heads_only_e``         ``enc_e`` without the poly body noise, as
                                           ngspice's .noise gives it (also
                                           ``enc_1pf_heads_only_e``, ``enc_3pf_heads_only_e``)
