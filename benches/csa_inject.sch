@@ -145,6 +145,7 @@ ac dec 20 1 10g
 set first = $curplot
 alter clg_load 1p
 ac dec 20 1 10g
+set loop_plot = $curplot
 
 * Split the current into IN as a v_in + b v_o from the two runs, form T = b A / a.
 * The servo moves IN with OUT, so v_in differs between the runs.
@@ -170,16 +171,49 @@ meas ac gain_10hz find gain_db at=10
 let margin = unity_margin - 360 * floor((unity_margin + 180) / 360)
 echo \\"phase_margin_deg = $&margin\\"
 echo \\"a0_db = $&gain_10hz\\"
+
+* Read the capacitance on IN other than Cf as (a + b) / j omega at 100 kHz.
+* There the two loads part the runs well and the reset conducts far below omega C.
+let cin = imag(a + b) / (2 * pi * real(frequency))
+meas ac cin_low find cin at=10k
+meas ac cin_mid find cin at=100k
+meas ac cin_high find cin at=1meg
+let cin_ff = cin_mid * 1e15
+let cin_spread = max(abs(cin_low - cin_mid), abs(cin_high - cin_mid)) / cin_mid
+echo \\"cin_ff = $&cin_ff\\"
 alter clg_load 0.5p
 
-* Inject 10 fC and take IN at the output peak
+* Inject 10 fC and read IN and OUT in two halves of 2 to 3 us
 tran 0.1n 3u 0 1n
-let rest = v(in)[0]
-let top = v(out) ge vecmax(v(out))
-let at_peak = mean(v(in) * top) / mean(top)
+let in_rest = v(in)[0]
+let out_rest = v(out)[0]
+meas tran in_early avg v(in) from=2u to=2.5u
+meas tran in_late avg v(in) from=2.5u to=3u
+meas tran out_early avg v(out) from=2u to=2.5u
+meas tran out_late avg v(out) from=2.5u to=3u
+let in_step = (in_early + in_late) / 2 - in_rest
+let out_step = (out_early + out_late) / 2 - out_rest
+let in_drift = abs(in_late - in_early) / abs(in_step)
+let out_drift = abs(out_late - out_early) / abs(out_step)
+
+* Count the charge left on IN against the 10 fC
 let charge = -50f * 0.2
-let cce = 1 - 2p * (at_peak - rest) / charge
-echo \\"cce = $&cce\\"
+let cce = 1 - \{$loop_plot\}.cin_mid * in_step / charge
+
+* Print no cce when the reading is not settled or exceeds all of the charge
+if \{$loop_plot\}.cin_spread gt 0.01
+  echo \\"note: the capacitance on IN varies by more than 1 % from 10 kHz to 1 MHz, so cce is not printed\\"
+else
+  if in_drift gt 0.05 or out_drift gt 0.01
+    echo \\"note: IN or OUT still moves between 2 and 3 us, so cce is not printed\\"
+  else
+    if cce gt 1
+      echo \\"note: the settled charge collection $&cce is above 1, so cce is not printed\\"
+    else
+      echo \\"cce = $&cce\\"
+    end
+  end
+end
 
 * Inject 50 fC and time the 10 to 90 % rise
 alterparam vstep = 1
