@@ -3,26 +3,29 @@
 import json
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 from runs import CSA_REPORT, ROOT
 
-from vantil.acceptance import (CCE_TOLERANCE, CDET_FF, ENC_TOLERANCE, GAIN_TOLERANCE, cce_error,
-                               cf_from_netlist, check_pair, enc_error, figure_at, gain_error,
-                               mim_capacitance_ff, pair_from_netlist)
+from vantil.acceptance import (CCE_TOLERANCE, ENC_TOLERANCE, GAIN_TOLERANCE, cce_error, cce_hand,
+                               cf_from_netlist, check_cce, check_pair, enc_error, figure_at,
+                               gain_error, mim_capacitance_ff, pair_from_netlist)
 
 REPORT = CSA_REPORT
 NETLIST = ROOT / "build" / "spice" / "csa.spice"
 SIZING = ROOT / "design" / "csa_sizing.json"
+LIMITS = ROOT / "signoff" / "csa.limits.toml"
 CASES = Path(__file__).parent / "cases"
 CASE_RUNS = CASES / "csa_runs"
-FIGURES = ("inject.cce", "inject.a0_db", "sweep.gain_mv_fc", "noise.enc_e")
+FIGURES = ("inject.cce", "inject.cin_ff", "inject.a0_db", "sweep.gain_mv_fc", "noise.enc_e")
 
 # Synthetic values for the tolerance cases
 CF_FF = 100.0
 CCE = 0.99
 A0_DB = 66.0
+CIN_FF = 2257.0
 ENC_TOTAL = 117.56
 INSIDE = 0.99
 PAST = 1.01
@@ -63,11 +66,32 @@ def test_enc_matches_sizing(real):
 
 
 def test_cce_matches_loop_gain(real):
-    error, within = cce_error(real["inject.cce"], real["inject.a0_db"], real["cf_ff"])
-    expected = 1 - CDET_FF / (10 ** (real["inject.a0_db"] / 20) * real["cf_ff"])
-    print(f"CCE {real['inject.cce']:.6g}, 1 - Cdet / (A Cf) {expected:.6g} "
-          f"at A0 {real['inject.a0_db']:.4g} dB, error {error * 100:+.3f} % of CCE")
-    assert within, f"CCE is {error * 100:+.3f} % of itself from 1 - Cdet / (A Cf)"
+    cce, a0_db, cin_ff = real["inject.cce"], real["inject.a0_db"], real["inject.cin_ff"]
+    error, within = cce_error(cce, a0_db, real["cf_ff"], cin_ff)
+    expected = cce_hand(a0_db, real["cf_ff"], cin_ff)
+    print(f"CCE {cce:.6g}, 1 - Cin / (A Cf) {expected:.6g} at A0 {a0_db:.4g} dB and "
+          f"Cin {cin_ff:.5g} fF, error {error * 100:+.3f} % of CCE")
+    assert within, f"CCE is {error * 100:+.3f} % of itself from 1 - Cin / (A Cf)"
+
+
+def report_points():
+    limits = tomllib.loads(LIMITS.read_text())
+    row = next(row for row in limits["spec"] if row["name"] == "cce")
+    return [(corner["name"], temp) for corner in limits["corner"] for temp in row["at"]["temp"]]
+
+
+def test_cce_is_a_fraction_at_every_point():
+    points = report_points()
+    assert len(points) == 9, f"the cce row has {len(points)} points, not 9"
+    refused = []
+    for corner, temp in points:
+        try:
+            cce = check_cce(figure_at(REPORT, "inject.cce", corner, temp))
+            print(f"{REPORT}: inject.cce = {cce:.6g} at {corner}, {temp} C")
+        except ValueError as error:
+            print(f"{corner}, {temp} C: {error}")
+            refused.append(f"{corner}, {temp} C")
+    assert not refused, f"no CCE of at most 1 at {'; '.join(refused)}"
 
 
 def test_netlisted_pair_matches_sizing():
@@ -93,15 +117,14 @@ def gain_for(error):
 
 
 def cce_for(error):
-    expected = 1 - CDET_FF / (10 ** (A0_DB / 20) * CF_FF)
-    return expected / (1 - error)
+    return cce_hand(A0_DB, CF_FF, CIN_FF) / (1 - error)
 
 
 # Each comparison given a value that sits a signed share of its tolerance away
 TOLERANCE_CASES = {
     "gain": (GAIN_TOLERANCE, lambda error: gain_error(gain_for(error), CCE, CF_FF)),
     "enc": (ENC_TOLERANCE, lambda error: enc_error(ENC_TOTAL * (1 + error), ENC_TOTAL)),
-    "cce": (CCE_TOLERANCE, lambda error: cce_error(cce_for(error), A0_DB, CF_FF)),
+    "cce": (CCE_TOLERANCE, lambda error: cce_error(cce_for(error), A0_DB, CF_FF, CIN_FF)),
 }
 
 
@@ -120,14 +143,15 @@ def test_factor_of_two_fails(factor):
     assert not gain_error(gain_for(0) * factor, CCE, CF_FF)[1]
     assert not gain_error(gain_for(0), CCE, CF_FF * factor)[1]
     assert not enc_error(ENC_TOTAL * factor, ENC_TOTAL)[1]
-    assert not cce_error(cce_for(0) * factor, A0_DB, CF_FF)[1]
+    assert not cce_error(cce_for(0) * factor, A0_DB, CF_FF, CIN_FF)[1]
 
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "9.9", True])
 def test_comparisons_refuse_garbled_numbers(value):
     for call in (lambda: gain_error(value, CCE, CF_FF), lambda: gain_error(9.9, CCE, value),
                  lambda: enc_error(value, ENC_TOTAL), lambda: enc_error(100.0, value),
-                 lambda: cce_error(value, A0_DB, CF_FF), lambda: cce_error(CCE, value, CF_FF)):
+                 lambda: cce_error(value, A0_DB, CF_FF, CIN_FF), lambda: cce_error(CCE, value, CF_FF, CIN_FF),
+                 lambda: cce_error(CCE, A0_DB, CF_FF, value), lambda: check_cce(value)):
         with pytest.raises(ValueError):
             call()
 
@@ -136,7 +160,33 @@ def test_zero_cf_is_refused():
     with pytest.raises(ValueError, match="above zero"):
         gain_error(9.9, CCE, 0.0)
     with pytest.raises(ValueError, match="above zero"):
-        cce_error(CCE, A0_DB, 0.0)
+        cce_error(CCE, A0_DB, 0.0, CIN_FF)
+    with pytest.raises(ValueError, match="above zero"):
+        cce_error(CCE, A0_DB, CF_FF, 0.0)
+
+
+# CCE as a share of the charge
+
+@pytest.mark.parametrize("cce", [1.0, 1 - 1e-9, 0.9913])
+def test_cce_up_to_one_passes(cce):
+    assert check_cce(cce) == cce
+
+
+@pytest.mark.parametrize("cce", [1 + 1e-9, 1.0055])
+def test_cce_above_one_is_refused(cce):
+    with pytest.raises(ValueError, match="above 1"):
+        check_cce(cce)
+
+
+def test_case_run_above_one_is_refused():
+    cce = figure_at(CASES / "csa_report_run.json", "inject.cce", "ss", -40, CASE_RUNS)
+    with pytest.raises(ValueError, match="above 1"):
+        check_cce(cce)
+
+
+def test_case_run_without_cce_is_refused():
+    with pytest.raises(ValueError, match="prints no cce"):
+        check_cce(figure_at(CASES / "csa_report_run.json", "inject.cce", "ff", -40, CASE_RUNS))
 
 
 # Report and run logs

@@ -9,7 +9,6 @@ from pathlib import Path
 from .netlist import spice_lines
 from .sizing.tables import library, run_ngspice
 
-CDET_FF = 2000.0
 GAIN_TOLERANCE = 0.03
 ENC_TOLERANCE = 0.25
 CCE_TOLERANCE = 0.01
@@ -197,12 +196,25 @@ def enc_error(enc_e, sizing_total_e):
     return relative(number(enc_e, "ENC"), positive(sizing_total_e, "sizing ENC"), ENC_TOLERANCE)
 
 
-def cce_error(cce, a0_db, cf_ff, cdet_ff=CDET_FF):
-    """CCE against 1 - Cdet / (A Cf), as a share of the CCE."""
-    cce = positive(cce, "CCE")
+def cce_hand(a0_db, cf_ff, cin_ff):
+    """1 - Cin / (A Cf), with Cin the capacitance on IN other than Cf."""
     loop = 10 ** (number(a0_db, "open-loop gain") / 20) * positive(cf_ff, "Cf")
-    expected = 1 - positive(cdet_ff, "Cdet") / loop
+    return 1 - positive(cin_ff, "Cin") / loop
+
+
+def cce_error(cce, a0_db, cf_ff, cin_ff):
+    """CCE against 1 - Cin / (A Cf), as a share of the CCE."""
+    cce = positive(cce, "CCE")
+    expected = cce_hand(a0_db, cf_ff, cin_ff)
     return (cce - expected) / cce, abs(cce - expected) <= CCE_TOLERANCE * cce
+
+
+def check_cce(cce):
+    """Refuse a CCE above 1, because it is a share of the injected charge."""
+    cce = number(cce, "CCE")
+    if cce > 1:
+        raise ValueError(f"CCE {cce!r} is above 1, more than the injected charge")
+    return cce
 
 
 # Aggressor bench
