@@ -197,11 +197,13 @@ let in_drift = abs(in_late - in_early) / abs(in_step)
 let out_drift = abs(out_late - out_early) / abs(out_step)
 
 * Count the charge left on IN against the 10 fC
+let cin_held = \{$loop_plot\}.cin_mid
+let cin_moved = \{$loop_plot\}.cin_spread
 let charge = -50f * 0.2
-let cce = 1 - \{$loop_plot\}.cin_mid * in_step / charge
+let cce = 1 - cin_held * in_step / charge
 
 * Print no cce when the reading is not settled or exceeds all of the charge
-if \{$loop_plot\}.cin_spread gt 0.01
+if cin_moved gt 0.01
   echo \\"note: the capacitance on IN varies by more than 1 % from 10 kHz to 1 MHz, so cce is not printed\\"
 else
   if in_drift gt 0.05 or out_drift gt 0.01
