@@ -72,8 +72,10 @@ op           ``ceiling_mv``               lowest OUT above the baseline at which
 op           ``floor_mv``                 highest OUT below the baseline at which the
                                           gain is below half of that value
 op           ``output_margin_mv``         ``ceiling_mv`` minus ``out50_mv``
-inject       ``cce``                      1 - 2 pF x dVin / Q at 10 fC, with dVin taken
-                                          at OUT's peak
+inject       ``cce``                      1 - ``cin_ff`` x dVin / Q at 10 fC, with dVin the
+                                          mean of IN from 2 to 3 us (not printed above 1)
+inject       ``cin_ff``                   capacitance on IN other than Cf in fF, the
+                                          imaginary part of a + b over omega at 100 kHz
 inject       ``rise_ns``                  10 to 90 % rise of OUT at 50 fC
 inject       ``phase_margin_deg``         180 + phase(T) where \|T\| falls through 1
 inject       ``a0_db``                    open-loop gain at 10 Hz
@@ -137,6 +139,28 @@ run with 0.5 pF and then 1 pF on OUT. With i the current into IN and v_i, v_o th
 input and output of each run, the bench solves i = a v_i + b v_o from the two runs,
 forms A = v_o1 / v_i1 and T = b A / a, and reads the phase margin where \|T\| last
 falls through 1. The servo is part of the measured a and b, so it does not bias T.
+
+Because Cf joins IN and OUT, its admittance cancels in a + b, and (a + b) / j omega is
+the rest of the capacitance on IN: the detector, the test capacitor and the CSA's own
+input. The bench prints it as ``cin_ff`` at 100 kHz. In scratch runs of the deck at
+tt, 27 C and -40 C, the two loads hardly changed the copy's output below a few kHz, so
+the two runs were nearly alike and the solution poorly conditioned there. At 100 kHz
+the real part of a + b, mostly the reset, was more than four orders below omega C.
+The bench prints no ``cce`` when the value at 10 kHz or at 1 MHz is
+more than 1 % away from the one at 100 kHz.
+
+The CCE is read from IN after the loop has settled, as the mean from 2 to 3 us, and
+counts ``cin_ff`` against the 10 fC. At OUT's peak IN is still ringing, and at -40 C
+it had swung past its rest there, which gave a CCE above 1. The bench prints a note
+and no ``cce`` when the means of IN over the two halves of the window differ by more
+than 5 % of its step, when those of OUT differ by more than 1 % of its step, or when
+the CCE comes out above 1. The ``cce`` row then fails for want of a figure.
+
+In ``signoff sim signoff/csa.toml inject`` at the nine points, ``cin_ff`` lay between
+2254 and 2262 fF, of which about 205 fF is the CSA's own, and moved by at most 0.1 %
+from 10 kHz to 1 MHz. The halves of IN differed by less than 2 % of its step and
+those of OUT by at most 0.3 %. OUT still creeps up by about 0.3 % per microsecond in
+the window at 27 and 85 C, while IN holds.
 
 The startup bench ramps VDDA from 0 V to ``{vdd}`` in 10 us and runs 20 ms from that
 state at steps of 1 us or less, without ``uic``. Steps of 5 us across the release kick

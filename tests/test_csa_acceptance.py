@@ -150,7 +150,8 @@ def test_factor_of_two_fails(factor):
 def test_comparisons_refuse_garbled_numbers(value):
     for call in (lambda: gain_error(value, CCE, CF_FF), lambda: gain_error(9.9, CCE, value),
                  lambda: enc_error(value, ENC_TOTAL), lambda: enc_error(100.0, value),
-                 lambda: cce_error(value, A0_DB, CF_FF, CIN_FF), lambda: cce_error(CCE, value, CF_FF, CIN_FF),
+                 lambda: cce_error(value, A0_DB, CF_FF, CIN_FF),
+                 lambda: cce_error(CCE, value, CF_FF, CIN_FF),
                  lambda: cce_error(CCE, A0_DB, CF_FF, value), lambda: check_cce(value)):
         with pytest.raises(ValueError):
             call()
