@@ -1,6 +1,7 @@
 """CSA acceptance against hand values"""
 
 import json
+import math
 import subprocess
 import sys
 import tomllib
@@ -70,8 +71,8 @@ def test_cce_matches_loop_gain(real):
     error, within = cce_error(cce, a0_db, real["cf_ff"], cin_ff)
     expected = cce_hand(a0_db, real["cf_ff"], cin_ff)
     print(f"CCE {cce:.6g}, 1 - Cin / (A Cf) {expected:.6g} at A0 {a0_db:.4g} dB and "
-          f"Cin {cin_ff:.5g} fF, error {error * 100:+.3f} % of CCE")
-    assert within, f"CCE is {error * 100:+.3f} % of itself from 1 - Cin / (A Cf)"
+          f"Cin {cin_ff:.5g} fF, charge left on IN {error * 100:+.1f} % from Cin / (A Cf)")
+    assert within, f"the charge left on IN is {error * 100:+.1f} % from Cin / (A Cf)"
 
 
 def report_points():
@@ -117,7 +118,7 @@ def gain_for(error):
 
 
 def cce_for(error):
-    return cce_hand(A0_DB, CF_FF, CIN_FF) / (1 - error)
+    return 1 - (1 - cce_hand(A0_DB, CF_FF, CIN_FF)) * (1 + error)
 
 
 # Each comparison given a value that sits a signed share of its tolerance away
@@ -143,7 +144,8 @@ def test_factor_of_two_fails(factor):
     assert not gain_error(gain_for(0) * factor, CCE, CF_FF)[1]
     assert not gain_error(gain_for(0), CCE, CF_FF * factor)[1]
     assert not enc_error(ENC_TOTAL * factor, ENC_TOTAL)[1]
-    assert not cce_error(cce_for(0) * factor, A0_DB, CF_FF, CIN_FF)[1]
+    assert not cce_error(cce_for(0), A0_DB, CF_FF, CIN_FF * factor)[1]
+    assert not cce_error(cce_for(0), A0_DB - 20 * math.log10(factor), CF_FF, CIN_FF)[1]
 
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), None, "9.9", True])
@@ -266,3 +268,8 @@ def test_broken_pair_is_refused():
 def test_mim_refuses_garbled_size(w, l):
     with pytest.raises(ValueError):
         mim_capacitance_ff(w, l)
+
+
+def test_cce_comparison_refuses_a_cce_of_one():
+    with pytest.raises(ValueError, match="no charge"):
+        cce_error(1.0, A0_DB, CF_FF, CIN_FF)

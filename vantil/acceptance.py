@@ -11,7 +11,7 @@ from .sizing.tables import library, run_ngspice
 
 GAIN_TOLERANCE = 0.03
 ENC_TOLERANCE = 0.25
-CCE_TOLERANCE = 0.01
+CCE_TOLERANCE = 0.35
 
 # The noise bench against hand values; each must catch a factor of 2
 SLOPE_TOLERANCE = 0.35
@@ -214,10 +214,17 @@ def cce_hand(a0_db, cf_ff, cin_ff):
 
 
 def cce_error(cce, a0_db, cf_ff, cin_ff):
-    """CCE against 1 - Cin / (A Cf), as a share of the CCE."""
+    """The charge that the CCE leaves on IN against Cin / (A Cf), as a share of the latter.
+
+    The deficit 1 - CCE is compared rather than the CCE, because a CCE near 0.99 hides a
+    factor of 2 in Cin or in the loop gain within a percent.
+    """
     cce = positive(cce, "CCE")
-    expected = cce_hand(a0_db, cf_ff, cin_ff)
-    return (cce - expected) / cce, abs(cce - expected) <= CCE_TOLERANCE * cce
+    if cce >= 1:
+        raise ValueError(f"CCE {cce!r} leaves no charge on IN to compare")
+    expected = 1 - cce_hand(a0_db, cf_ff, cin_ff)
+    error = (1 - cce) / expected - 1
+    return error, abs(error) <= CCE_TOLERANCE
 
 
 def check_cce(cce):
