@@ -103,7 +103,7 @@ def sections():
         ("NMOS gate lines, decoupled to VSSA", [
             pfet("MF", "ngc", "pbias", "VDDA", "VDDA", 5, 1),
             pfet("MFC", "ng", "pcas", "ngc", "VDDA", 5, 0.5),
-            nfet("MNR", "ng", "ng", "rr", "VSSA", 2, 2),
+            nfet("MNR", "ng", "ng", "rr", "VSSA", 3.5, 2),
             res("RR", "rr", "VSSA", 0.35, 14),
             pfet("MG", "ncgc", "pvr", "VDDA", "VDDA", 5, 4, 4),
             pfet("MGC", "ncg", "pcas", "ncgc", "VDDA", 5, 0.5),
@@ -125,7 +125,7 @@ def sections():
             mim("CV", "vref_f", "VSSA", 10, 10, 11),
         ]),
         ("Level shift and reset transconductor", [
-            res("RS", "OUT", "osh", 0.35, 28.8),
+            res("RS", "OUT", "osh", 0.35, 26),
             nfet("MNS", "osh", "nb", "VSSA", "VSSA", 4, 4, 2),
             pfet("MRT", "rt", "pbl", "VDDA", "VDDA", 0.42, 10),
             pfet("MRA", "ra", "osh", "rt", "rt", 4, 2),
