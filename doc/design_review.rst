@@ -318,3 +318,70 @@ beyond the nine. Both were mended, and each point is kept as an own row of
      - Every bench's operating point at the nine points; a clamp that failed would
        not be seen unless the state came back.
 
+
+Findings of the schematic trial before layout
+---------------------------------------------
+
+The schematic was tried as a detector designer would before its layout is drawn:
+``signoff sim`` on the schematic, tt, 27 C unless named, with bench copies that
+change one thing each. Every binding row held at the nine points, but the figures
+below held only by luck or by the way they were read. The figures under "Covered
+by" come from @RUN@.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 36 34
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - ENC held only at 2 pF: 174.5 e- at 1 pF, 134.7 at 2 pF, 222.9 at 3 pF. The
+       bias cell's noise reached the tail through ``pbias`` and ``pcas`` and
+       cancelled at OUT only where the capacitance on IN matched CV's.
+     - Low-pass filters of a few hundred hertz on ``pbias`` and ``pcas``: a
+       replica-biased NMOS pseudo-resistor (MQB, MQC) into a MiM to VDDA, bypassed at
+       power-on by the timer (MW3, MW4) as VREF's filter is.
+     - The noise bench prints ``enc_e`` at 1, 2 and 3 pF in one run; own rows
+       ``enc_1pf`` and ``enc_3pf`` (at most 250 e-) @ENCCOVER@; the stretch row
+       ``enc_slope`` (at most 40 e-/pF) is not met, @SLOPE@;
+       ``test_slope_matches_pair_alone`` holds the input pair's share of the slope to
+       the hand value of 30.1 e-/pF within 35 %.
+   * - ENC left out the body noise of the ``res_xhigh_po`` resistors: ngspice's
+       .noise does not count the kit's voltage-dependent body resistor.
+     - The noise bench is a command bench that adds a 4kT/R generator across every
+       such body in its copy of the netlist.
+     - Every ENC figure counts the bodies; ``test_body_noise_matches_sink_resistors``
+       holds the added part to a hand calculation for R3 and R4 within 35 %;
+       ``test_one_resistor_makes_4ktr`` and the generator tests in
+       ``tests/test_noise_bench.py``.
+   * - CCE read above 1 at -40 C (1.0055 to 1.0064): IN was read at OUT's peak,
+       while ringing, over the detector alone.
+     - IN averaged 2 to 3 us after the step, and every capacitance on IN counted
+       (``cin_ff`` from the bench's own AC runs).
+     - The ``cce`` row; ``test_cce_is_a_fraction_at_every_point``,
+       ``test_cce_above_one_is_refused``, ``test_case_run_above_one_is_refused`` and
+       ``test_cce_matches_loop_gain`` (1 - CCE against Cin / (A Cf) at tt, 27 C,
+       within 35 %).
+   * - The baseline sat 64 to 81 mV above the output floor, and moved with VREF's
+       mismatch: with VREF 90 mV low it sat on the floor and the open-loop gain fell
+       from 67.1 to 57.5 dB.
+     - The cascode gate line ``ncg`` on a tap of VREF's resistor, so the fold node
+       follows VREF; VREF's mirror on its own long devices; wider sinks.
+     - The op bench's ``floor_margin_mv``; own rows ``floor_margin_mv`` (met,
+       @FLOOR@) and ``floor_margin_mc_mv`` (not met: @FLOORMC@; listed in
+       ``signoff/pending``).
+   * - Reset constants: the output devices carry about 55 pA, not 1/320 of the
+       reset's tail, so gm_f is near 1.5 nS, not the 0.7 nS in the CSA guide.
+     - The op bench measures the reset's conductance, time constant and largest
+       currents; the guide gives them beside the design values.
+     - @RESET@
+   * - Detector leakage: the reset supplies at most about 90 pA, so a leakier
+       detector drives OUT to a rail.
+     - The op bench prints the largest leakage at which the output margin holds;
+       the CSA guide says what a user with a leakier detector must do.
+     - @LEAK@
+   * - The Monte Carlo record was made on the schematic before these repairs and
+       did not give the samples' seeds.
+     - ``make mc`` on the repaired schematic, with each sample's seed, and the worst
+       sample of each figure run alone with its seed.
+     - @MC@
