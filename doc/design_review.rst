@@ -326,7 +326,7 @@ The schematic was tried as a detector designer would before its layout is drawn:
 ``signoff sim`` on the schematic, tt, 27 C unless named, with bench copies that
 change one thing each. Every binding row held at the nine points, but the figures
 below held only by luck or by the way they were read. The figures under "Covered
-by" come from @RUN@.
+by" come from the signoff run of 2026-12-22 at 16:21 UTC.
 
 .. list-table::
    :header-rows: 1
@@ -342,8 +342,8 @@ by" come from @RUN@.
        replica-biased NMOS pseudo-resistor (MQB, MQC) into a MiM to VDDA, bypassed at
        power-on by the timer (MW3, MW4) as VREF's filter is.
      - The noise bench prints ``enc_e`` at 1, 2 and 3 pF in one run; own rows
-       ``enc_1pf`` and ``enc_3pf`` (at most 250 e-) @ENCCOVER@; the stretch row
-       ``enc_slope`` (at most 40 e-/pF) is not met, @SLOPE@;
+       ``enc_1pf`` and ``enc_3pf`` (at most 250 e-) are met at the nine points (96.5 to 117.0 e- and 181.8 to 206.6 e-); the stretch row
+       ``enc_slope`` (at most 40 e-/pF) is not met, 42.6 to 45.6 e-/pF;
        ``test_slope_matches_pair_alone`` holds the input pair's share of the slope to
        the hand value of 30.1 e-/pF within 35 %.
    * - ENC left out the body noise of the ``res_xhigh_po`` resistors: ngspice's
@@ -368,20 +368,20 @@ by" come from @RUN@.
      - The cascode gate line ``ncg`` on a tap of VREF's resistor, so the fold node
        follows VREF; VREF's mirror on its own long devices; wider sinks.
      - The op bench's ``floor_margin_mv``; own rows ``floor_margin_mv`` (met,
-       @FLOOR@) and ``floor_margin_mc_mv`` (not met: @FLOORMC@; listed in
+       73.8 to 104.9 mV at the nine points) and ``floor_margin_mc_mv`` (not met: least 33.5 mV, 4 of 30 samples under 50 mV; listed in
        ``signoff/pending``).
    * - Reset constants: the output devices carry about 55 pA, not 1/320 of the
        reset's tail, so gm_f is near 1.5 nS, not the 0.7 nS in the CSA guide.
      - The op bench measures the reset's conductance, time constant and largest
        currents; the guide gives them beside the design values.
-     - @RESET@
+     - Not built yet: no bench prints the reset's constants, and the CSA guide still gives the hand values only; listed as ``vantil:bench:reset_constants``.
    * - Detector leakage: the reset supplies at most about 90 pA, so a leakier
        detector drives OUT to a rail.
      - The op bench prints the largest leakage at which the output margin holds;
        the CSA guide says what a user with a leakier detector must do.
-     - @LEAK@
+     - Not built yet; listed as ``vantil:stretch:leakage`` (the stretch row of at least 1 nA does not exist yet).
    * - The Monte Carlo record was made on the schematic before these repairs and
        did not give the samples' seeds.
      - ``make mc`` on the repaired schematic, with each sample's seed, and the worst
        sample of each figure run alone with its seed.
-     - @MC@
+     - Not built yet: ``doc/mc.rst`` is still the record of the schematic before these repairs, without seeds; listed as ``vantil:record:mc``.
