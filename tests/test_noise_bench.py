@@ -10,7 +10,7 @@ from runs import CSA_REPORT
 from vantil import noise_bench
 from vantil.acceptance import (BODY_TOLERANCE, SLOPE_TOLERANCE, body_error, body_share_e, figure_at,
                                slope_error)
-from vantil.noise_bench import BenchError, add_body_noise, figures, kit_resistors
+from vantil.noise_bench import BenchError, add_body_noise, figures, header_seed, kit_resistors
 from vantil.sizing.enc import K_B, degenerated_sink_enc, pair_slope_e_per_pf
 
 CASES = Path(__file__).parent / "cases" / "noise_bench"
@@ -139,6 +139,35 @@ def test_one_resistor_makes_4ktr(tmp_path, monkeypatch, capsys):
     expected = math.sqrt(4 * K_B * 300.15 * kit_body_ohm(1.41, 18, 8) * 1000) * 1e6
     assert float(printed["enc_e"]) == pytest.approx(expected, rel=0.02)
     assert float(printed["enc_heads_only_e"]) < 0.1 * expected
+
+
+# Seed
+
+SEEDED = "* tt temp=27.0 sample 7\n.param MC_MM_SWITCH=1\n.option seed=7 \n.temp 27.0\n"
+
+
+def test_header_seed_matches_signoff_seed():
+    assert header_seed(SEEDED, "7") == 7
+    assert header_seed(SEEDED.replace(".option", ".OPTIONS"), "7") == 7
+
+
+@pytest.mark.parametrize("header, seed, match", [
+    (SEEDED, "8", "seed 7, but SIGNOFF_SEED is 8"),
+    (SEEDED.replace(".option seed=7 \n", ""), "7", "0 times"),
+    (SEEDED + ".option seed=7\n", "7", "2 times"),
+    (SEEDED.replace("seed=7", "seed=x7"), "7", "not a whole number"),
+    (SEEDED, "seven", "not a whole number"),
+])
+def test_header_seed_refuses(header, seed, match):
+    with pytest.raises(BenchError, match=match):
+        header_seed(header, seed)
+
+
+def test_header_without_the_seed_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert run_main(tmp_path, monkeypatch, CASES / "bench.spice", CASES / "header.spice",
+                    CASES / "cells.spice") == 1
+    assert "sets the seed 0 times" in capsys.readouterr().err
 
 
 # Log reading

@@ -25,6 +25,7 @@ TOKEN = re.compile(r"(\w+)\s*=\s*(\{(?:[^{}]|\{[^{}]*\})*\}|'[^']*'|\S+)|(\S+)")
 IDENTIFIER = re.compile(r"\b([a-z_]\w*)\b(?!\s*\()")
 VOLTAGE = re.compile(r"\bv\s*\([^()]*\)")
 FIGURE = re.compile(r"^([\w.]+) = (\S+)\s*$")
+SEED = re.compile(r"^\s*\.options?\b[^\n]*?\bseed\s*=\s*(\S+)", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -234,6 +235,24 @@ def add_body_noise(netlist, kit):
 
 # Deck
 
+def header_seed(header, expected):
+    """Hold the header's ngspice seed to signoff's SIGNOFF_SEED.
+
+    Without a seed of its own, ngspice draws the kit's mismatch from a seed of the
+    process, so a sample would differ from run to run and from signoff's other benches.
+    """
+    found = SEED.findall(header)
+    if len(found) != 1:
+        raise BenchError(f"the header sets the seed {len(found)} times, not once")
+    try:
+        seed, wanted = int(found[0]), int(expected)
+    except ValueError as error:
+        raise BenchError(f"the seed {found[0]!r} or SIGNOFF_SEED {expected!r} is not a whole number") from error
+    if seed != wanted:
+        raise BenchError(f"the header sets seed {seed}, but SIGNOFF_SEED is {wanted}")
+    return seed
+
+
 def bench_deck(deck, header, netlist_name, cells):
     """The bench deck on the header and the copied netlist, without its own cells."""
     lines = deck.splitlines()
@@ -367,6 +386,9 @@ def main(argv):
         for path in (deck_path, header, netlist):
             if not path.is_file():
                 raise BenchError(f"{path} is missing")
+        if "SIGNOFF_SEED" in os.environ:
+            seed = header_seed(header.read_text(), os.environ["SIGNOFF_SEED"])
+            print(f"noise_bench: seed {seed}", flush=True)
         netlist_text = netlist.read_text()
         kit = kit_resistors(header)
         cells, generators = add_body_noise(netlist_text, kit)
