@@ -59,12 +59,15 @@ signoff: build
 	done; \
 	exit $$status
 
-# Run 200 mismatch samples of the CSA at tt, 27 C and write doc/mc.rst (not in CI)
+# Run 200 mismatch samples of the CSA at tt, 27 C, run each figure's worst sample
+# again alone from its seed, and write doc/mc.rst (not in CI)
 MC_SAMPLES := 200
-MC_COMMAND := signoff sim signoff/csa_mc.toml op sweep noise --corner tt --at temp=27 --samples $(MC_SAMPLES) --out build/mc
+MC_JOBS := 4
+MC_COMMAND := signoff sim signoff/csa_mc.toml op sweep noise --corner tt --at temp=27 --samples $(MC_SAMPLES) -j $(MC_JOBS) --out build/mc
 mc: build
 	set -o pipefail; $(MC_COMMAND) | tee build/mc.txt
-	$(PY) -m vantil mc build/mc build/mc.txt $(MC_SAMPLES) "$(MC_COMMAND)" doc/mc.rst
+	$(PY) -m vantil mc_alone build/mc $(MC_SAMPLES) build/mc_alone $(MC_JOBS)
+	$(PY) -m vantil mc build/mc build/mc.txt $(MC_SAMPLES) "$(MC_COMMAND)" build/mc_alone doc/mc.rst
 
 # Run the CSA's crossing cases once each, beyond the nine points (not in CI)
 CROSS := signoff sim signoff/csa_crossings.toml

@@ -4,7 +4,7 @@ import sys
 
 
 def main():
-    commands = ("build", "tables", "size", "schematic", "mc", "noise_bench")
+    commands = ("build", "tables", "size", "schematic", "mc", "mc_alone", "noise_bench")
     if len(sys.argv) < 2 or sys.argv[1] not in commands:
         print(f"usage: python -m vantil {{{'|'.join(commands)}}} [CELL ...]", file=sys.stderr)
         return 2
@@ -23,6 +23,9 @@ def main():
     if sys.argv[1] == "mc":
         from .mc import main as mc_main
         return mc_main(sys.argv[2:])
+    if sys.argv[1] == "mc_alone":
+        from .mc_alone import main as alone_main
+        return alone_main(sys.argv[2:])
     if sys.argv[1] == "noise_bench":
         from .noise_bench import main as noise_main
         return noise_main(sys.argv[2:])

@@ -13,6 +13,8 @@ from .acceptance import bench_log, number, printed_value
 FIGURES = (
     ("baseline", "op.baseline_mv", "mV"),
     ("filtered VREF", "op.vref_mv", "mV"),
+    ("output margin", "op.output_margin_mv", "mV"),
+    ("floor margin", "op.floor_margin_mv", "mV"),
     ("gain", "sweep.gain_mv_fc", "mV/fC"),
     ("nonlinearity", "sweep.nonlinearity_pct", "% of full scale"),
     ("ENC", "noise.enc_e", "e- rms"),
@@ -22,10 +24,14 @@ SAMPLE = re.compile(r"^(?P<point>.+)_sample_(?P<n>[0-9]+)$")
 VERDICT = re.compile(r"^row (\w+), (met|missed|not measured)\b[^:]*: (.*)$")
 SPREAD = re.compile(r"(\w+)=(\S+?)\.\.(\S+?)\(sigma (\S+?)\)")
 SPREAD_TOLERANCE = 0.01
+SEED = re.compile(r"^\s*\.options?\b[^\n]*?\bseed\s*=\s*(\S+)", re.I | re.M)
+# A deck bench carries the seed in its deck, a command bench in the header it includes
+SEEDED = ("run.sp", "header.spice")
+REPRODUCE_TOLERANCE = 1e-3
 
 
-def config_rows(path):
-    """Every [[spec]] row of a configuration and the files it includes."""
+def config_rows(path, key="spec"):
+    """Every [[spec]] row, or other table, of a configuration and the files it includes."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
@@ -36,8 +42,8 @@ def config_rows(path):
     rows = []
     includes = config.get("include", [])
     for name in [includes] if isinstance(includes, str) else includes:
-        rows += config_rows(name)
-    return rows + list(config.get("spec", []))
+        rows += config_rows(name, key)
+    return rows + list(config.get(key, []))
 
 
 def bounds(rows, figure):
@@ -53,25 +59,69 @@ def bounds(rows, figure):
     return (max(lows) if lows else None), (min(highs) if highs else None)
 
 
-def samples(runs, figure):
-    """The figure's value in each sample run, by sample number."""
-    bench, name = figure.split(".")
+def sample_folders(runs, bench):
+    """The run folder of each sample of a bench, by sample number."""
     folder = Path(runs) / bench
     if not folder.is_dir():
         raise ValueError(f"the run has no bench {bench} in {runs}")
-    values = {}
+    found = {}
     for run in sorted(folder.iterdir()):
         match = SAMPLE.match(run.name)
-        if not match:
-            continue
+        if match:
+            found[int(match["n"])] = run
+    return found
+
+
+def samples(runs, figure):
+    """The figure's value in each sample run, by sample number."""
+    bench, name = figure.split(".")
+    values = {}
+    for n, run in sample_folders(runs, bench).items():
         log = bench_log(run)
         if not log.is_file():
             raise ValueError(f"sample {run.name} of {bench} has no run.log")
         try:
-            values[int(match["n"])] = printed_value(log.read_text(), name)
+            values[n] = printed_value(log.read_text(), name)
         except ValueError as error:
             raise ValueError(f"{figure} in {run.name}: {error}") from error
     return values
+
+
+def seed_in(text, what):
+    """The one ngspice seed that a deck or header sets."""
+    found = SEED.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"{what} sets the seed {len(found)} times, not once")
+    try:
+        return int(found[0])
+    except ValueError as error:
+        raise ValueError(f"{what} sets the seed {found[0]!r}, not a whole number") from error
+
+
+def seeded_deck(folder):
+    """The file of a run that sets its seed."""
+    for name in SEEDED:
+        if (Path(folder) / name).is_file():
+            return Path(folder) / name
+    raise ValueError(f"{folder} holds neither {' nor '.join(SEEDED)}")
+
+
+def seeds(runs, count):
+    """Each sample's seed, read from its decks, which every bench must share."""
+    found = {}
+    for bench in dict.fromkeys(figure.split(".")[0] for _, figure, _ in FIGURES):
+        folders = sample_folders(runs, bench)
+        if sorted(folders) != list(range(1, count + 1)):
+            raise ValueError(f"{bench} has {len(folders)} samples, not samples 1 to {count}")
+        for n, folder in folders.items():
+            deck = seeded_deck(folder)
+            seed = seed_in(deck.read_text(), f"{bench}/{folder.name}/{deck.name}")
+            if found.setdefault(n, seed) != seed:
+                raise ValueError(f"sample {n} has seed {found[n]} in one bench and {seed} in {bench}")
+    repeated = len(found) - len(set(found.values()))
+    if repeated:
+        raise ValueError(f"{repeated} samples repeat another sample's seed")
+    return found
 
 
 def worst(values, low, high):
@@ -101,8 +151,36 @@ def summary(runs, count, rows):
                           mean=statistics.fmean(values.values()),
                           sigma=statistics.stdev(values.values()),
                           least=min(values.values()), greatest=max(values.values()),
-                          worst=value, sample=sample, low=low, high=high))
+                          worst=value, sample=sample, low=low, high=high, values=values))
     return table
+
+
+def relative_difference(first, second):
+    scale = max(abs(first), abs(second))
+    return abs(first - second) / scale if scale else 0.0
+
+
+def alone_value(alone, figure, sample):
+    """The figure from the lone run of one sample, in ALONE/BENCH_sample_N."""
+    bench, name = figure.split(".")
+    log = bench_log(Path(alone) / f"{bench}_sample_{sample}")
+    if not log.is_file():
+        raise ValueError(f"sample {sample} of {bench} has no lone run in {alone}")
+    try:
+        return printed_value(log.read_text(), name)
+    except ValueError as error:
+        raise ValueError(f"{figure} in the lone run of sample {sample}: {error}") from error
+
+
+def reproduction(table, alone):
+    """The worst sample of each figure beside its lone run, and whether they agree."""
+    found = []
+    for row in table:
+        value = alone_value(alone, row["figure"], row["sample"])
+        difference = relative_difference(row["worst"], value)
+        found.append(dict(figure=row["figure"], sample=row["sample"], full=row["worst"], alone=value,
+                          difference=difference, within=difference <= REPRODUCE_TOLERANCE))
+    return found
 
 
 def verdicts(text, names):
@@ -173,7 +251,14 @@ def runs_text(command):
     return "the runs of " + ", then ".join(f"``{part}``" for part in commands)
 
 
-def write(table, rows, found, count, command, date):
+def sample_table(table, seed_map):
+    """One line for each sample, with its seed and every figure."""
+    header = ("Sample", "Seed") + tuple(f"{row['label'].capitalize()} ({row['unit']})" for row in table)
+    body = [(n, seed_map[n], *(f"{row['values'][n]:.5g}" for row in table)) for n in sorted(seed_map)]
+    return rst_table(header, body)
+
+
+def write(table, rows, found, count, command, date, seed_map, lone):
     """The text of doc/mc.rst."""
     lines = [
         "..  Written by python -m vantil mc (make mc); do not edit.",
@@ -182,8 +267,13 @@ def write(table, rows, found, count, command, date):
         "===============",
         "",
         f"This page holds {runs_text(command)} on {date}: {count} mismatch samples of the",
-        "``op``, ``sweep`` and ``noise`` benches on the CSA's schematic at tt, 27 C, with",
-        "signoff's fixed seeds. ``make mc`` makes it again; CI does not run it.",
+        "``op``, ``sweep`` and ``noise`` benches on the CSA's schematic at tt, 27 C.",
+        "``make mc`` makes it again; CI does not run it.",
+        "",
+        "Each sample is one draw of the kit's mismatch, and its seed sets the draw. signoff",
+        "writes the seed into the sample's deck (``.option seed=N``, in the header for the",
+        "noise bench), and the three benches of one sample share it. You can run any sample",
+        "of the tables below again from its seed, as the worst samples were.",
         "",
         "Figures",
         "-------",
@@ -194,10 +284,34 @@ def write(table, rows, found, count, command, date):
         "",
     ]
     lines += rst_table(
-        ("Figure", "Unit", "Mean", "Sigma", "Least", "Greatest", "Worst", "Sample"),
+        ("Figure", "Unit", "Mean", "Sigma", "Least", "Greatest", "Worst", "Sample", "Seed"),
         [(f"``{t['figure']}``", t["unit"], f"{t['mean']:.4g}", f"{t['sigma']:.3g}", f"{t['least']:.4g}",
-          f"{t['greatest']:.4g}", f"{t['worst']:.4g}", t["sample"]) for t in table])
+          f"{t['greatest']:.4g}", f"{t['worst']:.4g}", t["sample"], seed_map[t["sample"]]) for t in table])
     lines += [
+        "",
+        "Worst samples run alone",
+        "-----------------------",
+        "",
+        "``python -m vantil mc_alone`` ran the worst sample of each figure again, alone and",
+        "in a folder of its own. Its deck is the bench's nominal deck from the same run with",
+        "the kit's mismatch switched on (``MC_MM_SWITCH=1``) and the sample's seed, and it",
+        "must equal the sample's own deck apart from comments. ``signoff sim`` cannot run one",
+        "sample, because it takes ``--samples`` of 0 or at least 2, and ``--seed S`` numbers",
+        "the samples from S x 10000 + 1. The lone run's figure must agree with the full",
+        f"run's within {REPRODUCE_TOLERANCE:.1%}, or ``vantil mc`` exits non-zero.",
+        "",
+    ]
+    lines += rst_table(
+        ("Figure", "Sample", "Seed", "Full run", "Alone", "Difference", "Reproduced"),
+        [(f"``{r['figure']}``", r["sample"], seed_map[r["sample"]], f"{r['full']:.6g}", f"{r['alone']:.6g}",
+          f"{r['difference']:.2%}", "yes" if r["within"] else "no") for r in lone])
+    bench, sample = lone[0]["figure"].split(".")[0], lone[0]["sample"]
+    lines += [
+        "",
+        "To run another sample alone, give its bench and number after the run's folders, as",
+        f"here for sample {sample} of ``{bench}``::",
+        "",
+        f"    python -m vantil mc_alone build/mc {count} build/mc_alone 1 {bench}:{sample}",
         "",
         "Rows in every sample",
         "--------------------",
@@ -211,28 +325,51 @@ def write(table, rows, found, count, command, date):
         verdict, detail = found[row["name"]]
         body.append((f"``{row['name']}``", f"``{row['figure']}``", limit_text(row), verdict, detail))
     lines += rst_table(("Row", "Figure", "Limit", "Verdict", "signoff's figure"), body)
+    lines += [
+        "",
+        "Every sample",
+        "------------",
+        "",
+        "Each sample's seed and figures, to five digits.",
+        "",
+    ]
+    lines += sample_table(table, seed_map)
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: python -m vantil mc RUNS SIM_OUTPUT SAMPLES COMMAND OUT.rst", file=sys.stderr)
+    if len(argv) != 6:
+        print("usage: python -m vantil mc RUNS SIM_OUTPUT SAMPLES COMMAND ALONE OUT.rst", file=sys.stderr)
         return 2
-    runs, output, count, command, out = argv
+    runs, output, count, command, alone, out = argv
     try:
         count = int(count)
         rows = config_rows(CONFIG)
         every = [row for row in rows if row.get("samples") and not row.get("statistic")]
         table = summary(Path(runs) / "spec", count, rows)
+        seed_map = seeds(Path(runs) / "spec", count)
         text = Path(output).read_text()
         check_spreads(table, text)
         found = verdicts(text, [row["name"] for row in every])
+        lone = reproduction(table, alone)
     except (ValueError, OSError) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
-    Path(out).write_text(write(table, every, found, count, command, datetime.date.today().isoformat()))
+    Path(out).write_text(write(table, every, found, count, command, datetime.date.today().isoformat(),
+                               seed_map, lone))
     print(f"mc: wrote {out}")
+    for row in lone:
+        print(f"mc: {row['figure']} of sample {row['sample']}, {row['full']:.6g} in the full run "
+              f"and {row['alone']:.6g} alone")
     missed = [name for name, (verdict, _) in found.items() if verdict != "met"]
     if missed:
         print(f"mc: not met in every sample: {', '.join(missed)}", file=sys.stderr)
+
+    # Fail on a sample that its seed does not reproduce, after the page shows it
+    differ = [row for row in lone if not row["within"]]
+    if differ:
+        print("mc: not reproduced alone within "
+              f"{REPRODUCE_TOLERANCE:.1%}: " + ", ".join(f"{row['figure']} of sample {row['sample']}"
+                                                        for row in differ), file=sys.stderr)
+        return 1
     return 0

@@ -28,7 +28,7 @@ Two more targets are not part of CI, because they take hours of CPU time:
 
 | Target | What it runs |
 |---|---|
-| `make mc` | 200 mismatch samples of the CSA's `op`, `sweep` and `noise` benches at tt, 27 C through `signoff sim signoff/csa_mc.toml`, and writes `doc/mc.rst` |
+| `make mc` | 200 mismatch samples of the CSA's `op`, `sweep` and `noise` benches at tt, 27 C through `signoff sim signoff/csa_mc.toml` on 4 cores, then each figure's worst sample alone from its seed (`python -m vantil mc_alone`), and writes `doc/mc.rst` |
 | `make crossings` | the CSA's benches at the crossings beyond the nine points through `signoff sim signoff/csa_crossings.toml`, into `build/crossings/`; `doc/crossings.rst` reports them |
 
 ## Tools
