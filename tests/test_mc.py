@@ -1,5 +1,6 @@
 """Monte Carlo summary of make mc"""
 
+import os
 import shutil
 
 import pytest
@@ -194,7 +195,7 @@ def test_written_page_names_the_run(tmp_path):
             {"name": "enc_mc", "figure": "noise.enc_e", "max": 250, "unit": "e- rms"}]
     seed_map = {1: 11, 2: 12, 3: 13}
     lone = mc.reproduction(table, write_alone(tmp_path / "alone", table))
-    text = mc.write(table, rows, mc.verdicts(OUTPUT, ["gain_mc", "enc_mc"]), 3, "signoff sim x", "2026-12-22",
+    text = mc.write(table, rows, mc.verdicts(OUTPUT, ["gain_mc", "enc_mc"]), 3, "signoff sim x", "on 2026-12-22",
                     seed_map, lone)
     print(text)
     assert "``signoff sim x`` on 2026-12-22: 3 mismatch samples" in text
@@ -254,6 +255,19 @@ def test_runs_text_names_one_or_several_commands():
     assert mc.runs_text("signoff sim a; signoff sim b") == "the runs of ``signoff sim a``, then ``signoff sim b``"
     with pytest.raises(ValueError, match="no command"):
         mc.runs_text(" ; ")
+
+
+def test_run_dates_span_the_samples(tmp_path):
+    runs = write_runs(tmp_path, 2)
+    day = 86400 * 20000
+    for folder in runs.glob("*/*_sample_*"):
+        for name, stamp in (("run.sp", day + 100), ("header.spice", day + 100), ("run.log", day + 200)):
+            if (folder / name).is_file():
+                os.utime(folder / name, (stamp, stamp))
+    assert mc.run_dates(runs) == "on 2024-10-04"
+    late = runs / "noise" / "tt_temp_27.0_sample_2" / "run.log"
+    os.utime(late, (day + 86400, day + 86400))
+    assert mc.run_dates(runs) == "from 2024-10-04 to 2024-10-05"
 
 
 # Seeds

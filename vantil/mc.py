@@ -258,7 +258,21 @@ def sample_table(table, seed_map):
     return rst_table(header, body)
 
 
-def write(table, rows, found, count, command, date, seed_map, lone):
+def run_dates(runs):
+    """When the samples ran, from their decks and logs, in UTC."""
+    started, finished = [], []
+    for bench in dict.fromkeys(figure.split(".")[0] for _, figure, _ in FIGURES):
+        for folder in sample_folders(runs, bench).values():
+            started.append(seeded_deck(folder).stat().st_mtime)
+            finished.append(bench_log(folder).stat().st_mtime)
+    if not started:
+        raise ValueError(f"the run in {runs} has no samples")
+    first, last = (datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).date().isoformat()
+                   for stamp in (min(started), max(finished)))
+    return f"on {first}" if first == last else f"from {first} to {last}"
+
+
+def write(table, rows, found, count, command, when, seed_map, lone):
     """The text of doc/mc.rst."""
     lines = [
         "..  Written by python -m vantil mc (make mc); do not edit.",
@@ -266,7 +280,7 @@ def write(table, rows, found, count, command, date, seed_map, lone):
         "CSA Monte Carlo",
         "===============",
         "",
-        f"This page holds {runs_text(command)} on {date}: {count} mismatch samples of the",
+        f"This page holds {runs_text(command)} {when}: {count} mismatch samples of the",
         "``op``, ``sweep`` and ``noise`` benches on the CSA's schematic at tt, 27 C.",
         "``make mc`` makes it again; CI does not run it.",
         "",
@@ -352,11 +366,11 @@ def main(argv):
         check_spreads(table, text)
         found = verdicts(text, [row["name"] for row in every])
         lone = reproduction(table, alone)
+        when = run_dates(Path(runs) / "spec")
     except (ValueError, OSError) as error:
         print(f"mc: {error}", file=sys.stderr)
         return 1
-    Path(out).write_text(write(table, every, found, count, command, datetime.date.today().isoformat(),
-                               seed_map, lone))
+    Path(out).write_text(write(table, every, found, count, command, when, seed_map, lone))
     print(f"mc: wrote {out}")
     for row in lone:
         print(f"mc: {row['figure']} of sample {row['sample']}, {row['full']:.6g} in the full run "
