@@ -151,6 +151,18 @@ def test_header_seed_matches_signoff_seed():
     assert header_seed(SEEDED.replace(".option", ".OPTIONS"), "7") == 7
 
 
+def test_nominal_run_needs_the_mismatch_off():
+    # Signoff leaves SIGNOFF_SEED empty in a run without mismatch
+    nominal = SEEDED.replace("MC_MM_SWITCH=1", "MC_MM_SWITCH=0").replace("seed=7", "seed=1")
+    assert header_seed(nominal, "") is None
+    with pytest.raises(BenchError, match="not once to 0"):
+        header_seed(SEEDED, "")
+    with pytest.raises(BenchError, match="not once to 0"):
+        header_seed(nominal.replace(".param MC_MM_SWITCH=0\n", ""), "")
+    with pytest.raises(BenchError, match="not once to 0"):
+        header_seed(nominal + ".param MC_MM_SWITCH=0\n", "")
+
+
 @pytest.mark.parametrize("header, seed, match", [
     (SEEDED, "8", "seed 7, but SIGNOFF_SEED is 8"),
     (SEEDED.replace(".option seed=7 \n", ""), "7", "0 times"),

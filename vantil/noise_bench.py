@@ -25,6 +25,7 @@ TOKEN = re.compile(r"(\w+)\s*=\s*(\{(?:[^{}]|\{[^{}]*\})*\}|'[^']*'|\S+)|(\S+)")
 IDENTIFIER = re.compile(r"\b([a-z_]\w*)\b(?!\s*\()")
 VOLTAGE = re.compile(r"\bv\s*\([^()]*\)")
 FIGURE = re.compile(r"^([\w.]+) = (\S+)\s*$")
+SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", re.I | re.M)
 SEED = re.compile(r"^\s*\.options?\b[^\n]*?\bseed\s*=\s*(\S+)", re.I | re.M)
 
 
@@ -240,7 +241,14 @@ def header_seed(header, expected):
 
     Without a seed of its own, ngspice draws the kit's mismatch from a seed of the
     process, so a sample would differ from run to run and from signoff's other benches.
+    A nominal run has an empty SIGNOFF_SEED; its header must then switch the kit's
+    mismatch off, and its seed draws nothing. Returns the seed, or None for such a run.
     """
+    if expected == "":
+        switches = SWITCH.findall(header)
+        if switches != ["0"]:
+            raise BenchError(f"SIGNOFF_SEED is empty, but the header sets MC_MM_SWITCH to {switches}, not once to 0")
+        return None
     found = SEED.findall(header)
     if len(found) != 1:
         raise BenchError(f"the header sets the seed {len(found)} times, not once")
@@ -388,7 +396,7 @@ def main(argv):
                 raise BenchError(f"{path} is missing")
         if "SIGNOFF_SEED" in os.environ:
             seed = header_seed(header.read_text(), os.environ["SIGNOFF_SEED"])
-            print(f"noise_bench: seed {seed}", flush=True)
+            print(f"noise_bench: seed {seed if seed is not None else 'none, nominal run'}", flush=True)
         netlist_text = netlist.read_text()
         kit = kit_resistors(header)
         cells, generators = add_body_noise(netlist_text, kit)
