@@ -8,6 +8,7 @@ T {CSA operating point and output margin} -60 -420 0 0 0.6 0.6 {}
 T {Supply, detector and test charge} -60 -200 0 0 0.3 0.3 {}
 T {Ideal CR-RC shaper, tau = 1 us, unity gain} 980 -200 0 0 0.3 0.3 {}
 T {Open-loop copy, OUT held by a servo on IN} -60 380 0 0 0.3 0.3 {}
+T {AC current out of IN, for the reset's conductance} 260 110 0 0 0.3 0.3 {}
 N 0 -50 0 -30 {lab=vdda}
 N 0 30 0 50 {lab=0}
 N 140 -50 140 -30 {lab=test}
@@ -16,6 +17,8 @@ N 260 -50 260 -30 {lab=test}
 N 260 30 260 50 {lab=in}
 N 380 -50 380 -30 {lab=in}
 N 380 30 380 50 {lab=0}
+N 380 150 380 170 {lab=in}
+N 380 230 380 250 {lab=0}
 N 510 0 530 0 {lab=in}
 N 710 0 730 0 {lab=out}
 N 620 -90 620 -70 {lab=vdda}
@@ -66,6 +69,9 @@ C {devices/lab_pin.sym} 260 50 0 0 {name=l6 lab=in}
 C {devices/capa.sym} 380 0 0 0 {name=Cdet value=2p m=1}
 C {devices/lab_pin.sym} 380 -50 0 0 {name=l7 lab=in}
 C {devices/gnd.sym} 380 50 0 0 {name=l8 lab=0}
+C {devices/isource.sym} 380 200 0 0 {name=Ireset value="dc 0 ac 1"}
+C {devices/lab_pin.sym} 380 150 0 0 {name=l45 lab=in}
+C {devices/gnd.sym} 380 250 0 0 {name=l46 lab=0}
 C {csa.sym} 620 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} 510 0 0 0 {name=l9 lab=in}
 C {devices/lab_pin.sym} 730 0 0 1 {name=l10 lab=out}
@@ -149,6 +155,16 @@ echo \\"reset_headroom_mv = $&reset_tail\\"
 echo \\"vref_mv = $&vref_level\\"
 set opplot = $curplot
 
+* Read the reset's small-signal conductance from the admittance that 1 A of
+* AC current out of IN sees at OUT: at 1 Hz, far below the reset's corner near
+* 1.5 kHz and above nothing else, its real part is the reset's conductance
+ac lin 1 1 1
+let admittance = 1 / v(out)
+let reset_gm = real(admittance) * 1e9
+echo \\"reset_gm_ns = $&reset_gm\\"
+set reset_gm = $&reset_gm
+setplot $opplot
+
 * Start the open-loop copy at the baseline, then inject 50 fC into the
 * closed-loop copy while the open-loop copy's OUT falls 0.35 V below the
 * baseline and ramps to 1.78 V. The servo sets IN to its own VREF +
@@ -187,6 +203,7 @@ if reached le 10m and vecmax(low) gt 0
   echo \\"open_loop_db = $&gain_db\\"
   echo \\"ceiling_mv = $&ceiling\\"
   echo \\"output_margin_mv = $&margin\\"
+  set ceiling_mv = $&ceiling
 else
   echo \\"note: the ramp did not pass the baseline or never lost half its gain, so no ceiling is printed\\"
 end
@@ -200,5 +217,50 @@ if reached le 10m and vecmax(under) gt 0
   echo \\"floor_margin_mv = $&floor_margin\\"
 else
   echo \\"note: the gain holds down to the lowest point of the ramp, so no floor is printed\\"
+end
+
+* Take the reset's time constant from Cf of the 50 fC step
+let cf = 50f / (out50 * 1e-3 - $start)
+let tau = cf / ($reset_gm * 1e-9) * 1e6
+echo \\"reset_tau_us = $&tau\\"
+
+* Read the reset's current into IN on the open-loop copy's ramp over 20 time
+* points: the servo's charge less the charge that Cf takes as OUT - IN ramps,
+* since the servo's current alone ripples by some picoamps. Read it only where
+* the copy keeps a tenth of its gain at the baseline, so that OUT follows the
+* servo. The reset lags the ramp by some tens of microseconds, which reads low
+* on the steep part of its curve and not on its flat ends.
+let across = v(ol_out) - v(ol_in)
+let span = time[20,last] - time[0,last - 20]
+let qservo = integ(i(bol_in))
+let ireset = ((qservo[20,last] - qservo[0,last - 20]) - cf * (across[20,last] - across[0,last - 20])) / span * 1e12
+let held = ramp and moved and (gain ge gain_base / 10)
+if vecmax(held) gt 0
+  let source = vecmax(ireset * held - 1e6 * (1 - held))
+  let sink = -vecmin(ireset * held + 1e6 * (1 - held))
+  echo \\"reset_source_pa = $&source\\"
+  echo \\"reset_sink_pa = $&sink\\"
+else
+  echo \\"note: the open-loop copy never held its gain on the ramp, so no reset current is printed\\"
+end
+
+* Take the largest leakage out of IN that the reset supplies while OUT, moved
+* up by it, still leaves 50 mV between the 50 fC peak and the ceiling: the
+* reading at that OUT less the reading at the baseline, where the reset carries
+* nothing at DC, since the lag offsets the steep part of the curve; and no more
+* than reset_source_pa, since the offset fades on the flat end
+if $?ceiling_mv and vecmax(held) gt 0
+  let top = $ceiling_mv - 50 - (out50 - $start * 1e3)
+  let within = held and (rout * 1e3 ge $start * 1e3) and (rout * 1e3 le top)
+  let at_base = vecmin(ireset * nearest + 1e6 * (1 - nearest))
+  if vecmax(within) gt 0
+    let leak = vecmax(ireset * within - 1e6 * (1 - within)) - at_base
+    let leak = leak * (leak le source) + source * (leak gt source)
+  else
+    let leak = 0
+  end
+  echo \\"leak_max_pa = $&leak\\"
+else
+  echo \\"note: no ceiling or no held ramp, so no leakage is printed\\"
 end
 .endc"}

@@ -44,6 +44,8 @@ Element              Value
 ``Cload``            0.5 pF from OUT to ground
 shaper               CR-RC, tau = 1 us, unity gain, buffered by three VCVS, with
                      ``noisy=0`` on both resistors
+``Ireset``           op bench only: 0 A DC and 1 A AC out of IN, for the reset's
+                     conductance
 ==================== ==========================================================
 
 The benches probe five inner nets of the CSA: ``tail`` (the input pair's common
@@ -73,6 +75,21 @@ op           ``floor_mv``                 highest OUT below the baseline at whic
                                           gain is below half of that value
 op           ``output_margin_mv``         ``ceiling_mv`` minus ``out50_mv``
 op           ``floor_margin_mv``          ``baseline_mv`` minus ``floor_mv``
+op           ``reset_gm_ns``              the reset's small-signal conductance: the real
+                                          part of the admittance that an AC current out
+                                          of IN sees at OUT, at 1 Hz
+op           ``reset_tau_us``             Cf over ``reset_gm_ns``, with Cf = 50 fC over
+                                          ``out50_mv`` minus ``baseline_mv``
+op           ``reset_source_pa``          largest current that the reset drives into IN
+                                          on the open-loop copy's ramp, where the copy
+                                          keeps a tenth of its gain at the baseline
+op           ``reset_sink_pa``            largest current that it draws out of IN there
+op           ``leak_max_pa``              the largest DC leakage out of IN at which
+                                          ``output_margin_mv`` holds: the reset's
+                                          current on that ramp where OUT is the
+                                          ceiling less 50 mV less the 50 fC step,
+                                          less its current at the baseline, and at
+                                          most ``reset_source_pa``
 inject       ``cce``                      1 - ``cin_ff`` x dVin / Q at 10 fC, with dVin the
                                           mean of IN from 2 to 3 us (not printed above 1)
 inject       ``cin_ff``                   capacitance on IN other than Cf in fF, the
@@ -143,6 +160,59 @@ by zero there before. A copy with its IN on a fixed source instead has no
 reliable operating point at full gain. When the ramp does not pass within 10 mV of
 the baseline, or the gain never falls to half, the bench prints a note and no
 figure.
+
+The op bench also measures the reset. ``Ireset``, a current source of 0 A DC and
+1 A AC from IN to ground, adds nothing to the other figures. An AC run at 1 Hz on
+the operating point gives the admittance 1 / v(OUT) that it sees, whose real part
+is the reset's conductance ``reset_gm_ns``; the imaginary part is the feedback
+capacitance less the reset's lag. On the open-loop copy's ramp, the current that
+the reset drives into IN is the servo's charge over 20 time points less the charge
+that Cf takes as OUT - IN ramps, with Cf from the 50 fC step; the servo's current
+alone ripples by some picoamps. The reset lags the ramp by some tens of
+microseconds, so on the steep part of its curve this reads less current than the
+same OUT holds at DC, and on its flat ends about the same: at tt, 27 C it read
+-19 pA at the baseline, where the reset carries nothing at DC. ``reset_source_pa``
+and ``reset_sink_pa`` are therefore lower bounds. ``leak_max_pa`` takes the reading
+at the baseline off the reading at its OUT, which matched the DC runs within 1 pA at
+-20 and +20 pA, and is held to at most ``reset_source_pa``, since on the flat end
+the offset fades. A DC operating
+point cannot be swept instead: ngspice's ``dc`` on a leakage source at IN starts
+from an operating point of its own, which landed on another solution with OUT at
+1.44 V, and every point then ran its own 2 ms transient.
+
+Scratch runs of the deck at tt, 27 C compared these figures once with the
+closed-loop copy at DC, with a constant current out of IN and an operating point
+through the 2 ms transient each:
+
+=========================== ======================= ==================================
+Figure                      op bench                Closed loop at DC
+=========================== ======================= ==================================
+``reset_gm_ns``             0.965                   0.95 (OUT 614.7 and 656.8 mV at
+                                                    -20 and +20 pA)
+``reset_source_pa``         82.6                    80 pA held (OUT 791.8 mV), 90 pA
+                                                    drove OUT to 1.80 V
+``reset_sink_pa``           111.2                   120 pA held (OUT 488.4 mV)
+``leak_max_pa``             82.6                    80 pA held with OUT 791.8 mV, below
+                                                    the 987 mV that the margin allows
+=========================== ======================= ==================================
+
+The same comparison of ``leak_max_pa`` at two more points:
+
+=========================== ======================= ==================================
+Point                       op bench                Closed loop at DC
+=========================== ======================= ==================================
+tt, 85 C                    67.1                    60 pA held with OUT 881.7 mV, below
+                                                    the 936 mV that the margin allows
+ff, 85 C, 1.62 V            14.6                    10 and 20 pA moved OUT by 13.2 and
+                                                    27.4 mV against the 22.7 mV allowed:
+                                                    about 16.6 pA
+=========================== ======================= ==================================
+
+Of the 26 such operating points, five (+40, +85 and -60 pA at tt, 27 C, +20 pA
+at tt, 85 C, and +30 pA at ff, 85 C, 1.62 V) settled on another solution of the DC
+problem, with OUT at 463.6 to 557.3 mV and IN 110 to 362 mV below VREF,
+and are left out of the table. Whether the CSA can reach that state from power-up
+with a leaky detector was not run.
 
 The inject bench finds the loop gain on a third copy, ``xlg``, whose IN is driven by
 1 V AC in series with a servo that holds its OUT at the closed-loop baseline. AC is

@@ -374,12 +374,18 @@ by" come from the signoff run of 2026-12-22 at 16:21 UTC.
        reset's tail, so gm_f is near 1.5 nS, not the 0.7 nS in the CSA guide.
      - The op bench measures the reset's conductance, time constant and largest
        currents; the guide gives them beside the design values.
-     - Not built yet: no bench prints the reset's constants, and the CSA guide still gives the hand values only; listed as ``vantil:bench:reset_constants``.
+     - The op bench's ``reset_gm_ns``, ``reset_tau_us``, ``reset_source_pa`` and
+       ``reset_sink_pa`` (0.73 to 2.07 nS, 48.6 to 138.1 us, at least 65.1 and
+       74.6 pA at the nine points in ``signoff sim`` of 2026-12-22, 21:41 UTC),
+       compared once with closed-loop DC runs at tt, 27 C (``doc/csa_benches.rst``);
+       the CSA guide's section Reset and detector leakage.
    * - Detector leakage: the reset supplies at most about 90 pA, so a leakier
        detector drives OUT to a rail.
      - The op bench prints the largest leakage at which the output margin holds;
        the CSA guide says what a user with a leakier detector must do.
-     - Not built yet; listed as ``vantil:stretch:leakage`` (the stretch row of at least 1 nA does not exist yet).
+     - The op bench's ``leak_max_pa`` and the stretch own row ``leakage`` (at least
+       1 nA at the nine points): missed, 65.1 to 151.5 pA in the same run, listed as
+       ``vantil:stretch:leakage``; compared with closed-loop DC runs at three points.
    * - The Monte Carlo record was made on the schematic before these repairs and
        did not give the samples' seeds.
      - ``make mc`` on the repaired schematic, with each sample's seed, and the worst
