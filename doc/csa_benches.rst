@@ -175,7 +175,10 @@ same OUT holds at DC, and on its flat ends about the same: at tt, 27 C it read
 and ``reset_sink_pa`` are therefore lower bounds. ``leak_max_pa`` takes the reading
 at the baseline off the reading at its OUT, which matched the DC runs within 1 pA at
 -20 and +20 pA, and is held to at most ``reset_source_pa``, since on the flat end
-the offset fades. A DC operating
+the offset fades. The AC run reaches its operating point through its own 2 ms
+power-up, which costs the op bench about half again: one run at tt, 27 C took 78.2
+CPU-seconds against 50.8 without it, timed side by side on the same loaded machine.
+A DC operating
 point cannot be swept instead: ngspice's ``dc`` on a leakage source at IN starts
 from an operating point of its own, which landed on another solution with OUT at
 1.44 V, and every point then ran its own 2 ms transient.
