@@ -215,7 +215,11 @@ Of the 26 such operating points, five (+40, +85 and -60 pA at tt, 27 C, +20 pA
 at tt, 85 C, and +30 pA at ff, 85 C, 1.62 V) settled on another solution of the DC
 problem, with OUT at 463.6 to 557.3 mV and IN 110 to 362 mV below VREF,
 and are left out of the table. Whether the CSA can reach that state from power-up
-with a leaky detector was not run.
+with a leaky detector was not run. It did not stay in it after an overload: in a
+scratch transient of the closed-loop copy at tt, 27 C, 1 nA out of IN for 300 us
+drove OUT to 1.80 V and IN 59 mV below VREF, and 1 nA into IN drove OUT to 148 mV
+and IN 72 mV above; OUT came back to its baseline within 4 and 3 ms of power-up
+respectively, and IN to VREF.
 
 The inject bench finds the loop gain on a third copy, ``xlg``, whose IN is driven by
 1 V AC in series with a servo that holds its OUT at the closed-loop baseline. AC is
