@@ -218,8 +218,9 @@ and are left out of the table. Whether the CSA can reach that state from power-u
 with a leaky detector was not run. It did not stay in it after an overload: in a
 scratch transient of the closed-loop copy at tt, 27 C, 1 nA out of IN for 300 us
 drove OUT to 1.80 V and IN 59 mV below VREF, and 1 nA into IN drove OUT to 148 mV
-and IN 72 mV above; OUT came back to its baseline within 4 and 3 ms of power-up
-respectively, and IN to VREF.
+and IN 72 mV above. 3.6 ms after the current ended, OUT was within 1.6 mV of its
+baseline in the first case, and 2.6 ms after it within 0.2 mV in the second, with IN
+back at VREF.
 
 The inject bench finds the loop gain on a third copy, ``xlg``, whose IN is driven by
 1 V AC in series with a servo that holds its OUT at the closed-loop baseline. AC is
