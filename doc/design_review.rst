@@ -390,4 +390,7 @@ by" come from the signoff run of 2026-12-22 at 16:21 UTC.
        did not give the samples' seeds.
      - ``make mc`` on the repaired schematic, with each sample's seed, and the worst
        sample of each figure run alone with its seed.
-     - Not built yet: ``doc/mc.rst`` is still the record of the schematic before these repairs, without seeds; listed as ``vantil:record:mc``.
+     - ``make mc`` of 2026-12-22 on the repaired schematic: ``doc/mc.rst`` gives
+       every sample's seed, and ``python -m vantil mc_alone`` reran the worst sample
+       of each of its seven figures alone from its seed with the same figure
+       (``tests/test_mc.py``, ``tests/test_mc_alone.py``).
