@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 from .acceptance import bench_log, number, printed_value
+from .netlist import SEED
 
 # The figures summarised, and the configuration whose rows give their limits
 FIGURES = (
@@ -24,7 +25,6 @@ SAMPLE = re.compile(r"^(?P<point>.+)_sample_(?P<n>[0-9]+)$")
 VERDICT = re.compile(r"^row (\w+), (met|missed|not measured)\b[^:]*: (.*)$")
 SPREAD = re.compile(r"(\w+)=(\S+?)\.\.(\S+?)\(sigma (\S+?)\)")
 SPREAD_TOLERANCE = 0.01
-SEED = re.compile(r"^\s*\.options?\b[^\n]*?\bseed\s*=\s*(\S+)", re.I | re.M)
 # A deck bench carries the seed in its deck, a command bench in the header it includes
 SEEDED = ("run.sp", "header.spice")
 REPRODUCE_TOLERANCE = 1e-3

@@ -9,8 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import mc
+from .netlist import SWITCH
 
-SWITCH = re.compile(r"^(\s*\.param\s+MC_MM_SWITCH\s*=\s*)\S+", re.I | re.M)
 PAIR = re.compile(r"^(?P<bench>\w+):(?P<sample>[0-9]+)$")
 TIMEOUT = 1800
 

@@ -9,6 +9,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .netlist import SEED, SWITCH
+
 DECK = Path("build") / "benches" / "csa_noise.spice"
 CELL = "csa"
 KIT_NAME = re.compile(r"sky130_fd_pr__res_xhigh_po\w*$", re.I)
@@ -25,8 +27,6 @@ TOKEN = re.compile(r"(\w+)\s*=\s*(\{(?:[^{}]|\{[^{}]*\})*\}|'[^']*'|\S+)|(\S+)")
 IDENTIFIER = re.compile(r"\b([a-z_]\w*)\b(?!\s*\()")
 VOLTAGE = re.compile(r"\bv\s*\([^()]*\)")
 FIGURE = re.compile(r"^([\w.]+) = (\S+)\s*$")
-SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)", re.I | re.M)
-SEED = re.compile(r"^\s*\.options?\b[^\n]*?\bseed\s*=\s*(\S+)", re.I | re.M)
 
 
 class BenchError(RuntimeError):
@@ -245,7 +245,7 @@ def header_seed(header, expected):
     mismatch off, and its seed draws nothing. Returns the seed, or None for such a run.
     """
     if expected == "":
-        switches = SWITCH.findall(header)
+        switches = [value for _, value in SWITCH.findall(header)]
         if switches != ["0"]:
             raise BenchError(f"SIGNOFF_SEED is empty, but the header sets MC_MM_SWITCH to {switches}, not once to 0")
         return None
