@@ -177,13 +177,14 @@ at the baseline off the reading at its OUT, which matched the DC runs within 1 p
 -20 and +20 pA, and is held to at most ``reset_source_pa``, since on the flat end
 the offset fades. The AC run reaches its operating point through its own 2 ms
 power-up, which costs the op bench about half again: one run at tt, 27 C took 78.2
-CPU-seconds against 50.8 without it, timed side by side on the same loaded machine.
+CPU-seconds against 50.8 without it, timed side by side on the same loaded machine
+on 2026-12-22.
 A DC operating
 point cannot be swept instead: ngspice's ``dc`` on a leakage source at IN starts
 from an operating point of its own, which landed on another solution with OUT at
 1.44 V, and every point then ran its own 2 ms transient.
 
-Scratch runs of the deck at tt, 27 C compared these figures once with the
+Scratch runs of the deck on 2026-12-22 at tt, 27 C compared these figures once with the
 closed-loop copy at DC, with a constant current out of IN and an operating point
 through the 2 ms transient each:
 
@@ -199,7 +200,8 @@ Figure                      op bench                Closed loop at DC
                                                     the 987 mV that the margin allows
 =========================== ======================= ==================================
 
-The same comparison of ``leak_max_pa`` at two more points:
+The same comparison of ``leak_max_pa`` at two more points, in scratch runs of the
+same day:
 
 =========================== ======================= ==================================
 Point                       op bench                Closed loop at DC
@@ -216,7 +218,7 @@ at tt, 85 C, and +30 pA at ff, 85 C, 1.62 V) settled on another solution of the 
 problem, with OUT at 463.6 to 557.3 mV and IN 110 to 362 mV below VREF,
 and are left out of the table. Whether the CSA can reach that state from power-up
 with a leaky detector was not run. It did not stay in it after an overload: in a
-scratch transient of the closed-loop copy at tt, 27 C, 1 nA out of IN for 300 us
+scratch transient of the closed-loop copy on 2026-12-22 at tt, 27 C, 1 nA out of IN for 300 us
 drove OUT to 1.80 V and IN 59 mV below VREF, and 1 nA into IN drove OUT to 148 mV
 and IN 72 mV above. 3.6 ms after the current ended, OUT was within 1.6 mV of its
 baseline in the first case, and 2.6 ms after it within 0.2 mV in the second, with IN

@@ -325,8 +325,9 @@ Findings of the schematic trial before layout
 The schematic was tried as a detector designer would before its layout is drawn:
 ``signoff sim`` on the schematic, tt, 27 C unless named, with bench copies that
 change one thing each. Every binding row held at the nine points, but the figures
-below held only by luck or by the way they were read. The figures under "Covered
-by" come from the signoff run of 2026-12-22 at 16:21 UTC.
+below held only by luck or by the way they were read. The figures under "Failing
+case" come from those trial runs; those under "Covered by" from the signoff run of
+2026-12-22 at 16:21 UTC, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -371,7 +372,8 @@ by" come from the signoff run of 2026-12-22 at 16:21 UTC.
        73.8 to 104.9 mV at the nine points) and ``floor_margin_mc_mv`` (not met: least 33.5 mV, 4 of 30 samples under 50 mV; listed in
        ``signoff/pending``).
    * - Reset constants: the output devices carry about 55 pA, not 1/320 of the
-       reset's tail, so gm_f is near 1.5 nS, not the 0.7 nS in the CSA guide.
+       reset's tail, so the trial put gm_f near 1.5 nS, not the 0.7 nS in the CSA
+       guide (the op bench now measures 0.96 nS at tt, 27 C).
      - The op bench measures the reset's conductance, time constant and largest
        currents; the guide gives them beside the design values.
      - The op bench's ``reset_gm_ns``, ``reset_tau_us``, ``reset_source_pa`` and
