@@ -132,47 +132,52 @@ C {devices/code_shown.sym} -60 560 0 0 {name=control only_toplevel=true value="*
 option noinit
 
 * Reach every operating point through a 2 ms power-up transient at steps of
-* 100 ns or less, because the reset holds IN with picoamps and Newton iterations
+* 200 ns or less, because the reset holds IN with picoamps and Newton iterations
 * from zero can settle on false states of the poly resistor model
-optran 0 0 0 100n 2m 0
+optran 0 0 0 200n 2m 0
 
-* Inject 1 fC at 1 us with the logic quiet for the shaper's peak per fC
-tran 1n 6u 0 5n
+* Inject 1 fC at 1 us with the logic quiet for the shaper's peak per fC,
+* which comes about 1 us later
+tran 1n 3.5u 0 5n
 meas tran quiet find v(shaped) at=0.99u
-meas tran top max v(shaped) from=1u to=6u
+meas tran top max v(shaped) from=1u to=3.5u
 let per_fc = (top - quiet) * 1000
 echo \\"shaper_peak_mv_per_fc = $&per_fc\\"
 set per_fc = \\"$&per_fc\\"
 
-* Toggle the logic from 0.2 us with no charge, at steps of 10 ps or less,
-* which resolve the return's ringing near 6 GHz
+* Toggle the logic for 2.5 us from 20 ns with no charge. Let the truncation
+* error at a relative tolerance of 1e-5 set the steps, up to 100 ps, while the
+* return rings near 6 GHz; fixed steps of 5, 10 and 20 ps each leave a different
+* disturbance. Keep only the vectors that the figures read.
 alterparam vstep = 0
-alterparam tlogic = 0.2u
+alterparam tlogic = 20n
 reset
-optran 0 0 0 100n 2m 0
-tran 10p 2.7u 0 10p
+optran 0 0 0 200n 2m 0
+option reltol=1e-5
+save v(shaped) v(vssa) i(vret)
+tran 10p 2.52u 0 100p
 
 * Take the largest shaper disturbance from its value before the logic starts
-meas tran base find v(shaped) at=0.19u
+meas tran base find v(shaped) at=19n
 let dist = abs(v(shaped) - base) * 1000
-meas tran worst max dist from=0.2u to=2.7u
+meas tran worst max dist from=20n to=2.52u
 let pickup = worst / $per_fc
 echo \\"pickup_fc = $&pickup\\"
 
 * Take the die ground's bounce against the board ground, and the return current
 let bounce = abs(v(vssa)) * 1000
-meas tran bounce_max max bounce from=0.2u to=2.7u
+meas tran bounce_max max bounce from=20n to=2.52u
 echo \\"bounce_mv = $&bounce_max\\"
 let iret = abs(i(vret)) * 1000
-meas tran peak max iret from=0.2u to=2.7u
+meas tran peak max iret from=20n to=2.52u
 echo \\"peak_ma = $&peak\\"
 let slope = abs(deriv(i(vret))) * 1e-6
-meas tran slew max slope from=0.2u to=2.7u
+meas tran slew max slope from=20n to=2.52u
 echo \\"slew_ma_ns = $&slew\\"
 
 * Integrate the return's charge over one clock period, less the quiescent current
-meas tran iq find i(vret) at=1.199u
-meas tran qperiod integ i(vret) from=1.199u to=1.299u
+meas tran iq find i(vret) at=1.019u
+meas tran qperiod integ i(vret) from=1.019u to=1.119u
 let period = (qperiod - iq * 100n) * 1e12
 echo \\"period_pc = $&period\\"
 .endc"}

@@ -136,9 +136,9 @@ C {devices/code_shown.sym} -60 800 0 0 {name=control only_toplevel=true value="*
 option noinit
 
 * Reach every operating point through a 2 ms power-up transient at steps of
-* 100 ns or less, because the reset holds IN with picoamps and Newton iterations
+* 200 ns or less, because the reset holds IN with picoamps and Newton iterations
 * from zero can settle on false states of the poly resistor model
-optran 0 0 0 100n 2m 0
+optran 0 0 0 200n 2m 0
 
 * Run AC on the loop-gain copy with 0.5 pF and then 1 pF on OUT
 ac dec 20 1 10g
@@ -220,7 +220,7 @@ end
 * Inject 50 fC and time the 10 to 90 % rise
 alterparam vstep = 1
 reset
-optran 0 0 0 100n 2m 0
+optran 0 0 0 200n 2m 0
 tran 0.1n 3u 0 1n
 let base = v(out)[0]
 let peak = vecmax(v(out))

@@ -113,7 +113,7 @@ C {devices/gnd.sym} 0 630 0 0 {name=l36 lab=0}
 C {devices/bsource.sym} 140 580 0 0 {name=Bol_in VAR=V FUNC="v(xol.vref_f) + 0.05 * (v(ol_out) - v(ol_set))" m=1}
 C {devices/lab_pin.sym} 140 530 0 0 {name=l37 lab=ol_in}
 C {devices/gnd.sym} 140 630 0 0 {name=l38 lab=0}
-C {devices/vsource.sym} 260 580 0 0 {name=Vol_set value="dc \\\{vstart\\\} pwl(0 \\\{vstart\\\} 200u \\\{vstart\\\} 300u \\\{vstart - 0.35\\\} 1.4m 1.78)"}
+C {devices/bsource.sym} 260 580 0 0 {name=Bol_set VAR=V FUNC="v(hold) * v(ramp_keep) + v(ramp_add)" m=1}
 C {devices/lab_pin.sym} 260 530 0 0 {name=l45 lab=ol_set}
 C {devices/gnd.sym} 260 630 0 0 {name=l46 lab=0}
 C {csa.sym} 620 580 0 0 {name=xol}
@@ -124,58 +124,85 @@ C {devices/gnd.sym} 620 670 0 0 {name=l42 lab=0}
 C {devices/capa.sym} 860 580 0 0 {name=Col_load value=0.5p m=1}
 C {devices/lab_pin.sym} 860 530 0 0 {name=l43 lab=ol_out}
 C {devices/gnd.sym} 860 630 0 0 {name=l44 lab=0}
+N 1000 530 1000 550 {lab=ramp_keep}
+N 1000 610 1000 630 {lab=0}
+C {devices/vsource.sym} 1000 580 0 0 {name=Vramp_keep value="pwl(0 1 300u 1 1.4m 0)"}
+C {devices/lab_pin.sym} 1000 530 0 0 {name=l_Vramp_keep lab=ramp_keep}
+C {devices/gnd.sym} 1000 630 0 0 {name=g_Vramp_keep lab=0}
+N 1120 530 1120 550 {lab=ramp_add}
+N 1120 610 1120 630 {lab=0}
+C {devices/vsource.sym} 1120 580 0 0 {name=Vramp_add value="pwl(0 0 200u 0 300u -0.35 1.4m 1.78)"}
+C {devices/lab_pin.sym} 1120 530 0 0 {name=l_Vramp_add lab=ramp_add}
+C {devices/gnd.sym} 1120 630 0 0 {name=g_Vramp_add lab=0}
+N 1240 530 1240 550 {lab=hold_on}
+N 1240 610 1240 630 {lab=0}
+C {devices/vsource.sym} 1240 580 0 0 {name=Vhold_on value="pwl(0 1 100n 1 110n 0)"}
+C {devices/lab_pin.sym} 1240 530 0 0 {name=l_Vhold_on lab=hold_on}
+C {devices/gnd.sym} 1240 630 0 0 {name=g_Vhold_on lab=0}
+N 1360 530 1360 550 {lab=mc_switch}
+N 1360 610 1360 630 {lab=0}
+C {devices/vsource.sym} 1360 580 0 0 {name=Vmc value=\{MC_MM_SWITCH\}}
+C {devices/lab_pin.sym} 1360 530 0 0 {name=l_Vmc lab=mc_switch}
+C {devices/gnd.sym} 1360 630 0 0 {name=g_Vmc lab=0}
+N 1520 530 1520 550 {lab=out}
+N 1520 610 1520 630 {lab=hold}
+C {devices/switch_ngspice.sym} 1520 580 0 0 {name=Shold model=hold_switch}
+C {devices/lab_pin.sym} 1520 530 0 0 {name=l_sp lab=out}
+C {devices/lab_pin.sym} 1520 630 0 0 {name=l_sm lab=hold}
+C {devices/lab_pin.sym} 1480 580 0 0 {name=l_scp lab=hold_on}
+C {devices/gnd.sym} 1480 600 0 0 {name=g_scm lab=0}
+N 1640 530 1640 550 {lab=hold}
+N 1640 610 1640 630 {lab=0}
+C {devices/capa.sym} 1640 580 0 0 {name=Chold value=1n m=1}
+C {devices/lab_pin.sym} 1640 530 0 0 {name=l_ch lab=hold}
+C {devices/gnd.sym} 1640 630 0 0 {name=g_ch lab=0}
 C {devices/code_shown.sym} -60 800 0 0 {name=control only_toplevel=true value="* Step the test source by 1 V for 50 fC
 .param vstep = 1
-* Start the open-loop copy's ramp at the baseline, set after the operating point
-.param vstart = 0.7
+* Open the baseline's hold before the 50 fC step
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
 * Tighten the tolerances for the microvolt steps of the servo ramp
 .options reltol=1e-5 vntol=1e-9
 .control
 option noinit
 
 * Reach every operating point through a 2 ms power-up transient at steps of
-* 100 ns or less, because the reset holds IN with picoamps and Newton iterations
-* from zero can settle on false states of the poly resistor model
-optran 0 0 0 100n 2m 0
+* 1 us or less, because the reset holds IN with picoamps and Newton iterations
+* from zero can settle on false states of the poly resistor model. This bench's
+* figures moved by less than 2 % from steps of 100 ns to 1 us, leak_max_pa by
+* 4.4 % at ff, 85 C (doc/runtime.rst); the inject and noise benches, which read
+* the reset's slow nodes at -40 C, need 200 ns.
+optran 0 0 0 1u 2m 0
 
-* Measure the operating point
-op
-let idd = -i(vvdda) * 1e6
-let baseline = v(out) * 1e3
-let headroom = (v(vdda) - v(xdut.tail)) * 1e3
-echo \\"idd_ua = $&idd\\"
+* Run once from the operating point. Chold keeps the baseline from 110 ns on,
+* and the open-loop copy's set point Bol_set starts there. 50 fC go into the
+* closed-loop copy at 500 ns, while the copy's OUT falls 0.35 V below the
+* baseline and ramps to 1.78 V. The servo sets IN to its own VREF +
+* (OUT - ol_set) / 20, so OUT follows ol_set within about 1 % while the gain
+* holds.
+tran 0.5n 1.4m 0 1u
+
+* Read the operating point from the first time point
+let baseline = v(out)[0] * 1e3
+let headroom = (v(vdda)[0] - v(xdut.tail)[0]) * 1e3
 echo \\"baseline_mv = $&baseline\\"
 echo \\"tail_headroom_mv = $&headroom\\"
-let base = v(out)
-let fold = v(xdut.fa) * 1e3
-let reset_tail = (v(vdda) - v(xdut.rt)) * 1e3
-let vref_level = v(xdut.vref_f) * 1e3
+let fold = v(xdut.fa)[0] * 1e3
+let reset_tail = (v(vdda)[0] - v(xdut.rt)[0]) * 1e3
+let vref_level = v(xdut.vref_f)[0] * 1e3
 echo \\"fold_mv = $&fold\\"
 echo \\"reset_headroom_mv = $&reset_tail\\"
 echo \\"vref_mv = $&vref_level\\"
-set opplot = $curplot
-
-* Read the reset's small-signal conductance from the admittance that 1 A of
-* AC current out of IN sees at OUT: at 1 Hz, far below the reset's corner near
-* 1.5 kHz and above nothing else, its real part is the reset's conductance
-ac lin 1 1 1
-let admittance = 1 / v(out)
-let reset_gm = real(admittance) * 1e9
-echo \\"reset_gm_ns = $&reset_gm\\"
-set reset_gm = $&reset_gm
-setplot $opplot
-
-* Start the open-loop copy at the baseline, then inject 50 fC into the
-* closed-loop copy while the open-loop copy's OUT falls 0.35 V below the
-* baseline and ramps to 1.78 V. The servo sets IN to its own VREF +
-* (OUT - Vol_set) / 20, so OUT follows Vol_set within about 1 % while the gain
-* holds.
-let start = base
+let start = v(out)[0]
 set start = $&start
-alterparam vstart = $start
-reset
-optran 0 0 0 100n 2m 0
-tran 0.5n 1.4m 0 1u
+let sample = v(mc_switch)[0]
+set sample = $&sample
+
+* Take the supply current as its mean before the 50 fC step. The operating
+* point that the power-up transient leaves carries the capacitors' currents of
+* its last step, some microamps, so its own i(vvdda) is not the DC current.
+meas tran idd_mean avg i(vvdda) from=150n to=450n
+let idd = -idd_mean * 1e6
+echo \\"idd_ua = $&idd\\"
 let out50 = vecmax(v(out)) * 1e3
 echo \\"out50_mv = $&out50\\"
 
@@ -219,10 +246,9 @@ else
   echo \\"note: the gain holds down to the lowest point of the ramp, so no floor is printed\\"
 end
 
-* Take the reset's time constant from Cf of the 50 fC step
+* Take Cf from the 50 fC step for the reset's time constant
 let cf = 50f / (out50 * 1e-3 - $start)
-let tau = cf / ($reset_gm * 1e-9) * 1e6
-echo \\"reset_tau_us = $&tau\\"
+set cf = $&cf
 
 * Read the reset's current into IN on the open-loop copy's ramp over 20 time
 * points: the servo's charge less the charge that Cf takes as OUT - IN ramps,
@@ -262,5 +288,19 @@ if $?ceiling_mv and vecmax(held) gt 0
   echo \\"leak_max_pa = $&leak\\"
 else
   echo \\"note: no ceiling or no held ramp, so no leakage is printed\\"
+end
+
+* Read the reset's small-signal conductance from the admittance that 1 A of
+* AC current out of IN sees at OUT: at 1 Hz, far below the reset's corner near
+* 1.5 kHz and above nothing else, its real part is the reset's conductance.
+* Mismatch samples leave it out, since no row holds it there.
+if $sample eq 0
+  alter @vhold_on[pwl] = [ 0 0 1 0 ]
+  ac lin 1 1 1
+  let admittance = 1 / v(out)
+  let reset_gm = real(admittance) * 1e9
+  let tau = $cf / (reset_gm * 1e-9) * 1e6
+  echo \\"reset_gm_ns = $&reset_gm\\"
+  echo \\"reset_tau_us = $&tau\\"
 end
 .endc"}

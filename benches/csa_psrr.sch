@@ -92,9 +92,12 @@ C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value=".
 option noinit
 
 * Reach every operating point through a 2 ms power-up transient at steps of
-* 100 ns or less, because the reset holds IN with picoamps and Newton iterations
-* from zero can settle on false states of the poly resistor model
-optran 0 0 0 100n 2m 0
+* 1 us or less, because the reset holds IN with picoamps and Newton iterations
+* from zero can settle on false states of the poly resistor model. This bench's
+* figures moved by less than 2 % from steps of 100 ns to 1 us (doc/runtime.rst);
+* the inject and noise benches, which read the reset's slow nodes at -40 C,
+* need 200 ns.
+optran 0 0 0 1u 2m 0
 
 * Drive 1 V AC on VDDA
 ac lin 1 100k 100k

@@ -95,9 +95,9 @@ C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value="*
 option noinit
 
 * Reach every operating point through a 2 ms power-up transient at steps of
-* 100 ns or less, because the reset holds IN with picoamps and Newton iterations
+* 200 ns or less, because the reset holds IN with picoamps and Newton iterations
 * from zero can settle on false states of the poly resistor model
-optran 0 0 0 100n 2m 0
+optran 0 0 0 200n 2m 0
 
 * Take the targets from the operating point at full VDDA; the power-up
 * transient of the operating point starts from the ramp's first value, so

@@ -96,9 +96,12 @@ C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value="*
 option noinit
 
 * Reach every operating point through a 2 ms power-up transient at steps of
-* 100 ns or less, because the reset holds IN with picoamps and Newton iterations
-* from zero can settle on false states of the poly resistor model
-optran 0 0 0 100n 2m 0
+* 1 us or less, because the reset holds IN with picoamps and Newton iterations
+* from zero can settle on false states of the poly resistor model. This bench's
+* figures moved by less than 2 % from steps of 100 ns to 1 us (doc/runtime.rst);
+* the inject and noise benches, which read the reset's slow nodes at -40 C,
+* need 200 ns.
+optran 0 0 0 1u 2m 0
 
 * Space eleven charges evenly in log from 0.5 to 50 fC
 setplot const
@@ -113,7 +116,7 @@ while k < count
   let vstep = charge_fc[k] / 50
   alterparam vstep = $&vstep
   reset
-  optran 0 0 0 100n 2m 0
+  optran 0 0 0 1u 2m 0
   tran 0.5n 4u 0 2n
   let const.step_mv[const.k] = (vecmax(v(out)) - v(out)[0]) * 1e3
   let const.shaped_mv[const.k] = vecmax(v(shaped)) * 1e3

@@ -138,19 +138,35 @@ Bench notes
 
 The reset holds IN with a few picoamps, so the DC problem of the CSA has more than
 one solution, and Newton iterations from zero can also settle on false states of the
-kit's ``res_xhigh_po`` model. Every bench therefore sets ``optran 0 0 0 100n 2m 0``,
-which reaches each operating point through a 2 ms power-up transient from zero at
-steps of 100 ns or less. Steps of 1 us, or a 20 us supply ramp, left some corners
-without an operating point. The CSA settles within 0.6 ms of power-up at
-every corner, so 2 ms is enough. ``reset`` drops this setting, so a bench that resets
-sets it again. signoff notes that the operating points converged through the
-transient fallback, which is this setting.
+kit's ``res_xhigh_po`` model. Every bench therefore reaches its operating point
+through a 2 ms power-up transient from zero (``optran``). ngspice runs this
+power-up again before every analysis, so it is most of the time of every bench
+but the aggressor (``doc/runtime.rst``). The inject, noise, startup and aggressor
+benches take steps of at most 200 ns, and the op, sweep and psrr benches steps of
+at most 1 us.
+
+Coarser steps leave the slow nodes of the reset elsewhere at -40 C. With steps of
+1 us, in the signoff run of 2026-12-23, 02:52 UTC, the inject bench found the capacitance on IN 4.7 % lower at 10 kHz than at
+100 kHz at the three -40 C points and printed no ``cce``, and the noise bench gave
+2.4 million electrons at 1 pF at tt, -40 C. In ``signoff sim`` runs of the two
+benches at the three -40 C points on 2026-12-23, steps of 500 ns still failed the
+first at ss and ff, -40 C, and steps of 200 ns passed both. The op, sweep and psrr
+figures moved by less than 2 % between steps of 100 ns and 1 us at the nine points
+and in the 30 samples, apart from the supply current (below) and ``leak_max_pa``
+at ff, 85 C (4.4 %), in the runs that ``doc/runtime.rst`` names. In scratch runs of
+2026-12-23 at steps of 200 ns, a power-up of 1.5 ms gave 56.6 dB of PSRR at ss, 85 C against 54.3 dB at 2 ms and 54.3 to 54.4 dB at 3
+and 5 ms, so 2 ms is kept. ``reset`` drops
+this setting, so a bench that resets sets it again. signoff notes that the operating
+points converged through the transient fallback, which is this setting.
 
 The op bench finds the output ceiling and floor on a second copy, ``xol``, with its
 own supply, so that ``idd_ua`` counts ``xdut`` alone. A servo ``Bol_in`` sets the copy's
-IN to its own filtered VREF plus (OUT - ``Vol_set``) / 20, so that OUT follows
-``Vol_set`` within about 1 % while the gain holds. After the operating point, ``Vol_set`` starts at the baseline, falls
-0.35 V and then ramps to 1.78 V between 0.3 and 1.4 ms. The gain is taken along the
+IN to its own filtered VREF plus (OUT - ``ol_set``) / 20, so that OUT follows
+``ol_set`` within about 1 % while the gain holds. The bench runs one transient from
+the operating point and reads the operating-point figures at its first time point.
+The switch ``Shold`` opens at 100 ns and leaves the baseline on ``Chold``, and
+``Bol_set`` makes ``ol_set`` from it: the baseline until 0.2 ms, 0.35 V below it at
+0.3 ms and then a ramp to 1.78 V at 1.4 ms. The gain is taken along the
 ramp as the change of OUT over 20 time points against the change of the copy's
 differential input, IN minus its own filtered VREF, because that node takes up
 charge from the tail during the ramp and would otherwise make the gain look
@@ -160,6 +176,14 @@ by zero there before. A copy with its IN on a fixed source instead has no
 reliable operating point at full gain. When the ramp does not pass within 10 mV of
 the baseline, or the gain never falls to half, the bench prints a note and no
 figure.
+
+``idd_ua`` is the mean of the supply current from 150 to 450 ns, before the 50 fC
+step. The operating point that the power-up transient leaves still carries the
+capacitors' currents of its last step: read there, in scratch runs of 2026-12-23
+of the op deck at ff, -40 C, the supply current was 95.6, 82.7 and 88.8 uA with power-up steps of 100 ns, 200 ns and 1 us, while a
+20 us transient after each settled at 90.44 uA in every case. The figures of
+earlier runs therefore carry up to about 6 % of error, and this reading is 3 to
+6 % higher or lower than them at the nine points.
 
 The op bench also measures the reset. ``Ireset``, a current source of 0 A DC and
 1 A AC from IN to ground, adds nothing to the other figures. An AC run at 1 Hz on
@@ -175,10 +199,10 @@ same OUT holds at DC, and on its flat ends about the same: at tt, 27 C it read
 and ``reset_sink_pa`` are therefore lower bounds. ``leak_max_pa`` takes the reading
 at the baseline off the reading at its OUT, which matched the DC runs within 1 pA at
 -20 and +20 pA, and is held to at most ``reset_source_pa``, since on the flat end
-the offset fades. The AC run reaches its operating point through its own 2 ms
-power-up, which costs the op bench about half again: one run at tt, 27 C took 78.2
-CPU-seconds against 50.8 without it, timed side by side on the same loaded machine
-on 2026-12-22.
+the offset fades. The AC run comes last and reaches its operating point through
+its own power-up, with ``Shold`` open. A Monte Carlo sample leaves it out, since
+``Vmc`` reads the kit's mismatch switch and no row holds ``reset_gm_ns`` or
+``reset_tau_us`` there.
 A DC operating
 point cannot be swept instead: ngspice's ``dc`` on a leakage source at IN starts
 from an operating point of its own, which landed on another solution with OUT at
@@ -306,16 +330,24 @@ die ground           VSSA and VSSD are one net, ``vssa``
 ``Cdet``, ``Ctest``  to the board ground, as are ``Vvdda``, ``Vtest`` and the shaper
 ==================== ==========================================================
 
-The bench first injects 1 fC at 1 us with the logic quiet, for the shaper's peak
-per fC. It then starts again from the operating point with no charge, starts the
-logic at 0.2 us and runs to 2.7 us at steps of 10 ps or less. The return rings near
-6 GHz with the capacitance of the die ground, and steps of 1 ns do not resolve it.
-In scratch runs of an earlier schematic at tt, 27 C with the logic started at 1 us,
-the disturbance was largest 0.9 to 1.0 us after the start, both in a 2 us run and in
-an 8 us run, so 2.5 us of toggling takes it in. The same scratch runs at steps of
-at most 1 ns, 20 ps and 10 ps gave disturbances of 0.69, 0.72 and 0.57 mV, so the
-pickup figure carries about 25 % of step error. Neither the window nor the step was
-checked again on the current schematic.
+The bench first injects 1 fC at 1 us with the logic quiet and runs to 3.5 us, for
+the shaper's peak per fC, which comes about 1 us after the charge. It then starts
+again from the operating point with no charge, starts the logic at 20 ns and runs
+to 2.52 us, keeping only the shaper output, the die ground and the return current.
+The return rings near 6 GHz with the capacitance of the die ground. The steps of
+this run are set by the truncation error at a relative tolerance of 1e-5, with at
+most 100 ps. They ran from below a femtosecond at the clock edges to the 100 ps
+bound, 66 700 time points at tt, 27 C against 252 000 at fixed steps of 10 ps
+(scratch run of 2026-12-23).
+
+Fixed steps did not converge: at tt, 27 C steps of 5, 10 and 20 ps gave 0.128,
+0.108 and 0.265 fC, and at five of the nine points the pickup from steps of 10 ps
+still grew at the end of the window, up to 0.587 fC at tt, -40 C. With the
+truncation error in control the pickup at tt, 27 C was 0.1053 fC with the largest
+step at 50, 100 or 500 ps, and it moved by 1.8 % at tt, -40 C and by 1.0 % at ff,
+-40 C from a tolerance of 1e-5 to 1e-6 (scratch runs of 2026-12-23). In the
+signoff run of 2026-12-23, 03:41 UTC the largest disturbance came 0.95 to 1.0 us
+after the logic started at every point, well inside the window.
 
 The return's charge over one period is checked against the inverters' loads,
 16 x 20 fF x VDD, and the bounce against R i + L di/dt from ``peak_ma`` and

@@ -396,3 +396,46 @@ case" come from those trial runs; those under "Covered by" from the signoff run 
        every sample's seed, and ``python -m vantil mc_alone`` reran the worst sample
        of each of its seven figures alone from its seed with the same figure
        (``tests/test_mc.py``, ``tests/test_mc_alone.py``).
+
+Sign-off time
+-------------
+
+Timing CI on 2 cores (design review R17) before the layout gave these findings.
+``doc/runtime.rst`` holds the runs and figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - CI took 97.5 min on 2 cores at commit 538318a against the budget of 45 min;
+       ngspice ran the 2 ms power-up before every analysis at steps of 100 ns, and
+       the aggressor ran 270 000 steps of 10 ps at each point (CI run at 886ad3c).
+     - Power-up steps of 1 us in the op, sweep and psrr benches and 200 ns in the
+       others, one transient in the op bench, no AC run in its samples, the
+       aggressor's steps set by the truncation error.
+     - The 2-core CI runs in ``doc/runtime.rst``; every figure before and after at
+       the nine points and in the samples, three points shown there.
+   * - Steps of 1 us or 500 ns left the reset's slow nodes elsewhere at -40 C: no
+       ``cce`` at the -40 C points, 2.4 million electrons at 1 pF at tt, -40 C.
+     - Those benches keep 200 ns.
+     - The inject bench's own check that the capacitance on IN agrees within 1 %
+       from 10 kHz to 1 MHz, and the ``cce`` and ``enc_1pf`` rows.
+   * - The supply current was read at the power-up's last step and carried up to
+       6 % of capacitor current (82.7 to 95.6 uA at ff, -40 C for a DC current of
+       90.44 uA).
+     - The mean over 150 to 450 ns of the op bench's transient.
+     - The ``supply_current`` row; the comparison in ``doc/csa_benches.rst``.
+   * - The aggressor's fixed steps did not converge: 0.128, 0.108 and 0.265 fC at
+       steps of 5, 10 and 20 ps at tt, 27 C, and a pickup that grew to the end of
+       the window at five points.
+     - Steps set by the truncation error at a relative tolerance of 1e-5.
+     - Scratch runs at 1e-6 (1.8 % and 1.0 % at tt and ff, -40 C) and with the
+       largest step at 50, 100 and 500 ps (0.1053 fC at tt, 27 C each); the
+       stretch row ``aggressor_pickup``.
+   * - Magic will extract one device per finger, about seven times the schematic's
+       MOS instances, and no bench had been timed on such a netlist.
+     - ``tests/fingers.py`` and ``make forecast``.
+     - The forecast table in ``doc/runtime.rst``.
