@@ -4,7 +4,7 @@ import sys
 
 
 def main():
-    commands = ("build", "tables", "size", "schematic", "mc", "mc_alone", "noise_bench")
+    commands = ("build", "tables", "size", "schematic", "mc", "mc_alone", "noise_bench", "runtime")
     if len(sys.argv) < 2 or sys.argv[1] not in commands:
         print(f"usage: python -m vantil {{{'|'.join(commands)}}} [CELL ...]", file=sys.stderr)
         return 2
@@ -29,6 +29,9 @@ def main():
     if sys.argv[1] == "noise_bench":
         from .noise_bench import main as noise_main
         return noise_main(sys.argv[2:])
+    if sys.argv[1] == "runtime":
+        from .runtime import main as runtime_main
+        return runtime_main(sys.argv[2:])
     return 2
 
 
