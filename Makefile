@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # The Monte Carlo and crossing configurations run only with make mc and make crossings
 CONFIGS := $(filter-out %.limits.toml signoff/csa_mc.toml signoff/csa_crossings.toml,$(CONFIGS))
 
-.PHONY: all build netlists signoff test tables size mc crossings clean
+.PHONY: all build netlists signoff test tables size mc crossings forecast clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -78,6 +78,17 @@ crossings: build
 	set -o pipefail; $(CROSS) op inject sweep noise psrr startup --corner ff_low_supply --at temp=85 --samples 0 --out build/crossings/ff_hot_low_supply | tee build/crossings/ff_hot_low_supply.txt
 	set -o pipefail; $(CROSS) sweep --corner ss_low_rc,ff_high_rc --samples 0 --out build/crossings/passives | tee build/crossings/passives.txt
 	set -o pipefail; $(CROSS) op --corner ss_low_rc --at temp=85 --samples 0 --out build/crossings/ss_hot_low_r | tee build/crossings/ss_hot_low_r.txt
+
+# Time every bench at tt, 27 C on the schematic and on the CSA split into its
+# fingers with their dummies, the device count that extraction will give (not in CI)
+FORECAST_BENCHES := op inject sweep noise psrr aggressor startup
+FORECAST := signoff sim signoff/csa.toml $(FORECAST_BENCHES) --corner tt --at temp=27 --samples 0
+forecast: build
+	PYTHONPATH=. $(PY) tests/fingers.py build/spice/csa.spice build/forecast/csa_fingers.spice
+	set -o pipefail; $(FORECAST) --out build/forecast/schematic | tee build/forecast/schematic.txt
+	set -o pipefail; $(FORECAST) -D netlist=build/forecast/csa_fingers.spice --out build/forecast/fingers | tee build/forecast/fingers.txt
+	$(PY) -m vantil runtime --sim build/forecast/schematic
+	$(PY) -m vantil runtime --sim build/forecast/fingers
 
 # Regenerate the committed device tables and the sizing result
 tables: $(VENV)/installed

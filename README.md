@@ -8,8 +8,8 @@ detector and on a class-AB bus buffer.
 
 The user guide for the primitives is `doc/primitives.rst`. The CSA is described in
 `doc/csa.rst`, its testbenches in `doc/csa_benches.rst`, its Monte Carlo run in
-`doc/mc.rst` and its runs beyond the specification's nine points in
-`doc/crossings.rst`.
+`doc/mc.rst`, its runs beyond the specification's nine points in
+`doc/crossings.rst`, and the time that sign-off takes in `doc/runtime.rst`.
 
 ## Build and test
 
@@ -24,11 +24,12 @@ make test
 every layout and netlist into `build/` and runs `signoff run` on `signoff/csa.toml`
 and `signoff/primitives.toml`. `make test` runs pytest.
 
-Two more targets are not part of CI, because they take hours of CPU time:
+Three more targets are not part of CI, because of their CPU time:
 
 | Target | What it runs |
 |---|---|
 | `make mc` | 200 mismatch samples of the CSA's `op`, `sweep` and `noise` benches at tt, 27 C through `signoff sim signoff/csa_mc.toml` on 4 cores, then each figure's worst sample alone from its seed (`python -m vantil mc_alone`), and writes `doc/mc.rst` |
+| `make forecast` | every CSA bench at tt, 27 C on the schematic and on the CSA split into its fingers with their dummies (`tests/fingers.py`), and each run's time (`python -m vantil runtime --sim`), for `doc/runtime.rst` |
 | `make crossings` | the CSA's benches at the crossings beyond the nine points through `signoff sim signoff/csa_crossings.toml`, into `build/crossings/`; `doc/crossings.rst` reports them |
 
 ## Tools
