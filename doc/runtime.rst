@@ -1,0 +1,255 @@
+Sign-off run time
+=================
+
+CI runs ``make`` and ``make test`` on a clean clone (``.ci/run``). Nearly all of its
+time is ``signoff run signoff/csa.toml``: the CSA's seven benches at the nine points
+of the specification (tt, ss and ff at -40, 27 and 85 C), the low-supply points, 30
+mismatch samples of the op bench, and the two faults, each of which rebuilds the
+CSA and runs one row again at the nine points. The primitives, the netlists and
+pytest take about two minutes together. signoff runs one ngspice process per core
+that the job may use, each with one thread.
+
+The budget is 45 minutes for the whole of ``.ci/run`` on 2 cores, faults included
+(the specification allows 60).
+
+CI times
+--------
+
+============================= ========== ========= ======== ========= ========= ===========
+Run                           Commit     Cores     Wall     CPU       CSA spec  CSA faults
+============================= ========== ========= ======== ========= ========= ===========
+before, 2026-12-23 00:08 UTC  538318a    all 8     30.5 min 183.1 min 1411 s    350 s
+before, 2026-12-23 01:24 UTC  538318a    0 and 1   97.5 min 179.6 min 4578 s    1158 s
+after, 2026-12-23 03:59 UTC   96b4500    0 and 1   33.7 min 63.2 min  1629 s    294 s
+after, 2026-12-23 04:35 UTC   328af10    all 8     10.6 min 58.0 min  480 s     92 s
+after, 2026-12-23 04:48 UTC   51f8683    0 and 1   30.7 min 57.3 min  1459 s    287 s
+============================= ========== ========= ======== ========= ========= ===========
+
+Each run is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone, with
+``taskset -c 0,1`` for the 2-core runs, timed with ``/usr/bin/time``. Wall is the
+whole of ``.ci/run``; CSA spec and faults are the wall times that signoff reports
+for those checks. The commits after 96b4500 differ from it in documents, one row
+of ``signoff/pending``, the tools of this page and one comment of the aggressor
+bench, not in any simulation. The 2-core run of 96b4500 shared the machine with
+``make forecast`` on the other six cores, and took 3 minutes longer than the run
+of 51f8683. The machine is an 8-core AMD EPYC virtual machine.
+
+Where the time goes
+-------------------
+
+``python -m vantil runtime build/signoff/csa`` lists every run of the last
+``signoff run``: the time from the writing of its deck to the last line of its log,
+which for a one-thread ngspice run on a core of its own is its CPU time. One
+comparison stands behind this reading: the op run at tt, 27 C of the CI run of
+2026-12-22 at commit 886ad3c took 68 s by its folder, and the same deck took 67.2
+CPU-seconds under ``/usr/bin/time`` on a core of its own. Where more runs than cores
+share the machine, as the two faults' runs do, the folder times add up to more
+than the CPU time.
+
+Time by bench, from the 2-core CI runs of 538318a and 96b4500:
+
+=========================== ============= ==== ========== ========== =================
+Stage                       Bench         Runs Before s   After s    Longest after
+=========================== ============= ==== ========== ========== =================
+spec                        aggressor     9    3314       1438       171 s, tt, 85 C
+spec                        inject        9    859        586        70 s, tt, 85 C
+spec                        noise         9    535        325        41 s, ff, 27 C
+spec                        op, points    10   673        101        11 s, ss, -40 C
+spec                        op, samples   30   2051       175        7 s
+spec                        psrr          10   98         15         2 s
+spec                        startup       10   276        216        23 s, ff, 27 C
+spec                        sweep         9    1106       282        35 s, ff, -40 C
+fault cf_doubled            sweep         9    2182       481        84 s, ss, -40 C
+fault input_width_quartered noise         9    1184       546        69 s, ss, 85 C
+all                                       114  12278      4166
+=========================== ============= ==== ========== ========== =================
+
+Before the cuts, every bench but the aggressor spent most of its time in the 2 ms
+power-up transient that brings the CSA to its operating point (``optran``,
+``doc/csa_benches.rst``, section Bench notes). ngspice runs it again before every
+analysis, at steps of at most 100 ns then. The psrr bench, one power-up and one
+AC point, took 10.4 s at steps of 100 ns and 1.3 s at 1 us at ss, 85 C (scratch
+runs of 2026-12-23 of the deck of the CI run at 886ad3c). The sweep bench ran
+it eleven times, the noise bench six times, the inject bench four times with two
+copies of the CSA, and the op bench three times with two copies. The aggressor
+bench ran its toggling at fixed steps of 10 ps, 270 000 time points at about
+1.2 ms each (tt, 27 C in the CI run at 886ad3c).
+
+What was cut
+------------
+
+Each cut was checked against the figures that it could move, at the nine points and
+in the 30 samples: the CI run of 2026-12-22 at commit 886ad3c, whose benches are
+those of 538318a, against the signoff run of 2026-12-23, 03:41 UTC on 5 cores with
+the benches of commit 96b4500. Three of the points:
+
+======================== ================= ================= =================
+Figure                   tt, 27 C          ss, 85 C          ff, -40 C
+======================== ================= ================= =================
+gain, mV/fC              9.890 / 9.890     9.903 / 9.903     9.889 / 9.889
+nonlinearity, %          0.3057 / 0.3056   0.2859 / 0.2859   0.2874 / 0.2875
+shaped nonlinearity, %   0.3884 / 0.3883   0.4203 / 0.4203   0.3075 / 0.3076
+cce                      0.9922 / 0.9921   0.9927 / 0.9926   0.9910 / 0.9910
+enc at 2 pF, e-          140.3 / 140.3     143.1 / 143.1     132.7 / 132.7
+enc at 1 pF, e-          105.8 / 105.8     108.0 / 108.0     96.54 / 96.54
+enc at 3 pF, e-          192.9 / 192.9     199.2 / 199.2     181.8 / 181.8
+psrr, dB                 55.44 / 55.48     54.27 / 54.29     44.95 / 44.79
+phase margin, deg        68.65 / 68.65     67.99 / 67.99     68.07 / 68.07
+rise, ns                 44.55 / 44.55     39.04 / 39.04     49.73 / 49.73
+startup, ms              0.4944 / 0.4944   0.8175 / 0.8175   0.3582 / 0.3582
+VREF at release, mV      1.776 / 1.775     0.5906 / 0.5825   5.137 / 5.137
+tail headroom, mV        545.3 / 545.3     527.8 / 527.8     563.1 / 563.1
+output margin, mV        402.7 / 402.2     213.6 / 213.7     621.0 / 620.9
+floor margin, mV         91.45 / 91.89     99.68 / 99.59     76.61 / 76.70
+leakage, pA              82.62 / 82.67     65.08 / 65.07     85.18 / 85.20
+supply current, uA       120.0 / 124.7     154.6 / 154.6     95.61 / 90.38
+aggressor pickup, fC     0.1085 / 0.1053   0.0997 / 0.0615   0.2155 / 0.1399
+======================== ================= ================= =================
+
+Over the 30 samples the least output margin went from 334.0 to 334.1 mV and the
+least floor margin from 33.49 to 33.38 mV, no sample moved either by more than
+1.6 mV, and the baseline's sigma stayed at 32.74 mV. Every other figure of the run
+moved by less than 1.7 %, except the stretch figure ``leak_max_pa`` at ff, 85 C
+(65.57 to 68.48 pA, missed against 1000 pA either way) and the two readings below
+that were repaired on the way.
+
+============================ ===================================================
+Cut                          What it rests on
+============================ ===================================================
+power-up steps of 1 us in    steps of 1 us left every figure of the op, sweep and
+the op, sweep and psrr       psrr benches within 1.7 % of steps of 100 ns at the
+benches                      nine points and in the samples (table above, and
+                             the signoff run of 2026-12-23, 02:52 UTC with 1 us
+                             in every bench)
+power-up steps of 200 ns in  1 us and 500 ns failed: the inject bench printed no
+the inject, noise, startup   ``cce`` at ss and ff, -40 C, and the noise bench
+and aggressor benches        gave 2.4 million electrons at 1 pF at tt, -40 C
+                             (``doc/csa_benches.rst``)
+one transient in the op      the baseline is held by ``Shold`` and ``Chold`` for
+bench                        the open-loop copy, instead of a parameter set after
+                             an operating point and a second power-up
+no AC run in the op bench's  no row holds ``reset_gm_ns`` or ``reset_tau_us`` in a
+samples                      sample
+aggressor: logic from 20 ns, the 0.18 us before the logic and the last 2.5 us of
+a 3.5 us first run, only     the first run carried no figure, and the unread vectors
+the read vectors kept        only filled memory; 0.4 % on the pickup at ss, 27 C
+                             in a scratch run
+aggressor: steps set by the  fixed steps did not converge; see below
+truncation error
+============================ ===================================================
+
+The aggressor's window of 2.5 us was not cut. In the CI run of 2026-12-22 at commit
+886ad3c the largest disturbance came at the end of the window at five of the nine
+points, so the condition for a shorter window (the largest pickup inside it, and
+a move of less than 5 %) did not hold there. With the steps set by the truncation
+error, the largest disturbance came 0.95 to 1.0 us after the logic started at all
+nine points.
+
+The aggressor's steps were the one cut that moved a figure. Fixed steps of 5, 10
+and 20 ps gave 0.128, 0.108 and 0.265 fC at tt, 27 C, so the old figure carried
+step error of tens of percent, and at tt, -40 C it grew to 0.587 fC at the end of
+the window. With the truncation error in control at a relative tolerance of 1e-5
+and steps of at most 100 ps, the figure at tt, 27 C was 0.1053 fC with the largest
+step at 50, 100 or 500 ps, and it moved by 1.8 % at tt, -40 C and 1.0 % at ff,
+-40 C when the tolerance went to 1e-6 (scratch runs of 2026-12-23). At 1e-4 it
+was cheaper again but 22 % low at tt, -40 C. The row is a stretch row and was
+missed before and after: 0.079 to 0.587 fC and now 0.035 to 0.140 fC against
+0.1 fC. At the three points of the table the bounce moved by at most 0.7 %, the
+return's peak current by at most 1.9 %, its slope by 3.4 to 4.1 % (finer steps
+resolve the steepest edge) and one period's charge by 0.2 %.
+
+``make mc`` and ``make crossings`` were not run again with these benches, so
+``doc/mc.rst`` and ``doc/crossings.rst`` keep the figures of their own runs.
+
+Two readings were repaired. The supply current was read at the operating point
+that the power-up left, which carried some microamps of capacitor current from
+its last step: 95.6, 82.7 and 88.8 uA at ff, -40 C with steps of 100 ns, 200 ns and
+1 us, where a transient after each settled at 90.44 uA (scratch runs of
+2026-12-23). It is now the mean over
+150 to 450 ns of the op bench's transient, 3 to 6 % off the old figures and far
+inside the 250 uA of the row. The old aggressor figure is the second.
+
+What was kept, and why
+----------------------
+
+* The power-up lasts 2 ms. At 1.5 ms the PSRR at ss, 85 C read 56.6 dB against
+  54.3 dB at 2 ms and 54.3 to 54.4 dB at 3 and 5 ms (scratch runs of 2026-12-23
+  at steps of 200 ns). The CSA does not settle within 0.6 ms at every point: the
+  startup bench's ``settle_ms`` reaches 0.82 ms at ss, 85 C in the signoff run of
+  2026-12-23, 03:41 UTC.
+* The startup bench keeps steps of 1 us over its 20 ms. A pulse source that forced
+  steps of 0.5 us up to 1 ms and allowed 10 us after cut its run from 11 s to 3 s
+  in scratch runs of 2026-12-23,
+  but moved ``release_vref_error_mv`` from 5.14 to 0.02 mV at ff, -40 C and from
+  1.78 to 0.23 mV at tt, 27 C, so that figure rests on the step at the release.
+* The op bench's open-loop copy runs in the samples too, because the rows
+  ``output_margin_mc_mv`` and ``floor_margin_mc_mv`` need its ramp, not only the
+  baseline.
+* The faults rerun their rows at the nine points, as signoff does.
+
+Forecast with the layout
+------------------------
+
+Magic extracts one device per finger, and each generator adds end dummies. The
+test-only netlist ``build/forecast/csa_fingers.spice``, written by
+``tests/fingers.py`` from the netlisted schematic, splits every device into its
+fingers, strips and MiM units and adds two dummies beside each MOS device and each
+resistor, tied about as the generators tie them (drain on the device's source
+net, gate, source and body on its body): 352 MOS fingers and 150 MOS dummies
+against the schematic's 75 MOS instances, 21 resistor strips and 14 dummies, and
+37 MiM units. It carries no wiring capacitance, so the layout will cost more again.
+The MiM arrays' dummy units have shorted plates and cost nothing in ngspice, so they
+are left out. ``make forecast`` runs every bench at tt, 27 C on both netlists:
+
+=========== ============ =========== ====== ============ ===============
+Bench       Schematic s  Fingers s   Ratio  CI after s   Forecast s
+=========== ============ =========== ====== ============ ===============
+aggressor   172          695         4.0    1438         5810
+inject      68           653         9.6    586          5630
+noise       33           303         9.2    325 x 2      2980 x 2
+op          12 and 11    121 and 112 10.1   101 + 175    2780
+psrr        2 and 2      13 and 13   6.5    15           100
+startup     22 and 23    199 and 157 7.9    216          1710
+sweep       29           219         7.6    282 x 2      2130 x 2
+all                                         4166         26250
+=========== ============ =========== ====== ============ ===============
+
+The two columns of run times are ``make forecast`` of 2026-12-23, 03:59 UTC at
+commit 96b4500: each bench at tt, 27 C (and at 1.62 V where a row asks for it) on
+the schematic and on the split netlist, ten runs on six cores at a time. CI after
+is the 2-core CI run of the first table, with the faults' reruns of the noise and
+sweep benches counted as one more set of their nine points each (their own folder
+times are longer, because the two faults ran side by side on the 2 cores). The
+forecast is CI after times the ratio.
+
+The forecast is about 26 200 core-seconds, about 3.7 hours on 2 cores against the
+budget of 45 minutes, some 3 hours over before any wiring capacitance. The inject
+and noise benches (with its fault) carry 44 % of it, the aggressor 22 %, the
+sweep with its fault 16 % and the op bench 11 %. The split netlist multiplies the
+power-up's cost most, because every one of the 502 MOS devices is evaluated at
+each of its steps: about 9 to 10 times for the benches that are mostly power-up,
+4 times for the aggressor, whose 16 inverters stay as they are. The layout issues
+must plan for it: fewer power-ups per bench (the op bench's single transient shows
+the way for the sweep, inject and noise benches), power-up steps as coarse as
+each bench's figures allow, and extraction that keeps the fingers of one device
+in parallel where the flow can.
+
+The split netlist also held every row at tt, 27 C, with the dummies in: gain
+9.92 mV/fC, ENC 139.7 e-, PSRR 56.5 dB, floor margin 90.4 mV.
+
+Measuring it again
+------------------
+
+================================================ ==========================================
+Command                                          What it gives
+================================================ ==========================================
+``python -m vantil runtime build/signoff/csa``   every run of the last ``signoff run``, by
+                                                 stage and bench, with the check times of
+                                                 ``report.json``
+``python -m vantil runtime --sim FOLDER``        the same for the ``--out`` folder of
+                                                 ``signoff sim``
+``make forecast``                                the forecast table's run times
+================================================ ==========================================
+
+Time a change that adds runs with ``taskset -c 0,1`` on a clean clone, and update
+this page with the run that made its figures.
