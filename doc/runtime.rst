@@ -23,6 +23,8 @@ before, 2026-12-23 01:24 UTC  538318a    0 and 1   97.5 min 179.6 min 4578 s    
 after, 2026-12-23 03:59 UTC   96b4500    0 and 1   33.7 min 63.2 min  1629 s    294 s
 after, 2026-12-23 04:35 UTC   328af10    all 8     10.6 min 58.0 min  480 s     92 s
 after, 2026-12-23 04:48 UTC   51f8683    0 and 1   30.7 min 57.3 min  1459 s    287 s
+after, 2026-12-23 06:13 UTC   217d442    0 and 1   34.0 min 64.5 min  1633 s    299 s
+after, 2026-12-23 06:49 UTC   217d442    all 8     11.5 min 63.6 min  515 s     104 s
 ============================= ========== ========= ======== ========= ========= ===========
 
 Each run is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone, with
@@ -32,7 +34,10 @@ for those checks. The commits after 96b4500 differ from it in documents, one row
 of ``signoff/pending``, the tools of this page and one comment of the aggressor
 bench, not in any simulation. The 2-core run of 96b4500 shared the machine with
 ``make forecast`` on the other six cores, and took 3 minutes longer than the run
-of 51f8683. The machine is an 8-core AMD EPYC virtual machine.
+of 51f8683. Commit 217d442 runs the simulations of 51f8683 (it changes comments, documents
+and the tools of this page) on a new machine of the same kind; its runs' folder times add up to 4210 s against 4166 s,
+and its 2-core run took 3.3 minutes longer, within the budget. The machine is an
+8-core AMD EPYC virtual machine.
 
 Where the time goes
 -------------------
