@@ -34,10 +34,13 @@ for those checks. The commits after 96b4500 differ from it in documents, one row
 of ``signoff/pending``, the tools of this page and one comment of the aggressor
 bench, not in any simulation. The 2-core run of 96b4500 shared the machine with
 ``make forecast`` on the other six cores, and took 3 minutes longer than the run
-of 51f8683. Commit 217d442 runs the simulations of 51f8683 (it changes comments, documents
-and the tools of this page) on a new machine of the same kind; its runs' folder times add up to 4210 s against 4166 s,
-and its 2-core run took 3.3 minutes longer, within the budget. The machine is an
-8-core AMD EPYC virtual machine.
+of 51f8683. Commits 96b4500, 328af10 and 51f8683 belong to an earlier try whose
+machine was shut down before its work landed, so they are not in this
+repository's history: their changes, with that try's later mends to comments,
+documents and the tools of this page, landed as commits 0a3fef5 to 217d442. The
+runs of 217d442 were made on a new machine of the same kind; their folder times
+add up to 4210 s against 4166 s for 51f8683, and the 2-core run took 3.3 minutes
+longer, within the budget. The machine is an 8-core AMD EPYC virtual machine.
 
 Where the time goes
 -------------------
