@@ -71,6 +71,8 @@ class Cell:
     ports: list
     bbox: Rect
     layout: "Layout" = None
+    reach: dict = None      # net -> [(layer, Rect)] where a parent can connect
+    subcells: list = None   # the cells that its instances place
 
     def port(self, name):
         for port in self.ports:
@@ -152,11 +154,11 @@ class Layout:
             lines.append(f"box values {_units(rect)}")
             lines.append(f"paint {layer}")
 
-        # Place subcells
+        # Place subcells with their origin at the point given
         for cell_name, x, y in self.instances:
             lines.append(f"box values {x // NM_PER_UNIT} {y // NM_PER_UNIT} "
                          f"{x // NM_PER_UNIT} {y // NM_PER_UNIT}")
-            lines.append(f"getcell {cell_name}")
+            lines.append(f"getcell {cell_name} child 0 0")
 
         # Label nets and ports
         for text, layer, rect, index in self.labels:

@@ -48,7 +48,7 @@ PCON_PDIFF_SPACE = Rule("licon.9", 235, "poly contact spacing to p-diffusion")
 LI_WIDTH = Rule("li.1", 170, "local interconnect width")
 LI_SPACE = Rule("li.3", 170, "local interconnect spacing")
 LI_LICON_END = Rule("li.5", 80, "local interconnect enclosure of contact in one direction")
-LI_AREA = Rule("li.6", 56100, "local interconnect area (nm2 / 1000)")
+LI_AREA = Rule("li.6", 56100, "local interconnect area (nm2)")
 
 # Metal 1 and its contacts
 MCON = Rule("ct.1", 170, "mcon size")
@@ -57,7 +57,7 @@ M1_WIDTH = Rule("m1.1", 140, "metal 1 width")
 M1_SPACE = Rule("m1.2", 140, "metal 1 spacing")
 M1_MCON = Rule("m1.4", 30, "metal 1 enclosure of mcon")
 M1_MCON_END = Rule("m1.5", 60, "metal 1 enclosure of mcon in one direction")
-M1_AREA = Rule("m1.6", 83000, "metal 1 area (nm2 / 1000)")
+M1_AREA = Rule("m1.6", 83000, "metal 1 area (nm2)")
 
 # Via 1 and metal 2
 VIA1 = Rule("via.1a", 150, "via 1 size")
@@ -68,6 +68,27 @@ M2_WIDTH = Rule("m2.1", 140, "metal 2 width")
 M2_SPACE = Rule("m2.2", 140, "metal 2 spacing")
 M2_VIA1 = Rule("m2.4", 55, "metal 2 enclosure of via 1")
 M2_VIA1_END = Rule("m2.5", 85, "metal 2 enclosure of via 1 in one direction")
+
+# Via 2, metal 3, via 3 and metal 4; Magic draws a via with the least
+# enclosure of both metals inside its box, so its box is the cut plus that
+M3_WIDTH = Rule("m3.1", 300, "metal 3 width")
+M3_SPACE = Rule("m3.2", 300, "metal 3 spacing")
+M4_WIDTH = Rule("m4.1", 300, "metal 4 width")
+M4_SPACE = Rule("m4.2", 300, "metal 4 spacing")
+M2_AREA = Rule("m2.6", 67600, "metal 2 area (nm2)")
+M3_AREA = Rule("m3.6", 240000, "metal 3 area (nm2)")
+M4_AREA = Rule("m4.4a", 240000, "metal 4 area (nm2)")
+VIA1_BOX = Rule("via.1a", 260, "via 1 box, the cut with via.4a on both metals")
+VIA1_END = Rule("via.5a", 30, "metal 1 and metal 2 past a via 1 box in one direction")
+VIA2_BOX = Rule("via2.1a", 280, "via 2 box, the cut with via2.4 on both metals")
+M2_VIA2_END = Rule("via2.4a", 45, "metal 2 past a via 2 box in one direction")
+M3_VIA2 = Rule("m3.4", 25, "metal 3 past a via 2 box")
+VIA3_BOX = Rule("via3.1", 320, "via 3 box, the cut with via3.4 on both metals")
+M3_VIA3_END = Rule("via3.5", 30, "metal 3 past a via 3 box in one direction")
+M4_VIA3 = Rule("m4.3", 5, "metal 4 past a via 3 box")
+WIDE = 3005            # m1.3b to m4.5b: metal wider than 3 um needs more spacing
+M12_WIDE_SPACE = Rule("m2.3b", 280, "metal 1 and metal 2 spacing beside metal wider than 3 um")
+M34_WIDE_SPACE = Rule("m3.3d", 400, "metal 3 and metal 4 spacing beside metal wider than 3 um")
 
 # Nitride poly cut; Magic draws NPC 100 nm around every poly contact and
 # closes gaps up to 260 nm, so a gap between 250 and 270 nm is kept out

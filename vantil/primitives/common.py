@@ -37,4 +37,4 @@ def finish(name, layout, ports, devices, reach):
         layout.port(port, layer, rect)
     spice = "\n".join([f".subckt {name} {' '.join(ports)}", *devices, f".ends {name}"]) + "\n"
     return Cell(name=name, tcl=layout.tcl(), spice=spice, ports=layout.ports(),
-                bbox=layout.bbox(), layout=layout)
+                bbox=layout.bbox(), layout=layout, reach=reach)

@@ -1,0 +1,561 @@
+"""CSA block cells drawn from the device table."""
+
+import re
+from dataclasses import dataclass
+
+from . import rules as R
+from .devices import BREAK, MODELS, row, rows, with_dummies
+from .magic import Cell, Layout, Rect
+from .primitives import current_mirror, diff_pair, dnw_enclosure, mim_array, resistor_array, sink_pair
+from .primitives.common import finish
+from .primitives.rings import RING_WIDTH, tap_ring
+from .rules import RuleError
+from .schematic import table
+from .wiring import SPACE, Wiring
+
+SUPPLIES = ("VDDA", "VSSA")
+KIT = {"nfet": MODELS["nfet"], "pfet": MODELS["pfet"], "mim": "sky130_fd_pr__cap_mim_m3_1",
+       "res": "sky130_fd_pr__res_xhigh_po"}
+PINS = {"nfet": ("D", "G", "S", "B"), "pfet": ("D", "G", "S", "B"), "mim": ("c0", "c1"), "res": ("P", "M", "B")}
+
+# Devices of each block, the generators' dummies with them
+BLOCKS = {
+    "csa_input": ("M1", "M2", "MXP1", "MXP2", "CF"),
+    "csa_tail": ("MT1", "MT2", "MXT1", "MXT2", "MXT3", "MXT4"),
+    "csa_fold": ("MN3", "MN4", "MXS1", "MXS2", "R3", "R4", "RX1", "MN5", "MN6", "MXC1", "MXC2"),
+    "csa_load": ("MP3", "MP4", "MXL1", "MP5", "MP6", "MXL2"),
+}
+
+# Supplies that a block's rings carry besides its devices' pins: the input
+# pair's p-tap ring, and the n-well rings over the fold's deep n-wells
+RINGS = {"csa_input": ("VSSA",), "csa_fold": ("VDDA",)}
+
+
+@dataclass(frozen=True)
+class Device:
+    kind: str
+    name: str
+    pins: dict
+    sizes: dict
+
+    def nm(self, key):
+        """A size in nanometres."""
+        return round(self.sizes[key] * 1000)
+
+    @property
+    def count(self):
+        return self.sizes.get("MF", self.sizes.get("mult", 1))
+
+
+def devices(sections=None):
+    """The device table by name."""
+    return {name: Device(kind, name, pins, sizes) for kind, name, pins, sizes in table(sections)}
+
+
+# Netlists cut from the table
+
+def block_devices(block, sections=None, blocks=None):
+    """The table's devices of one block, in the block's order."""
+    blocks = BLOCKS if blocks is None else blocks
+    if block not in blocks:
+        raise KeyError(f"unknown block {block}; known: {', '.join(blocks)}")
+    every = devices(sections)
+    missing = [name for name in blocks[block] if name not in every]
+    if missing:
+        raise RuleError(f"block {block} names devices that the table does not hold: {', '.join(missing)}")
+    return [every[name] for name in blocks[block]]
+
+
+def block_ports(block, sections=None, blocks=None):
+    """Nets that a device outside the block also uses, then the supplies that its devices or rings use."""
+    inside = block_devices(block, sections, blocks)
+    names = {device.name for device in inside}
+    outside = {net for device in devices(sections).values() if device.name not in names
+               for net in device.pins.values()}
+    nets = list(dict.fromkeys(net for device in inside for net in device.pins.values()))
+    ports = [net for net in nets if net in outside and net not in SUPPLIES]
+    return ports + [net for net in SUPPLIES if net in nets or net in RINGS.get(block, ())]
+
+
+def block_netlist(block, sections=None, blocks=None):
+    """The block's .subckt, one line per table device."""
+    ports = block_ports(block, sections, blocks)
+    lines = [f".subckt {block} {' '.join(ports)}"]
+    for device in block_devices(block, sections, blocks):
+        nets = " ".join(device.pins[pin] for pin in PINS[device.kind])
+        size = f"W={device.sizes['W']:g} L={device.sizes['L']:g}"
+        lines.append(f"X{device.name} {nets} {KIT[device.kind]} {size} m={device.count}")
+    lines.append(f".ends {block}")
+    return "\n".join(lines) + "\n"
+
+
+def coverage(blocks=None, sections=None):
+    """Devices of the table in no block, and devices in more than one."""
+    blocks = BLOCKS if blocks is None else blocks
+    seen = {}
+    for block, names in blocks.items():
+        for name in names:
+            seen.setdefault(name, []).append(block)
+    every = devices(sections)
+    missing = [name for name in every if name not in seen]
+    doubled = {name: where for name, where in seen.items() if len(where) > 1}
+    return missing, doubled
+
+
+def check_coverage(blocks=None, sections=None):
+    """Refuse a device in no block or in two."""
+    missing, doubled = coverage(blocks, sections)
+    if doubled:
+        raise RuleError("devices in more than one block: " + "; ".join(
+            f"{name} in {', '.join(where)}" for name, where in doubled.items()))
+    if missing:
+        raise RuleError(f"devices in no block: {', '.join(missing)}")
+
+
+# Parts: generated cells with the block's net names
+
+def renamed(cell, name, nets):
+    """A copy of a generated cell under a new name, its ports renamed to block nets."""
+    unknown = sorted(set(nets) - {port.name for port in cell.ports} - set(cell.reach or {}))
+    if unknown:
+        raise RuleError(f"{cell.name} has no net {', '.join(unknown)} to rename")
+    layout = Layout(name, shapes=list(cell.layout.shapes), instances=list(cell.layout.instances))
+
+    # Keep one port of each block net; ports that meet in one net stay labels
+    seen = set()
+    for text, layer, rect, index in sorted(cell.layout.labels, key=lambda label: label[3] or 0):
+        text = nets.get(text, text)
+        if index is not None:
+            if text in seen:
+                layout.label(text, layer, rect)
+                continue
+            seen.add(text)
+            layout.port(text, layer, rect)
+        else:
+            layout.label(text, layer, rect)
+    word = re.compile(r"\S+")
+    spice = []
+    for line in cell.spice.splitlines():
+        if line.startswith(".subckt") or line.startswith(".ends"):
+            line = line.replace(cell.name, name, 1)
+        words = word.findall(line)
+        spice.append(" ".join(nets.get(w, w) if k else w for k, w in enumerate(words)))
+    reach = {}
+    for net, shapes in (cell.reach or {}).items():
+        reach.setdefault(nets.get(net, net), []).extend(shapes)
+    return Cell(name=name, tcl=layout.tcl(), spice="\n".join(spice) + "\n", ports=layout.ports(),
+                bbox=layout.bbox(), layout=layout, reach=reach)
+
+
+def _mos(device, kind):
+    if device.kind != kind:
+        raise RuleError(f"{device.name} is a {device.kind}, the block draws it as a {kind}")
+    return device.nm("W"), device.nm("L"), device.count
+
+
+def _same(a, b, what):
+    """Refuse a matched pair whose sizes differ."""
+    if a.sizes != b.sizes or a.kind != b.kind:
+        raise RuleError(f"{a.name} and {b.name} are drawn as one {what}, so their sizes must be equal: "
+                        f"{a.sizes} against {b.sizes}")
+
+
+def _tie(device, **pins):
+    """Refuse a device whose table pins differ from the ones a generator gives it."""
+    for pin, net in pins.items():
+        if device.pins[pin] != net:
+            raise RuleError(f"{device.name}: the generator ties {pin} to {net}, the table to {device.pins[pin]}")
+
+
+def _halves(count, name):
+    if count % 2:
+        raise RuleError(f"{name}: {count} fingers cannot fill two common-centroid rows")
+    return count // 2
+
+
+def lone_rows(name, device, per_row):
+    """One MOS device in rows of at most `per_row` fingers, a dummy at each row end."""
+    w, l, count = _mos(device, device.kind)
+    pins = device.pins
+    n = -(-count // per_row)
+    sizes = [count // n + (1 if k < count % n else 0) for k in range(n)]
+    terminals = {device.name: (pins["G"], pins["S"], pins["D"])}
+    patterns = []
+    for k, size in enumerate(sizes):
+        pattern, terminals = with_dummies([device.name] * size, terminals, gate=pins["B"],
+                                          source=pins["B"], suffix=str(k + 1))
+        patterns.append(pattern)
+    drawn = rows(name, device.kind, patterns, terminals, w, l, body=pins["B"])
+    ports = list(dict.fromkeys([pins["D"], pins["G"], pins["S"], pins["B"]]))
+    return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)
+
+
+def input_pair(block, t):
+    """M1 and M2 as the common-centroid pair in their own n-well on the tail."""
+    m1, m2 = t["M1"], t["M2"]
+    _same(m1, m2, "pair")
+    w, l, count = _mos(m1, "pfet")
+    tail = m1.pins["S"]
+    _tie(m1, B=tail)
+    _tie(m2, S=tail, B=tail)
+    cell = diff_pair(f"{block}_pair_x", "pfet", fingers=_halves(count, m1.name), w=w, l=l)
+    return renamed(cell, f"{block}_pair", {"DA": m1.pins["D"], "DB": m2.pins["D"], "GA": m1.pins["G"],
+                                            "GB": m2.pins["G"], "CS": tail})
+
+
+def feedback_cap(block, t):
+    """Cf as MiM units without dummies."""
+    cf = t["CF"]
+    if cf.kind != "mim" or cf.nm("W") != cf.nm("L"):
+        raise RuleError(f"{cf.name}: a MiM unit is square, got {cf.sizes}")
+    cell = mim_array(f"{block}_cf_x", unit=cf.nm("W"), groups={"F": cf.count}, dummies=False)
+    return renamed(cell, f"{block}_cf", {"F_TOP": cf.pins["c0"], "F_BOT": cf.pins["c1"]})
+
+
+def sinks(block, t):
+    """MN3 and MN4 as the sink pair in deep n-well, sources apart."""
+    a, b = t["MN3"], t["MN4"]
+    _same(a, b, "sink pair")
+    w, l, count = _mos(a, "nfet")
+    _tie(b, G=a.pins["G"])
+    cell = sink_pair(f"{block}_sinks_x", fingers=_halves(count, a.name), w=w, l=l)
+    return renamed(cell, f"{block}_sinks", {"DA": a.pins["D"], "DB": b.pins["D"], "G": a.pins["G"],
+                                             "SA": a.pins["S"], "SB": b.pins["S"],
+                                             "VPW": a.pins["B"], "VNW": "VDDA"})
+
+
+def cascodes(block, t):
+    """MN5 and MN6 in deep n-well, A | B B | A over B | A A | B."""
+    a, b = t["MN5"], t["MN6"]
+    _same(a, b, "cascode pair")
+    w, l, count = _mos(a, "nfet")
+    half = _halves(count, a.name)
+    if half % 2:
+        raise RuleError(f"{a.name}: {count} fingers cannot fill A | B B | A rows")
+    terminals = {"A": (a.pins["G"], a.pins["S"], a.pins["D"]), "B": (b.pins["G"], b.pins["S"], b.pins["D"])}
+    lower = (["A"] * (half // 2) + [BREAK] + ["B"] * half + [BREAK] + ["A"] * (half // 2))
+    upper = (["B"] * (half // 2) + [BREAK] + ["A"] * half + [BREAK] + ["B"] * (half // 2))
+    lower, terminals = with_dummies(lower, terminals, gate="VPW", source="VPW", suffix="1")
+    upper, terminals = with_dummies(upper, terminals, gate="VPW", source="VPW", suffix="2")
+    ports = list(dict.fromkeys([a.pins["D"], b.pins["D"], a.pins["G"], a.pins["S"], b.pins["S"]]))
+    cell = dnw_enclosure(f"{block}_cascodes_x", [lower, upper], terminals, w, l, ports=ports)
+    return renamed(cell, f"{block}_cascodes", {"VPW": a.pins["B"], "VNW": "VDDA"})
+
+
+def degeneration(block, t):
+    """R3 and R4 as interleaved parallel strips."""
+    a, b = t["R3"], t["R4"]
+    _same(a, b, "resistor array")
+    if a.kind != "res":
+        raise RuleError(f"{a.name} is no resistor")
+    w, l = a.nm("W"), a.nm("L") - 160
+    cell = resistor_array(f"{block}_res_x", w=w, l=l, groups={"A": a.count, "B": b.count}, series=False)
+    return renamed(cell, f"{block}_res", {"A_P": a.pins["P"], "A_N": a.pins["M"], "B_P": b.pins["P"],
+                                           "B_N": b.pins["M"], "VSS": a.pins["B"]})
+
+
+def load_mirror(block, t):
+    """MP3 and MP4, the load's mirror, interdigitated."""
+    a, b = t["MP3"], t["MP4"]
+    _same(a, b, "mirror")
+    w, l, count = _mos(a, "pfet")
+    rail = a.pins["S"]
+    _tie(a, B=rail)
+    _tie(b, G=a.pins["G"], S=rail, B=rail)
+    cell = current_mirror(f"{block}_mirror_x", "pfet", fingers=count, w=w, l=l, diode=False)
+    return renamed(cell, f"{block}_mirror", {"IN": a.pins["D"], "OUT": b.pins["D"], "G": a.pins["G"],
+                                              "VDD": rail})
+
+
+def load_cascodes(block, t):
+    """MP5 and MP6, the load's cascodes, A | B B | A A | B B | A with end dummies."""
+    a, b = t["MP5"], t["MP6"]
+    _same(a, b, "cascode pair")
+    w, l, count = _mos(a, "pfet")
+    rail = a.pins["B"]
+    _tie(b, G=a.pins["G"], B=rail)
+    if count % 4:
+        raise RuleError(f"{a.name}: {count} fingers cannot fill A | B B | A A | B B | A")
+    quarter = count // 4
+    pattern = (["A"] * quarter + [BREAK] + ["B"] * (2 * quarter) + [BREAK] + ["A"] * (2 * quarter)
+               + [BREAK] + ["B"] * (2 * quarter) + [BREAK] + ["A"] * quarter)
+    terminals = {"A": (a.pins["G"], a.pins["S"], a.pins["D"]), "B": (b.pins["G"], b.pins["S"], b.pins["D"])}
+    pattern, terminals = with_dummies(pattern, terminals, gate=rail, source=rail)
+    name = f"{block}_cascodes"
+    drawn = row(name, "pfet", pattern, terminals, w, l, body=rail)
+    ports = list(dict.fromkeys([a.pins["D"], b.pins["D"], a.pins["G"], a.pins["S"], b.pins["S"], rail]))
+    return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)
+
+
+PARTS = {
+    "csa_input": {"pair": input_pair, "cf": feedback_cap},
+    "csa_tail": {"mt1": lambda block, t: lone_rows(f"{block}_mt1", t["MT1"], 19),
+                 "mt2": lambda block, t: lone_rows(f"{block}_mt2", t["MT2"], 28)},
+    "csa_fold": {"sinks": sinks, "res": degeneration, "cascodes": cascodes},
+    "csa_load": {"mirror": load_mirror, "cascodes": load_cascodes},
+}
+
+
+def parts(block, sections=None):
+    """The generated cells of one block, by part."""
+    t = {device.name: device for device in block_devices(block, sections)}
+    return {part: make(block, t) for part, make in PARTS[block].items()}
+
+
+# Assembly: parts placed as instances, wired on metal 3 spines
+
+WIRING_LAYERS = ("metal1", "metal2", "metal3", "metal4")
+EDGE_MARGIN = 2000     # from the parts to the block's edge, where the ports end
+SPINE_PITCH = 1000     # between neighbouring metal 3 spines
+SPINE_START = 1000     # first spine, from a part's origin
+RING_CLEARANCE = 600   # from a part to the ring drawn round it, past difftap.11
+MIM_CLEARANCE = 1500   # from a MiM part to its neighbours
+WELL_GAP = 2000        # between parts' wells, past nwell.2a
+DNW_GAP = 6000         # between deep n-well parts, past dnwell.3 with their n-well rings
+
+
+class Assembly:
+    """A block cell under construction: placed parts, its own shapes and wiring."""
+
+    def __init__(self, name):
+        self.name = name
+        self.layout = Layout(name)
+        self.wiring = Wiring(self.layout)
+        self.placed = {}
+        self.ports = []
+        self.edge = None
+
+    def place(self, key, cell, x, y):
+        """Place a part with its origin at (x, y); its metal becomes the wiring's obstacles."""
+        self.layout.instance(cell.name, x, y)
+        self.placed[key] = (cell, x, y)
+        tagged = {(layer, rect): net for net, shapes in (cell.reach or {}).items() for layer, rect in shapes}
+        for layer, rect in cell.layout.shapes:
+            if layer in WIRING_LAYERS:
+                self.wiring.obstacles.append((layer, rect.moved(x, y), tagged.get((layer, rect))))
+
+    def reach(self, key, net, layer="metal1"):
+        """The placed part's shapes of a net on a layer, bottom first."""
+        cell, x, y = self.placed[key]
+        shapes = [rect.moved(x, y) for lay, rect in (cell.reach or {}).get(net, []) if lay == layer]
+        if not shapes:
+            raise RuleError(f"{self.name}: part {key} has no {layer} of net {net}")
+        return sorted(shapes, key=lambda rect: (rect.y0, rect.x0))
+
+    def own(self, net, layer, rect):
+        """A shape drawn in the block itself, such as a ring side, that wires may land on."""
+        self.wiring.obstacles.append((layer, rect, net))
+
+    def outline(self):
+        """The parts and the block's own shapes, without the port wires."""
+        box = None
+        for cell, x, y in self.placed.values():
+            moved = cell.bbox.moved(x, y)
+            box = moved if box is None else box.union(moved)
+        for _, rect in self.layout.shapes:
+            box = rect if box is None else box.union(rect)
+        return box
+
+    def spine(self, net, x, taps, port=None):
+        """Join taps of a net with a metal 3 spine at x and run it to the top or bottom edge.
+
+        `taps` holds (y, layer) points on the net's metal; each gets a via
+        stack up to metal 3. With `port` "top" or "bottom", the spine runs on
+        to that edge, and its end is labelled as the block's port.
+        """
+        ys = []
+        pads = []
+        for y, layer in sorted(taps):
+            if layer != "metal3":
+                pads.append(self.wiring.via(net, x, y, layer, "metal3"))
+            ys.append(y)
+
+        # Fill the notch between pads too close for the spacing rule
+        for low, high in zip(pads, pads[1:]):
+            for layer in set(low) & set(high):
+                if 0 < high[layer].y0 - low[layer].y1 < SPACE[layer].value:
+                    self.wiring.rect(net, layer, low[layer].union(high[layer]))
+        half = R.M3_WIDTH.value // 2
+        if port is not None:
+            # Fix the edge at the first port, once every part is placed
+            if self.edge is None:
+                self.edge = self.outline().grown(EDGE_MARGIN)
+            if port not in ("top", "bottom"):
+                raise RuleError(f"{self.name}: a spine's port goes to the top or bottom edge, not {port!r}")
+            end = self.edge.y1 - half if port == "top" else self.edge.y0 + half
+            ys.append(end)
+        if len(set(ys)) > 1:
+            self.wiring.path(net, "metal3", [(x, min(ys)), (x, max(ys))])
+        if port is not None:
+            y = end
+            self.ports.append((net, "metal3", Rect(x - half, y - half, x + half, y + half)))
+
+    def cell(self, sections=None):
+        """Label the ports in the netlist's order and return the block cell."""
+        order = block_ports(self.name, sections)
+        drawn = {net for net, _, _ in self.ports}
+        missing = [net for net in order if net not in drawn]
+        extra = sorted(drawn - set(order))
+        if missing or extra:
+            raise RuleError(f"{self.name}: ports drawn {sorted(drawn)} differ from the netlist's {order}")
+        for net in order:
+            layer, rect = next((layer, rect) for n, layer, rect in self.ports if n == net)
+            self.layout.port(net, layer, rect)
+        box = self.outline()
+        return Cell(name=self.name, tcl=self.layout.tcl(), spice=block_netlist(self.name, sections),
+                    ports=self.layout.ports(), bbox=box, layout=self.layout,
+                    reach={net: [(layer, rect)] for net, layer, rect in self.ports},
+                    subcells=[cell for cell, _, _ in self.placed.values()])
+
+    def above(self, key, cell, below, gap):
+        """Place a part `gap` above another placed part, origins aligned in x."""
+        under, x, y = self.placed[below]
+        self.place(key, cell, x, y + under.bbox.y1 + gap - cell.bbox.y0)
+
+    def bus(self, key, net):
+        """A via point on the lowest metal 1 bus of a net in a placed part."""
+        return (_mid(self.reach(key, net)[0]), "metal1")
+
+
+def _mid(rect):
+    """Centre line of a bus, on the grid."""
+    return (rect.y0 + rect.y1) // 2 // R.GRID * R.GRID
+
+
+def draw_input(sections=None):
+    """csa_input: the pair in a p-tap ring on VSSA, Cf beside it on the left."""
+    block = "csa_input"
+    cells = parts(block, sections)
+    pair, cf = cells["pair"], cells["cf"]
+    t = {device.name: device for device in block_devices(block, sections)}
+    m1, m2, top, bottom = t["M1"].pins, t["M2"].pins, t["CF"].pins["c0"], t["CF"].pins["c1"]
+    if bottom != m1["G"]:
+        raise RuleError(f"{block}: Cf's bottom plate is drawn on M1's gate, but the table puts it on {bottom}")
+    a = Assembly(block)
+    a.place("pair", pair, 0, 0)
+
+    # Ring the pair with a p-tap on VSSA
+    inner = pair.bbox.grown(RING_CLEARANCE)
+    sides = tap_ring(a.layout, inner, RING_WIDTH.value, kind="p")
+    for side in sides:
+        a.own("VSSA", "metal1", side)
+    ring = inner.grown(RING_WIDTH.value)
+
+    # Put Cf left of the ring, its straps facing the pair, level with the ring's foot
+    a.place("cf", cf, ring.x0 - MIM_CLEARANCE - cf.bbox.x1, ring.y0 - cf.bbox.y0)
+
+    # Give each net a spine over the pair, IN nearest Cf
+    x = SPINE_START
+    a.spine(m1["G"], x, [(_mid(a.reach("pair", m1["G"])[0]), "metal1")], port="bottom")
+    strap = a.reach("cf", bottom, "metal3")[0]
+    _jog(a, bottom, strap, ring.y0 - SPINE_PITCH, x)
+    for net, port in ((m2["G"], "bottom"), (m1["S"], "top"), (m1["D"], "top"), (m2["D"], "top")):
+        x += SPINE_PITCH
+        a.spine(net, x, [(_mid(a.reach("pair", net)[0]), "metal1")], port=port)
+    x += SPINE_PITCH
+    a.spine("VSSA", x, [(_mid(sides[0]), "metal1")], port="top")
+
+    # Bring OUT up from Cf's top strap
+    strap = a.reach("cf", top, "metal3")[0]
+    a.spine(top, _centre(strap), [(strap.y1 - R.M3_WIDTH.value, "metal3")], port="top")
+    return a.cell(sections)
+
+
+def _centre(rect):
+    """Centre of a rectangle in x, on the grid."""
+    return (rect.x0 + rect.x1) // 2 // R.GRID * R.GRID
+
+
+def _jog(a, net, strap, y, x):
+    """Run metal 3 from a vertical strap's foot down to y and across to a spine at x."""
+    cx = _centre(strap)
+    a.wiring.path(net, "metal3", [(cx, strap.y0 + R.M3_WIDTH.value), (cx, y), (x, y)])
+
+
+def draw_tail(sections=None):
+    """csa_tail: MT1's rows with MT2's rows above, joined on tm."""
+    block = "csa_tail"
+    cells = parts(block, sections)
+    t = {device.name: device for device in block_devices(block, sections)}
+    mt1, mt2 = t["MT1"].pins, t["MT2"].pins
+    if mt1["D"] != mt2["S"]:
+        raise RuleError(f"{block}: MT2's source must be MT1's drain")
+    a = Assembly(block)
+    a.place("mt1", cells["mt1"], 0, 0)
+    a.above("mt2", cells["mt2"], "mt1", WELL_GAP)
+    x = SPINE_START
+    a.spine(mt1["D"], x, [a.bus("mt1", mt1["D"]), a.bus("mt2", mt2["S"])])
+    for key, net in (("mt1", mt1["G"]), ("mt2", mt2["G"]), ("mt2", mt2["D"])):
+        x += SPINE_PITCH
+        a.spine(net, x, [a.bus(key, net)], port="top")
+    a.spine(mt1["B"], x + SPINE_PITCH, [a.bus("mt1", mt1["B"]), a.bus("mt2", mt2["B"])], port="top")
+    return a.cell(sections)
+
+
+def draw_load(sections=None):
+    """csa_load: the mirror MP3, MP4 with the cascodes MP5, MP6 above."""
+    block = "csa_load"
+    cells = parts(block, sections)
+    t = {device.name: device for device in block_devices(block, sections)}
+    p3, p4, p5, p6 = (t[name].pins for name in ("MP3", "MP4", "MP5", "MP6"))
+    if (p3["D"], p4["D"]) != (p5["S"], p6["S"]):
+        raise RuleError(f"{block}: the cascodes' sources must be the mirror's drains")
+    a = Assembly(block)
+    a.place("mirror", cells["mirror"], 0, 0)
+    a.above("cascodes", cells["cascodes"], "mirror", WELL_GAP)
+    x = SPINE_START
+    for net in (p3["D"], p4["D"]):
+        a.spine(net, x, [a.bus("mirror", net), a.bus("cascodes", net)])
+        x += SPINE_PITCH
+    a.spine(p3["G"], x, [a.bus("mirror", p3["G"]), a.bus("cascodes", p3["G"])], port="top")
+    for net in (p5["D"], p5["G"]):
+        x += SPINE_PITCH
+        a.spine(net, x, [a.bus("cascodes", net)], port="top")
+    a.spine(p3["S"], x + SPINE_PITCH, [a.bus("mirror", p3["S"]), a.bus("cascodes", p3["S"])], port="top")
+    return a.cell(sections)
+
+
+def draw_fold(sections=None):
+    """csa_fold: R3 and R4 at the foot, the sinks above them, the cascodes on top."""
+    block = "csa_fold"
+    cells = parts(block, sections)
+    t = {device.name: device for device in block_devices(block, sections)}
+    n3, n4, n5, n6 = (t[name].pins for name in ("MN3", "MN4", "MN5", "MN6"))
+    r3, r4 = t["R3"].pins, t["R4"].pins
+    if (n3["S"], n4["S"]) != (r3["P"], r4["P"]) or (n3["D"], n4["D"]) != (n5["S"], n6["S"]):
+        raise RuleError(f"{block}: the sinks' sources must be R3 and R4, their drains the cascodes' sources")
+    a = Assembly(block)
+    a.place("res", cells["res"], 0, 0)
+    a.above("sinks", cells["sinks"], "res", WELL_GAP)
+    a.above("cascodes", cells["cascodes"], "sinks", DNW_GAP)
+
+    # Tie the n-well rings over both deep n-wells to VDDA, then join the
+    # sinks to the cascodes and the degeneration to the sinks' sources, where
+    # the resistors' tracks reach
+    x = SPINE_START
+    a.spine("VDDA", x, [a.bus("sinks", "VDDA"), a.bus("cascodes", "VDDA")], port="top")
+    for net in (n3["D"], n4["D"]):
+        x += SPINE_PITCH
+        a.spine(net, x, [a.bus("sinks", net), a.bus("cascodes", net)], port="top")
+    x += SPINE_PITCH
+    a.spine(n3["G"], x, [a.bus("sinks", n3["G"])], port="top")
+    for net in (r3["P"], r4["P"]):
+        x += SPINE_PITCH
+        a.spine(net, x, [a.bus("res", net), a.bus("sinks", net)], port="top")
+    x += SPINE_PITCH
+    ties = [(_mid(rect), "metal1") for rect in a.reach("res", "VSSA")]
+    a.spine("VSSA", x, ties + [a.bus("sinks", "VSSA"), a.bus("cascodes", "VSSA")], port="top")
+    for net in (n5["G"], n5["D"], n6["D"]):
+        x += SPINE_PITCH
+        a.spine(net, x, [a.bus("cascodes", net)], port="top")
+    return a.cell(sections)
+
+
+DRAW = {"csa_input": draw_input, "csa_tail": draw_tail, "csa_fold": draw_fold, "csa_load": draw_load}
+
+
+def build_block(name, sections=None):
+    """Draw one block; its parts are in the cell's subcells."""
+    if name not in DRAW:
+        raise KeyError(f"unknown block {name}; known: {', '.join(DRAW)}")
+    return DRAW[name](sections)
