@@ -51,20 +51,36 @@ def sections():
             pfet("MT1", "tm", "pbias", "VDDA", "VDDA", 5, 1, 55),
             pfet("MT2", "tail", "pcas", "tm", "VDDA", 5, 0.5, 55),
             mim("CF", "OUT", "IN", 6.9, 6.9),
+            # End dummies, tied as the pair and the row generator tie them
+            pfet("MXP1", "fa", "tail", "tail", "tail", w1, l1, 2),
+            pfet("MXP2", "fb", "tail", "tail", "tail", w1, l1, 2),
+            pfet("MXT1", "tm", "VDDA", "VDDA", "VDDA", 5, 1),
+            pfet("MXT2", "VDDA", "VDDA", "VDDA", "VDDA", 5, 1, 5),
+            pfet("MXT3", "tail", "VDDA", "VDDA", "VDDA", 5, 0.5, 3),
+            pfet("MXT4", "tm", "VDDA", "VDDA", "VDDA", 5, 0.5),
         ]),
         ("Degenerated sinks and NMOS cascodes", [
-            nfet("MN3", "fa", "ng", "sa", "VSSA", 8, 2, 14),
-            nfet("MN4", "fb", "ng", "sb", "VSSA", 8, 2, 14),
+            nfet("MN3", "fa", "ng", "sa", "VSSA", 7, 2, 16),
+            nfet("MN4", "fb", "ng", "sb", "VSSA", 7, 2, 16),
             res("R3", "sa", "VSSA", 1.41, 18, 8),
             res("R4", "sb", "VSSA", 1.41, 18, 8),
             nfet("MN5", "OUT", "ncg", "fa", "VSSA", 4, 2, 4),
             nfet("MN6", "pg", "ncg", "fb", "VSSA", 4, 2, 4),
+            # End dummies, tied as the sink pair, the resistor array and the row generator tie them
+            nfet("MXS1", "fa", "VSSA", "VSSA", "VSSA", 7, 2, 2),
+            nfet("MXS2", "fb", "VSSA", "VSSA", "VSSA", 7, 2, 2),
+            res("RX1", "VSSA", "VSSA", 1.41, 18, 2),
+            nfet("MXC1", "fa", "VSSA", "VSSA", "VSSA", 4, 2, 2),
+            nfet("MXC2", "pg", "VSSA", "VSSA", "VSSA", 4, 2, 2),
         ]),
         ("Cascoded PMOS load", [
             pfet("MP3", "pa", "pg", "VDDA", "VDDA", 8, 2, 12),
             pfet("MP4", "pb", "pg", "VDDA", "VDDA", 8, 2, 12),
             pfet("MP5", "OUT", "pcg", "pa", "VDDA", 8, 1, 4),
             pfet("MP6", "pg", "pcg", "pb", "VDDA", 8, 1, 4),
+            # End dummies, tied as the mirror and the row generator tie them
+            pfet("MXL1", "pa", "VDDA", "VDDA", "VDDA", 8, 2, 2),
+            pfet("MXL2", "pa", "VDDA", "VDDA", "VDDA", 8, 1, 2),
         ]),
         ("Constant-gm bias in weak inversion, start-up", [
             nfet("MB1", "nb", "nb", "VSSA", "VSSA", 4, 4, 2),
@@ -159,6 +175,11 @@ def sections():
             nfet("MW4", "pcr", "hold", "pcas", "VSSA", 0.42, 0.5),
         ]),
     ]
+
+
+def table(given=None):
+    """Every device of the table as (kind, name, pins, sizes), in order."""
+    return [device for _, group in (sections() if given is None else given) for device in group]
 
 
 def fmt(value):
