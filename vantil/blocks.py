@@ -26,6 +26,12 @@ BLOCKS = {
     "csa_load": ("MP3", "MP4", "MXL1", "MP5", "MP6", "MXL2"),
 }
 
+# Nets that follow VDDA: the supply, the PMOS gate lines and the nodes that
+# sit a PMOS source-gate voltage or a drain-source drop below it, read from
+# the table's circuit and not from a simulation
+FOLLOW_VDDA = frozenset({"VDDA", "pbias", "pcas", "pbr", "pbl", "pcr", "pcg", "pvr", "tm", "pa", "pb",
+                         "pg", "rp", "rpb", "rt", "vrefc", "ngc", "ncgc", "tmc", "nc", "ne"})
+
 # Supplies that a block's rings carry besides its devices' pins: the input
 # pair's p-tap ring, and the n-well rings over the fold's deep n-wells
 RINGS = {"csa_input": ("VSSA",), "csa_fold": ("VDDA",)}
@@ -317,8 +323,9 @@ DNW_GAP = 6000         # between deep n-well parts, past dnwell.3 with their n-w
 class Assembly:
     """A block cell under construction: placed parts, its own shapes and wiring."""
 
-    def __init__(self, name):
+    def __init__(self, name, sections=None):
         self.name = name
+        self.sections = sections
         self.layout = Layout(name)
         self.wiring = Wiring(self.layout)
         self.placed = {}
@@ -390,8 +397,9 @@ class Assembly:
             y = end
             self.ports.append((net, "metal3", Rect(x - half, y - half, x + half, y + half)))
 
-    def cell(self, sections=None):
+    def cell(self):
         """Label the ports in the netlist's order and return the block cell."""
+        sections = self.sections
         order = block_ports(self.name, sections)
         drawn = {net for net, _, _ in self.ports}
         missing = [net for net in order if net not in drawn]
@@ -431,7 +439,7 @@ def draw_input(sections=None):
     m1, m2, top, bottom = t["M1"].pins, t["M2"].pins, t["CF"].pins["c0"], t["CF"].pins["c1"]
     if bottom != m1["G"]:
         raise RuleError(f"{block}: Cf's bottom plate is drawn on M1's gate, but the table puts it on {bottom}")
-    a = Assembly(block)
+    a = Assembly(block, sections)
     a.place("pair", pair, 0, 0)
 
     # Ring the pair with a p-tap on VSSA
@@ -458,7 +466,7 @@ def draw_input(sections=None):
     # Bring OUT up from Cf's top strap
     strap = a.reach("cf", top, "metal3")[0]
     a.spine(top, _centre(strap), [(strap.y1 - R.M3_WIDTH.value, "metal3")], port="top")
-    return a.cell(sections)
+    return a
 
 
 def _centre(rect):
@@ -480,7 +488,7 @@ def draw_tail(sections=None):
     mt1, mt2 = t["MT1"].pins, t["MT2"].pins
     if mt1["D"] != mt2["S"]:
         raise RuleError(f"{block}: MT2's source must be MT1's drain")
-    a = Assembly(block)
+    a = Assembly(block, sections)
     a.place("mt1", cells["mt1"], 0, 0)
     a.above("mt2", cells["mt2"], "mt1", WELL_GAP)
     x = SPINE_START
@@ -489,7 +497,7 @@ def draw_tail(sections=None):
         x += SPINE_PITCH
         a.spine(net, x, [a.bus(key, net)], port="top")
     a.spine(mt1["B"], x + SPINE_PITCH, [a.bus("mt1", mt1["B"]), a.bus("mt2", mt2["B"])], port="top")
-    return a.cell(sections)
+    return a
 
 
 def draw_load(sections=None):
@@ -500,7 +508,7 @@ def draw_load(sections=None):
     p3, p4, p5, p6 = (t[name].pins for name in ("MP3", "MP4", "MP5", "MP6"))
     if (p3["D"], p4["D"]) != (p5["S"], p6["S"]):
         raise RuleError(f"{block}: the cascodes' sources must be the mirror's drains")
-    a = Assembly(block)
+    a = Assembly(block, sections)
     a.place("mirror", cells["mirror"], 0, 0)
     a.above("cascodes", cells["cascodes"], "mirror", WELL_GAP)
     x = SPINE_START
@@ -512,7 +520,7 @@ def draw_load(sections=None):
         x += SPINE_PITCH
         a.spine(net, x, [a.bus("cascodes", net)], port="top")
     a.spine(p3["S"], x + SPINE_PITCH, [a.bus("mirror", p3["S"]), a.bus("cascodes", p3["S"])], port="top")
-    return a.cell(sections)
+    return a
 
 
 def draw_fold(sections=None):
@@ -524,7 +532,7 @@ def draw_fold(sections=None):
     r3, r4 = t["R3"].pins, t["R4"].pins
     if (n3["S"], n4["S"]) != (r3["P"], r4["P"]) or (n3["D"], n4["D"]) != (n5["S"], n6["S"]):
         raise RuleError(f"{block}: the sinks' sources must be R3 and R4, their drains the cascodes' sources")
-    a = Assembly(block)
+    a = Assembly(block, sections)
     a.place("res", cells["res"], 0, 0)
     a.above("sinks", cells["sinks"], "res", WELL_GAP)
     a.above("cascodes", cells["cascodes"], "sinks", DNW_GAP)
@@ -548,14 +556,19 @@ def draw_fold(sections=None):
     for net in (n5["G"], n5["D"], n6["D"]):
         x += SPINE_PITCH
         a.spine(net, x, [a.bus("cascodes", net)], port="top")
-    return a.cell(sections)
+    return a
 
 
 DRAW = {"csa_input": draw_input, "csa_tail": draw_tail, "csa_fold": draw_fold, "csa_load": draw_load}
 
 
-def build_block(name, sections=None):
-    """Draw one block; its parts are in the cell's subcells."""
+def assembled(name, sections=None):
+    """One block's parts, shapes and wiring, before its ports are labelled."""
     if name not in DRAW:
         raise KeyError(f"unknown block {name}; known: {', '.join(DRAW)}")
     return DRAW[name](sections)
+
+
+def build_block(name, sections=None):
+    """Draw one block; its parts are in the cell's subcells."""
+    return assembled(name, sections).cell()

@@ -1,6 +1,7 @@
 """Signed-off cells of the primitive library."""
 
-from .devices import row, with_dummies
+from .devices import latchup_reach, row, with_dummies
+from .magic import Cell, Rect
 from .primitives import (current_mirror, diff_pair, dnw_enclosure, mim_array, nwell_ring, ptap_ring,
                          resistor_array, sink_pair)
 from .primitives.common import finish
@@ -44,6 +45,52 @@ def lone_pair(name, kind, w, l):
     return finish(name, drawn.layout, ["G", "G2", "OUT", "S"], drawn.devices, drawn.nets)
 
 
+def edge_wiring(name):
+    """A lone row wired out at the wiring module's least widths and spacings.
+
+    G rises on metal 4, G2 on metal 3 beside a metal 3 strap of S wider than
+    3 um at the wide spacing, OUT on metal 2 beside a metal 2 wire of S at the
+    least spacing.
+    """
+    from .wiring import METALS, Wiring
+    terminals = {"A": ("G", "S", "G"), "B": ("G2", "S", "OUT")}
+    drawn = row(name, "nfet", "A B B A", terminals, 2000, 1000, body="S")
+    layout = drawn.layout
+    tagged = {(layer, rect): net for net, shapes in drawn.nets.items() for layer, rect in shapes}
+    wiring = Wiring(layout, [(layer, rect, tagged.get((layer, rect)))
+                             for layer, rect in list(layout.shapes) if layer in METALS])
+    bus = {net: (shapes[0][1].y0 + shapes[0][1].y1) // 2 // 5 * 5 for net, shapes in drawn.nets.items()}
+    top = max(rect.y1 for _, rect in layout.shapes) + 3000
+    ends = {}
+
+    # Metal 4 and metal 3 at their least widths
+    wiring.via("G", 500, bus["G"], "metal1", "metal4")
+    wiring.path("G", "metal4", [(500, bus["G"]), (500, top)])
+    ends["G"] = ("metal4", Rect(350, top - 150, 650, top + 150))
+    wiring.via("G2", 1500, bus["G2"], "metal1", "metal3")
+    wiring.path("G2", "metal3", [(1500, bus["G2"]), (1500, top)])
+    ends["G2"] = ("metal3", Rect(1350, top - 150, 1650, top + 150))
+
+    # A metal 3 strap of S wider than 3 um, at the wide spacing from G2
+    x = 1500 + 150 + 400 + 1505
+    wiring.via("S", x, bus["S"], "metal1", "metal3")
+    wiring.path("S", "metal3", [(x, bus["S"]), (x, top)], width=3010)
+    ends["S"] = ("metal3", Rect(x - 1505, top - 150, x + 1505, top + 150))
+
+    # Metal 2 of OUT and of S at the least width and spacing
+    wiring.via("OUT", 2500, bus["OUT"], "metal1", "metal2")
+    wiring.path("OUT", "metal2", [(2500, bus["OUT"]), (2500, top)], width=140)
+    wiring.via("S", x, top - 2000, "metal2", "metal3")
+    wiring.path("S", "metal2", [(x, top - 2000), (2780, top - 2000), (2780, top)], width=140)
+    for net, (layer, rect) in ends.items():
+        layout.port(net, layer, rect)
+    layout.port("OUT", "metal2", Rect(2430, top - 70, 2570, top + 70))
+    latchup_reach(layout)
+    spice = "\n".join([f".subckt {name} G G2 S OUT", *drawn.devices, f".ends {name}"]) + "\n"
+    return Cell(name=name, tcl=layout.tcl(), spice=spice, ports=layout.ports(), bbox=layout.bbox(),
+                layout=layout, reach=drawn.nets)
+
+
 # Generator limits: the smallest sizes each generator accepts, and the
 # single-group and odd arrays, signed off with the library
 EDGES = {
@@ -69,6 +116,7 @@ EDGES = {
     "wide_dnw_row": lambda: dnw_enclosure("wide_dnw_row", [["M"] * 12], {"M": ("G", "S", "D")},
                                           14660, 2850, ports=["D", "G", "S"], width=1480),
     "npc_nwell_ring": lambda: nwell_ring("npc_nwell_ring", w=1025, l=355, fingers=11, width=1665),
+    "edge_wiring": lambda: edge_wiring("edge_wiring"),
 }
 
 

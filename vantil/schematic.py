@@ -40,6 +40,11 @@ def pair_size():
 def sections():
     """Return the CSA as titled sections of (kind, name, pins, sizes)."""
     w1, l1, f1 = pair_size()
+    # Finger sizes of the signal path, shared by each device and its dummies
+    wt, lt1, lt2 = 5, 1, 0.5          # tail source and cascode
+    ws, ls, wr, lr = 7, 2, 1.41, 18   # sinks and their degeneration strips
+    wc, lc = 4, 2                     # NMOS cascodes
+    wl, ll1, ll2 = 8, 2, 1            # PMOS load mirror and cascodes
     nfet = lambda name, d, g, s, b, w, l, m=1: ("nfet", name, dict(D=d, G=g, S=s, B=b), dict(W=w, L=l, mult=m))
     pfet = lambda name, d, g, s, b, w, l, m=1: ("pfet", name, dict(D=d, G=g, S=s, B=b), dict(W=w, L=l, mult=m))
     mim = lambda name, top, bottom, w, l, m=1: ("mim", name, dict(c0=top, c1=bottom), dict(W=w, L=l, MF=m))
@@ -48,39 +53,39 @@ def sections():
         ("Input pair in its own n-well, tail", [
             pfet("M1", "fa", "IN", "tail", "tail", w1, l1, f1),
             pfet("M2", "fb", "vref_f", "tail", "tail", w1, l1, f1),
-            pfet("MT1", "tm", "pbias", "VDDA", "VDDA", 5, 1, 55),
-            pfet("MT2", "tail", "pcas", "tm", "VDDA", 5, 0.5, 55),
+            pfet("MT1", "tm", "pbias", "VDDA", "VDDA", wt, lt1, 55),
+            pfet("MT2", "tail", "pcas", "tm", "VDDA", wt, lt2, 55),
             mim("CF", "OUT", "IN", 6.9, 6.9),
             # End dummies, tied as the pair and the row generator tie them
             pfet("MXP1", "fa", "tail", "tail", "tail", w1, l1, 2),
             pfet("MXP2", "fb", "tail", "tail", "tail", w1, l1, 2),
-            pfet("MXT1", "tm", "VDDA", "VDDA", "VDDA", 5, 1),
-            pfet("MXT2", "VDDA", "VDDA", "VDDA", "VDDA", 5, 1, 5),
-            pfet("MXT3", "tail", "VDDA", "VDDA", "VDDA", 5, 0.5, 3),
-            pfet("MXT4", "tm", "VDDA", "VDDA", "VDDA", 5, 0.5),
+            pfet("MXT1", "tm", "VDDA", "VDDA", "VDDA", wt, lt1),
+            pfet("MXT2", "VDDA", "VDDA", "VDDA", "VDDA", wt, lt1, 5),
+            pfet("MXT3", "tail", "VDDA", "VDDA", "VDDA", wt, lt2, 3),
+            pfet("MXT4", "tm", "VDDA", "VDDA", "VDDA", wt, lt2),
         ]),
         ("Degenerated sinks and NMOS cascodes", [
-            nfet("MN3", "fa", "ng", "sa", "VSSA", 7, 2, 16),
-            nfet("MN4", "fb", "ng", "sb", "VSSA", 7, 2, 16),
-            res("R3", "sa", "VSSA", 1.41, 18, 8),
-            res("R4", "sb", "VSSA", 1.41, 18, 8),
-            nfet("MN5", "OUT", "ncg", "fa", "VSSA", 4, 2, 4),
-            nfet("MN6", "pg", "ncg", "fb", "VSSA", 4, 2, 4),
+            nfet("MN3", "fa", "ng", "sa", "VSSA", ws, ls, 16),
+            nfet("MN4", "fb", "ng", "sb", "VSSA", ws, ls, 16),
+            res("R3", "sa", "VSSA", wr, lr, 8),
+            res("R4", "sb", "VSSA", wr, lr, 8),
+            nfet("MN5", "OUT", "ncg", "fa", "VSSA", wc, lc, 4),
+            nfet("MN6", "pg", "ncg", "fb", "VSSA", wc, lc, 4),
             # End dummies, tied as the sink pair, the resistor array and the row generator tie them
-            nfet("MXS1", "fa", "VSSA", "VSSA", "VSSA", 7, 2, 2),
-            nfet("MXS2", "fb", "VSSA", "VSSA", "VSSA", 7, 2, 2),
-            res("RX1", "VSSA", "VSSA", 1.41, 18, 2),
-            nfet("MXC1", "fa", "VSSA", "VSSA", "VSSA", 4, 2, 2),
-            nfet("MXC2", "pg", "VSSA", "VSSA", "VSSA", 4, 2, 2),
+            nfet("MXS1", "fa", "VSSA", "VSSA", "VSSA", ws, ls, 2),
+            nfet("MXS2", "fb", "VSSA", "VSSA", "VSSA", ws, ls, 2),
+            res("RX1", "VSSA", "VSSA", wr, lr, 2),
+            nfet("MXC1", "fa", "VSSA", "VSSA", "VSSA", wc, lc, 2),
+            nfet("MXC2", "pg", "VSSA", "VSSA", "VSSA", wc, lc, 2),
         ]),
         ("Cascoded PMOS load", [
-            pfet("MP3", "pa", "pg", "VDDA", "VDDA", 8, 2, 12),
-            pfet("MP4", "pb", "pg", "VDDA", "VDDA", 8, 2, 12),
-            pfet("MP5", "OUT", "pcg", "pa", "VDDA", 8, 1, 4),
-            pfet("MP6", "pg", "pcg", "pb", "VDDA", 8, 1, 4),
+            pfet("MP3", "pa", "pg", "VDDA", "VDDA", wl, ll1, 12),
+            pfet("MP4", "pb", "pg", "VDDA", "VDDA", wl, ll1, 12),
+            pfet("MP5", "OUT", "pcg", "pa", "VDDA", wl, ll2, 4),
+            pfet("MP6", "pg", "pcg", "pb", "VDDA", wl, ll2, 4),
             # End dummies, tied as the mirror and the row generator tie them
-            pfet("MXL1", "pa", "VDDA", "VDDA", "VDDA", 8, 2, 2),
-            pfet("MXL2", "pa", "VDDA", "VDDA", "VDDA", 8, 1, 2),
+            pfet("MXL1", "pa", "VDDA", "VDDA", "VDDA", wl, ll1, 2),
+            pfet("MXL2", "pa", "VDDA", "VDDA", "VDDA", wl, ll2, 2),
         ]),
         ("Constant-gm bias in weak inversion, start-up", [
             nfet("MB1", "nb", "nb", "VSSA", "VSSA", 4, 4, 2),

@@ -1,0 +1,408 @@
+CSA layout
+==========
+
+The CSA's layout is a two-level hierarchy: block cells that place generated cells
+and wire them, under a top cell that places the blocks. It is built in three parts,
+each signed off as it lands. This page covers the first part: the wiring module, the
+one device table that both the schematic and the layout read, and the four blocks
+of the signal path. The bias, VREF, reset and power-on blocks and the top cell are
+not drawn yet (see `Blocks still missing`_).
+
+Building and signing off the blocks
+-----------------------------------
+
+``make`` runs ``python -m vantil build``, which draws every block after the
+library's cells. For each block it writes the block and each of its parts:
+
+=================================== ================================================
+File                                Contents
+=================================== ================================================
+``build/tcl/BLOCK.tcl``             Magic Tcl that places the parts and draws the
+                                    block's rings, wiring and port labels
+``build/tcl/BLOCK_PART.tcl``        Magic Tcl of one part, a generated cell
+``build/mag/*.mag``                 the block and its parts as saved by Magic
+``build/gds/BLOCK.gds``             the block with its parts as subcells
+``build/spice/BLOCK.spice``         the block's netlist, cut from the device table
+=================================== ================================================
+
+You can draw one block with ``python -m vantil build csa_input``. Then
+``signoff run signoff/csa_blocks.toml`` runs DRC (the kit's KLayout deck and Magic's
+full rules), LVS with pins and sizes against the cut netlist, extraction, and the
+``cf`` bench on each block. CI runs it with the other configurations.
+
+One device table
+----------------
+
+The device table in ``vantil/schematic.py`` gives every device its kind, pins, W, L
+and finger count. ``python -m vantil schematic`` writes ``xschem/csa.sch`` from it,
+and ``vantil/blocks.py`` reads the same table to draw each block and to write its
+netlist, so the schematic and the layout cannot drift. The finger sizes of the
+signal path are named once at the top of the table (``wt``, ``lt1`` and so on) and
+used by each device and by its dummies.
+
+**Dummies.** The generators put a dummy finger at each end of every row and a dummy
+strip at each end of a resistor array. A dummy that shares its diffusion with a
+signal net is not a shorted device, so LVS counts it (design review R15). These
+dummies are devices of the table, tied as the generators tie them, and the
+schematic's simulations carry their junctions as the layout does:
+
+======== ============================ ================ =========== =====================
+Device   Pins (D, G, S, B or P, M)    W x L (um)       Fingers     Drawn by
+======== ============================ ================ =========== =====================
+MXP1     fa, tail, tail, tail         10 x 0.25        2           the pair's row ends
+MXP2     fb, tail, tail, tail         10 x 0.25        2           the pair's row ends
+MXT1     tm, VDDA, VDDA, VDDA         5 x 1            1           MT1's row ends
+MXT2     VDDA, VDDA, VDDA, VDDA       5 x 1            5           MT1's row ends
+MXT3     tail, VDDA, VDDA, VDDA       5 x 0.5          3           MT2's row ends
+MXT4     tm, VDDA, VDDA, VDDA         5 x 0.5          1           MT2's row ends
+MXS1     fa, VSSA, VSSA, VSSA         7 x 2            2           the sink pair's ends
+MXS2     fb, VSSA, VSSA, VSSA         7 x 2            2           the sink pair's ends
+RX1      VSSA, VSSA                   1.41 x 18        2           the resistor array
+MXC1     fa, VSSA, VSSA, VSSA         4 x 2            2           the cascodes' ends
+MXC2     pg, VSSA, VSSA, VSSA         4 x 2            2           the cascodes' ends
+MXL1     pa, VDDA, VDDA, VDDA         8 x 2            2           the load mirror's ends
+MXL2     pa, VDDA, VDDA, VDDA         8 x 1            2           the load cascodes' ends
+======== ============================ ================ =========== =====================
+
+A dummy whose pins are all one net (MXT2, RX1) is a shorted device, which LVS drops;
+it stays in the table so that the table lists every drawn device. When you change a
+device's finger count, the generator may tie its dummies differently; the block's LVS
+then fails until the table's dummies follow.
+
+**The sinks.** MN3 and MN4 are drawn as 16 fingers of 7/2 um each, in place of the
+schematic's earlier 14 fingers of 8/2 um: the sink pair fills two common-centroid
+rows with an even finger count per row, and 14 fingers give 7 per row. The total
+width, 112 um, and the length are unchanged.
+
+**Block netlists.** ``vantil.blocks.block_netlist(BLOCK)`` writes one line per table
+device of the block, with its finger count as ``m``. The block's ports are every net
+that a device outside the block also uses, then VDDA and VSSA where the block's
+devices or rings use them. A supply that nothing in the block touches is not a port,
+because a pin with nothing on it would be an open pin in LVS: ``csa_input`` has no
+VDDA (its only supply is the p-tap ring on VSSA), and ``csa_tail`` and ``csa_load``
+have no VSSA (they hold PMOS only, in n-wells on VDDA or the tail). Each device
+appears in exactly one block: ``vantil.blocks.check_coverage`` refuses a device in
+no block or in two. Until the blocks of part two are drawn, the devices of the
+bias, VREF, reset, clamp and power-on sections are in no block, and the test
+``test_whole_table_misses_only_the_blocks_of_part_two`` holds that list.
+
+Wiring module
+-------------
+
+``vantil/wiring.py`` draws a block's wiring. A ``Wiring`` holds the block's layout
+and the metal of its placed parts as obstacles, each tagged with its net where the
+part's generator names it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Call
+     - What it draws
+   * - ``path(net, layer, points, width)``
+     - a Manhattan path on metal 1 to 4 through the points, square-ended, at least the layer's width rule
+   * - ``rect(net, layer, rect)``
+     - one rectangle, held to the width rule
+   * - ``via(net, x, y, bottom, top)``
+     - a via stack centred on (x, y), with a pad on every metal from ``bottom`` up to ``top``
+   * - ``nets_near(net, layer, d)``
+     - the nets whose metal on a layer lies within ``d`` of the net's own
+
+Every width, spacing and via size comes from ``vantil/rules.py``. A path narrower
+than the layer's width rule, a width that would put its centre line off the 5 nm
+grid, a slanted segment, or a shape nearer to another net's metal (or to a part's
+metal of no named net) than the spacing rule is refused with a ``RuleError`` that
+names the rule. Metal wider than 3 um takes the wide spacing (m2.3b, m3.3d).
+
+======= ============== ============ ======================================================
+Metal   Least width    Spacing      Via stack pad (nm square)
+======= ============== ============ ======================================================
+1       140 (m1.1)     140 (m1.2)   320: via 1 box of 260 with 30 past it (via.5a)
+2       140 (m2.1)     140 (m2.2)   370: via 2 box of 280 with 45 past it (via2.4a)
+3       300 (m3.1)     300 (m3.2)   490: the 0.24 um2 least area (m3.6)
+4       300 (m4.1)     300 (m4.2)   490: the 0.24 um2 least area (m4.4a)
+======= ============== ============ ======================================================
+
+Magic draws a via with the least enclosure of both metals inside its box, so the
+boxes are the cut with that enclosure (via 1 260 nm, via 2 280 nm, via 3 320 nm).
+The library cell ``edge_wiring`` of ``signoff/primitives.toml`` draws every least
+width on metal 1 to 4, the least metal 2 spacing between two nets, a metal 3 strap
+wider than 3 um at the wide spacing, and stacks from metal 1 to metal 4, and is
+clean in DRC and LVS.
+
+A block places its parts with ``Assembly.place``, which puts a part's origin at the
+point given (Magic's ``getcell CELL child 0 0``). Each net of a block runs on its own
+vertical metal 3 spine over the parts, 1 um from the next, with a via stack down to
+the net's metal 1 bus in each part that it joins; a spine that carries a port runs on
+to the block's top or bottom edge, 2 um past the parts, where its end is labelled.
+The parts hold metal 1 and 2 only (apart from Cf), so a spine crosses them freely.
+Metal 4 stays free inside the blocks except for the MiM's top plate and its lines,
+so that the top cell can run its straps there; the test
+``test_metal4_only_on_mim_tops`` holds this.
+
+Blocks of the signal path
+-------------------------
+
+Sizes are each block's bounding box, with its port wires. Areas are the
+``CELL.area_um2`` figures of the sign-off run named in `Sign-off runs`_.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 14 10 34
+
+   * - Block
+     - Devices
+     - Size (um)
+     - Area (um2)
+     - Ports
+   * - ``csa_input``
+     - M1, M2, MXP1, MXP2, CF
+     - 36.39 x 35.60
+     - 1300.1
+     - fa, IN, tail, fb, vref_f, OUT, VSSA
+   * - ``csa_tail``
+     - MT1, MT2, MXT1 to MXT4
+     - 29.21 x 47.54
+     - 1388.6
+     - pbias, tail, pcas, VDDA
+   * - ``csa_fold``
+     - MN3 to MN6, R3, R4, MXS1, MXS2, RX1, MXC1, MXC2
+     - 50.17 x 89.64
+     - 4503.5
+     - fa, ng, sa, fb, sb, OUT, ncg, pg, VDDA, VSSA
+   * - ``csa_load``
+     - MP3 to MP6, MXL1, MXL2
+     - 60.61 x 29.84
+     - 1808.6
+     - pg, OUT, pcg, VDDA
+
+``csa_input``
+   M1 and M2 are the library's common-centroid pair (``diff_pair``, 14 fingers of
+   each device in each of two rows, ABBA over BAAB), in their own n-well tied to
+   ``tail``. A p-tap ring on VSSA encloses the pair, 0.6 um from its n-well. Cf is one
+   6.9 um MiM unit (``mim_array`` without dummies) left of the ring, its straps
+   facing the pair; no MiM plate lies over the pair (``test_no_mim_over_the_pair``).
+   IN leaves the pair on the spine nearest Cf, joins Cf's bottom-plate strap 1 um
+   below the ring, and ends at the bottom edge beside ``vref_f``. OUT rises from Cf's
+   top-plate strap to the top edge, with ``tail``, ``fa``, ``fb`` and VSSA.
+
+``csa_tail``
+   MT1 (55 fingers of 5/1 um) in three rows of 19, 18 and 18 fingers, and MT2 (55 of
+   5/0.5 um) in two rows of 28 and 27 above it, each row with its tap strips and end
+   dummies. A spine joins ``tm``; ``pbias``, ``pcas``, ``tail`` and VDDA end at the
+   top edge.
+
+``csa_fold``
+   R3 and R4 at the foot, as the library's resistor array of 8 parallel strips each,
+   interleaved ABBA with a dummy strip at each end, in its p-tap ring on VSSA. Above
+   them MN3 and MN4 as the library's ``sink_pair`` (A | B B | A over B | A A | B with
+   separate sources) in deep n-well, and on top MN5 and MN6 in a second deep n-well
+   in the same order, both with their p-well taps on VSSA and their n-well rings on
+   VDDA. The two deep n-wells are 6 um apart in their bounding boxes, which keeps the
+   wells 6.8 um apart (dnwell.3, 6.3 um). Every port ends at the top edge.
+
+``csa_load``
+   MP3 and MP4 as the library's mirror without a diode (12 fingers each, ABBA, end
+   dummies), and MP5 and MP6 above them in one row, A | B B | A A | B B | A with
+   diffusion breaks, because each cascode has its own source and drain. Spines join
+   ``pa`` and ``pb``; ``pg``, OUT, ``pcg`` and VDDA end at the top edge.
+
+IN's neighbours
+---------------
+
+A capacitance from a net that follows VDDA to IN moves OUT by about C / Cf, so no bus
+or strap of such a net may run beside IN's wiring (design review R14). In
+``csa_input`` IN's metal is the pair's gate bus of M1 in each row, the pair's metal 2
+column of IN, IN's spine and its jog to Cf, and Cf's bottom plate. Their neighbours
+are ``tail`` (the dummies' gate bus and the n-well's tap strap), ``vref_f``, ``fa``,
+``fb``, OUT through Cf, and the VSSA ring, none of which follows VDDA. The test
+``test_in_has_no_vdda_follower_beside_it`` looks 2 um round IN's metal on metal 1 to
+3 for the nets of ``vantil.blocks.FOLLOW_VDDA``; that list is read from the circuit
+(the PMOS gate lines and the nodes a PMOS gate-source voltage or drain-source drop
+below VDDA), not from a simulation. The other three blocks carry no IN. The test of
+extracted capacitance weighted by each net's ripple in the psrr bench needs the top
+cell and stays listed as ``vantil:test:in_vdda_cap``.
+
+Feedback capacitance
+--------------------
+
+The ``cf`` bench (``benches/csa_cf.sp``) drives IN of the extracted ``csa_input``
+with 1 V of AC at 100 kHz, holds every other port at a DC level near the operating
+point, and reads the capacitance from IN to OUT from the current into OUT's source:
+Cf's MiM with the block's own wiring between the two nets. The charge gain is about
+983.2 fF mV/fC over that capacitance (the schematic's 9.890 mV/fC with its MiM of
+99.41 fF at tt, 27 C), which gives three rows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 26 22
+
+   * - Row
+     - Limit (fF)
+     - Corners
+     - Figure (fF)
+   * - ``cf_gain_ff``
+     - 85.50 to 115.67, from the gain row's 8.5 to 11.5 mV/fC
+     - tt, ss, ff
+     - 103.94 at each
+   * - ``cf_passives_ff``
+     - the same, a stretch row
+     - ss with low R and C; ff with high R and C
+     - 90.64 and 118.38: missed at high R and C
+   * - ``cf_ff``
+     - 98.81 to 101.15, a stretch row: the passives crossing's window of 9.72 to 9.95 mV/fC
+     - tt
+     - 103.94: missed
+
+On the schematic the same bench gives 99.405 fF at tt (``signoff sim
+signoff/csa_blocks.toml cf --corner tt --samples 0 --schematic``), the MiM alone,
+which agrees with the CSA guide's one-point run of the MiM (99.41 fF). The extracted
+block adds 4.5 fF between IN and OUT (4.53 fF in the extracted netlist of
+``signoff extract signoff/csa_blocks.toml csa_input``), mostly at the edges of the
+MiM's plates, where the top plate meets the bottom plate's metal 3 margin. With that
+coupling the gain at high R and C would fall to about 8.30 mV/fC, below the gain
+row's 8.5; at typical passives it is about 9.46 mV/fC. The top cell's part sizes Cf
+from its extraction: a total capacitance 2.3 to 5.7 % below today's holds both ends
+of the passives crossing. Both stretch rows are listed in ``signoff/pending``.
+
+Sign-off runs
+-------------
+
+``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 08:02 UTC, on the blocks as
+committed with this page, ended ``SIGNOFF PASS`` in 4 s:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 14 16 16 26
+
+   * - Block
+     - DRC
+     - LVS
+     - Area (um2)
+     - Wiring (fF)
+     - Bench
+   * - ``csa_input``
+     - clean
+     - match
+     - 1300.1
+     - 187.2
+     - ``cf``, rows above
+   * - ``csa_tail``
+     - clean
+     - match
+     - 1388.6
+     - 323.8
+     - none
+   * - ``csa_fold``
+     - clean
+     - match
+     - 4503.5
+     - 732.1
+     - none
+   * - ``csa_load``
+     - clean
+     - match
+     - 1808.6
+     - 229.7
+     - none
+
+DRC is clean in both the kit's KLayout deck and Magic's full rules; LVS matches
+pins, devices and sizes within 1 % after parallel fingers are merged and shorted
+dummies dropped. Wiring is the ``CELL.wiring_fF`` figure of the extraction. The
+first run of the blocks found one Magic and KLayout m3.2 error in ``csa_fold``: the
+metal 3 pads of two via stacks of VSSA 540 nm apart left a 50 nm notch. A spine now
+fills the gap between pads nearer than the spacing rule.
+
+The schematic with the dummies
+------------------------------
+
+With the dummies in the table, ``signoff run signoff/csa.toml`` of 2026-12-23,
+07:50 UTC (10.2 min on 8 cores) met every binding row on the schematic at the nine
+points and kept the same open rows. At three of the points, against the CI run of
+commit 217d442 on the schematic without them (``doc/runtime.rst``):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure, before / after
+     - tt, 27 C
+     - ss, 85 C
+     - ff, -40 C
+   * - gain, mV/fC
+     - 9.890 / 9.889
+     - 9.903 / 9.902
+     - 9.889 / 9.889
+   * - cce
+     - 0.9921 / 0.9921
+     - 0.9926 / 0.9927
+     - 0.9910 / 0.9910
+   * - enc at 2 pF, e-
+     - 140.3 / 140.3
+     - 143.1 / 143.2
+     - 132.7 / 132.8
+   * - nonlinearity, %
+     - 0.3056 / 0.3058
+     - 0.2859 / 0.2898
+     - 0.2875 / 0.2878
+   * - psrr, dB
+     - 55.48 / 55.87
+     - 54.29 / 54.20
+     - 44.79 / 45.28
+   * - phase margin, deg
+     - 68.65 / 68.13
+     - 67.99 / 67.39
+     - 68.07 / 67.65
+   * - startup, ms
+     - 0.4944 / 0.4904
+     - 0.8175 / 0.8273
+     - 0.3582 / 0.3707
+   * - VREF at release, mV
+     - 1.775 / 1.861
+     - 0.5825 / 0.2916
+     - 5.137 / 1.915
+   * - output margin, mV
+     - 402.2 / 403.5
+     - 213.7 / 213.8
+     - 620.9 / 621.0
+   * - floor margin, mV
+     - 91.89 / 92.00
+     - 99.59 / 99.53
+     - 76.70 / 76.64
+   * - supply current, uA
+     - 124.7 / 124.7
+     - 154.6 / 154.5
+     - 90.38 / 90.37
+   * - aggressor pickup, fC
+     - 0.1053 / 0.0969
+     - 0.0615 / 0.0558
+     - 0.1399 / 0.1278
+
+The dummies' junctions on ``fa``, ``fb``, ``pa``, ``pg``, ``tm`` and ``tail`` take
+about half a degree of phase margin (66.9 to 69.0 degrees at the nine points). The
+release figure moved most, as ``doc/runtime.rst`` says it can, because it rests on
+the step at the release. Over the 30 samples the least floor margin rose from 33.4
+to 39.8 mV (sample 21, the one sample under 50 mV) and the least output margin
+fell from 334.1 to 311.5 mV; the baseline's sigma is 33.9 mV against 32.7.
+
+Blocks still missing
+--------------------
+
+Each has its own row in ``signoff/pending`` until it is drawn and signed off:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Row
+     - Block
+   * - ``vantil:layout:csa_bias``
+     - the beta multiplier, start-up and gate-line generators with their decoupling MiMs
+   * - ``vantil:layout:csa_vref``
+     - VREF, its replica and its filter with CV
+   * - ``vantil:layout:csa_reset``
+     - the level shift and the reset transconductor
+   * - ``vantil:layout:csa_power_on``
+     - the power-on timer, its inverter and switches
+   * - ``vantil:layout:csa``
+     - the top cell: blocks, guard rings, region markers and supply straps

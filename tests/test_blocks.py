@@ -1,0 +1,173 @@
+"""CSA block cells drawn from the device table"""
+
+import copy
+
+import pytest
+
+from vantil import blocks as B
+from vantil.rules import RuleError
+from vantil.schematic import sections
+
+SIGNAL_PATH = ("Input pair in its own n-well, tail", "Degenerated sinks and NMOS cascodes",
+               "Cascoded PMOS load")
+
+
+@pytest.fixture(scope="module")
+def drawn():
+    return {name: B.build_block(name) for name in B.DRAW}
+
+
+def changed(name, key, value):
+    """A copy of the table with one size of one device changed."""
+    table = copy.deepcopy(sections())
+    for _, group in table:
+        for index, (kind, device, pins, sizes) in enumerate(group):
+            if device == name:
+                group[index] = (kind, device, pins, {**sizes, key: value})
+                return table
+    raise KeyError(name)
+
+
+def diffusion_heights(cell):
+    return {rect.height for layer, rect in cell.layout.shapes if layer in ("pdiffusion", "ndiffusion")}
+
+
+def test_block_ports_are_the_nets_shared_with_the_rest():
+    assert B.block_ports("csa_input") == ["fa", "IN", "tail", "fb", "vref_f", "OUT", "VSSA"]
+    assert B.block_ports("csa_tail") == ["pbias", "tail", "pcas", "VDDA"]
+    assert B.block_ports("csa_load") == ["pg", "OUT", "pcg", "VDDA"]
+    assert set(B.block_ports("csa_fold")) == {"fa", "fb", "ng", "sa", "sb", "OUT", "ncg", "pg",
+                                                "VDDA", "VSSA"}
+
+
+def test_block_netlist_counts_fingers_with_m():
+    text = B.block_netlist("csa_tail")
+    assert "XMT1 tm pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=5 L=1 m=55" in text
+    assert text.splitlines()[0] == ".subckt csa_tail pbias tail pcas VDDA"
+
+
+def test_changed_size_changes_netlist_and_drawn_device():
+    table = changed("MT1", "W", 6)
+    assert "XMT1 tm pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=1 m=55" in B.block_netlist("csa_tail", table)
+    assert diffusion_heights(B.parts("csa_tail")["mt1"]) == {5000}
+    assert 6000 in diffusion_heights(B.parts("csa_tail", table)["mt1"])
+    # The dummies keep the table's width, so the rows mix and LVS of the block would fail
+    assert "W=5 L=1" in B.block_netlist("csa_tail", table)
+
+
+def test_changed_count_changes_the_drawn_fingers():
+    def fingers(cell):
+        return sum(1 for line in cell.spice.splitlines() if line.startswith(("XA", "XB")))
+
+    table = changed("MP6", "mult", 8)
+    with pytest.raises(RuleError, match="sizes must be equal"):
+        B.parts("csa_load", table)
+    table = copy.deepcopy(table)
+    for _, group in table:
+        for index, (kind, device, pins, sizes) in enumerate(group):
+            if device == "MP5":
+                group[index] = (kind, device, pins, {**sizes, "mult": 8})
+    assert fingers(B.parts("csa_load")["cascodes"]) == 8
+    assert fingers(B.parts("csa_load", table)["cascodes"]) == 16
+    assert "XMP5 OUT pcg pa VDDA sky130_fd_pr__pfet_01v8 W=8 L=1 m=8" in B.block_netlist("csa_load", table)
+
+
+def test_unequal_pair_fails():
+    with pytest.raises(RuleError, match="M1 and M2"):
+        B.parts("csa_input", changed("M2", "L", 0.3))
+
+
+def test_odd_pair_count_fails_naming_the_rows():
+    table = changed("M2", "mult", 27)
+    for _, group in table:
+        for index, (kind, device, pins, sizes) in enumerate(group):
+            if device == "M1":
+                group[index] = (kind, device, pins, {**sizes, "mult": 27})
+    with pytest.raises(RuleError, match="27 fingers cannot fill two common-centroid rows"):
+        B.parts("csa_input", table)
+
+
+def test_unknown_block_and_device_fail():
+    with pytest.raises(KeyError, match="unknown block"):
+        B.block_netlist("csa_nokit")
+    with pytest.raises(RuleError, match="does not hold"):
+        B.block_devices("csa_input", blocks={"csa_input": ("M1", "M99")})
+
+
+def test_signal_path_is_covered_once():
+    signal = [section for section in sections() if section[0] in SIGNAL_PATH]
+    B.check_coverage(sections=signal)
+
+
+def test_device_in_no_block_fails():
+    blocks = {name: tuple(d for d in devices if d != "MXP2") for name, devices in B.BLOCKS.items()}
+    signal = [section for section in sections() if section[0] in SIGNAL_PATH]
+    with pytest.raises(RuleError, match="no block: MXP2"):
+        B.check_coverage(blocks, signal)
+
+
+def test_device_in_two_blocks_fails():
+    blocks = dict(B.BLOCKS)
+    blocks["csa_tail"] = blocks["csa_tail"] + ("M1",)
+    signal = [section for section in sections() if section[0] in SIGNAL_PATH]
+    with pytest.raises(RuleError, match="M1 in csa_input, csa_tail"):
+        B.check_coverage(blocks, signal)
+
+
+def test_whole_table_misses_only_the_blocks_of_part_two():
+    missing, doubled = B.coverage()
+    rest = {name for title, group in sections() if title not in SIGNAL_PATH for _, name, _, _ in group}
+    assert not doubled
+    assert set(missing) == rest
+
+
+def test_ports_sit_on_the_block_edge(drawn):
+    for name, cell in drawn.items():
+        box = cell.bbox
+        for port in cell.ports:
+            rect = port.rect
+            on_edge = rect.y1 == box.y1 or rect.y0 == box.y0 or rect.x0 == box.x0 or rect.x1 == box.x1
+            assert on_edge, f"{name}: port {port.name} at {rect} is inside {box}"
+        assert [port.name for port in cell.ports] == B.block_ports(name)
+
+
+def test_metal4_only_on_mim_tops(drawn):
+    for name, cell in drawn.items():
+        assert not [rect for layer, rect in cell.layout.shapes if layer == "metal4"], name
+        for part in cell.subcells:
+            has_mim = any(layer == "mimcap" for layer, _ in part.layout.shapes)
+            has_m4 = any(layer == "metal4" for layer, _ in part.layout.shapes)
+            assert has_mim or not has_m4, f"{name}: {part.name} has metal 4 and no MiM"
+
+
+def test_no_mim_over_the_pair(drawn):
+    cell = drawn["csa_input"]
+    placed = {part.name: part for part in cell.subcells}
+    at = {name: (x, y) for name, x, y in cell.layout.instances}
+    pair = placed["csa_input_pair"].bbox.moved(*at["csa_input_pair"])
+    mims = [rect.moved(*at["csa_input_cf"]) for layer, rect in placed["csa_input_cf"].layout.shapes
+            if layer == "mimcap"]
+    assert mims
+    assert all(rect.x1 <= pair.x0 or rect.x0 >= pair.x1 or rect.y1 <= pair.y0 or rect.y0 >= pair.y1
+               for rect in mims)
+
+
+def test_in_has_no_vdda_follower_beside_it():
+    # Rebuild csa_input to reach its wiring, then look 2 um round IN on every metal
+    a = B.assembled("csa_input")
+    for layer in ("metal1", "metal2", "metal3"):
+        near = a.wiring.nets_near("IN", layer, 2000)
+        assert not near & B.FOLLOW_VDDA, f"{layer}: {sorted(near & B.FOLLOW_VDDA)} beside IN"
+
+
+def test_follower_beside_in_is_found():
+    a = B.assembled("csa_input")
+    bus = a.reach("pair", "IN")[0]
+    a.wiring.obstacles.append(("metal1", bus.moved(0, -540), "pbias"))
+    assert "pbias" in a.wiring.nets_near("IN", "metal1", 2000)
+
+
+def test_renamed_refuses_unknown_net():
+    cell = B.parts("csa_input")["pair"]
+    with pytest.raises(RuleError, match="no net nokit"):
+        B.renamed(cell, "copy", {"nokit": "IN"})

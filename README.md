@@ -7,7 +7,8 @@ is being proved on a charge-sensitive amplifier for a 2 pF CdZnTe or silicon pad
 detector and on a class-AB bus buffer.
 
 The user guide for the primitives is `doc/primitives.rst`. The CSA is described in
-`doc/csa.rst`, its testbenches in `doc/csa_benches.rst`, its Monte Carlo run in
+`doc/csa.rst`, its testbenches in `doc/csa_benches.rst`, its layout blocks in
+`doc/csa_layout.rst`, its Monte Carlo run in
 `doc/mc.rst`, its runs beyond the specification's nine points in
 `doc/crossings.rst`, and the time that sign-off takes in `doc/runtime.rst`.
 
@@ -21,8 +22,8 @@ make test
 ```
 
 `make` installs the Python packages that `pyproject.toml` names into `.venv`, builds
-every layout and netlist into `build/` and runs `signoff run` on `signoff/csa.toml`
-and `signoff/primitives.toml`. `make test` runs pytest.
+every layout and netlist into `build/` and runs `signoff run` on `signoff/csa.toml`,
+`signoff/csa_blocks.toml` and `signoff/primitives.toml`. `make test` runs pytest.
 
 Three more targets are not part of CI, because of their CPU time:
 
@@ -53,7 +54,7 @@ the table and run that command rather than editing the schematic.
 
 | Path | Contents |
 |---|---|
-| `vantil/` | Tcl writer (`magic.py`), rule table (`rules.py`), row generator (`devices.py`), primitives, cell list and build |
+| `vantil/` | Tcl writer (`magic.py`), rule table (`rules.py`), row generator (`devices.py`), primitives, cell list and build, block wiring (`wiring.py`) and the CSA's blocks (`blocks.py`) |
 | `xschem/` | the CSA's symbol and schematic, and the project's xschem rc |
 | `benches/` | ngspice testbenches and the CSA's xschem testbenches that `signoff` runs on the extracted netlists |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
