@@ -439,3 +439,49 @@ Timing CI on 2 cores (design review R17) before the layout gave these findings.
        MOS instances, and no bench had been timed on such a netlist.
      - ``tests/fingers.py`` and ``make forecast``.
      - The forecast table in ``doc/runtime.rst``.
+
+Layout of the signal path
+-------------------------
+
+Drawing the four blocks of the signal path (``doc/csa_layout.rst``) covered two
+findings of the review of the layout plan and gave three of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - R15: the generators' end dummies were missing from the device table, so a
+       block cut from it would fail LVS on every dummy that shares a diffusion with
+       a signal net.
+     - The signal path's dummies (MXP1 to MXL2, RX1) are devices of the table, tied
+       as the generators tie them, and the schematic carries them.
+     - LVS of ``csa_input``, ``csa_tail``, ``csa_fold`` and ``csa_load`` in
+       ``signoff run signoff/csa_blocks.toml``; every binding row of
+       ``signoff/csa.toml`` on the schematic with the dummies (run of 2026-12-23,
+       07:50 UTC). The blocks of part two still need their dummies.
+   * - R14 in the blocks: a row whose bus carries IN must keep the buses and straps
+       of nets that follow VDDA off IN's side.
+     - In ``csa_input`` IN's neighbours are ``tail``, ``vref_f``, ``fa``, ``fb``, OUT
+       through Cf and the VSSA ring; no other block carries IN.
+     - ``test_in_has_no_vdda_follower_beside_it`` and its failing counterpart
+       ``test_follower_beside_in_is_found``. The extracted, ripple-weighted test
+       needs the top cell (``vantil:test:in_vdda_cap``).
+   * - MN3 and MN4 of 14 fingers could not fill the sink pair's two
+       common-centroid rows, which need an even count per row.
+     - 16 fingers of 7/2 um, the same 112 um of width.
+     - The block's LVS; the CSA rows on the schematic (run of 2026-12-23, 07:50 UTC).
+   * - The extracted ``csa_input`` has 103.94 fF from IN to OUT against the MiM's
+       99.41 fF; at high R and C (118.38 fF) the gain would fall to about
+       8.30 mV/fC, under the gain row's 8.5.
+     - Not mended here: the top cell sizes Cf from its extraction, 2.3 to 5.7 %
+       below today's total.
+     - The ``cf`` bench's rows ``cf_gain_ff`` (met), ``cf_passives_ff`` and ``cf_ff``
+       (stretch, missed and listed in ``signoff/pending``).
+   * - The first DRC of ``csa_fold`` found a 50 nm metal 3 notch between two via
+       stacks of VSSA 540 nm apart, which the wiring module's spacing check, which
+       compares nets, did not see.
+     - A spine fills the gap between its own pads nearer than the spacing rule.
+     - DRC of the four blocks.
