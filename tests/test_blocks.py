@@ -1,10 +1,14 @@
 """CSA block cells drawn from the device table"""
 
 import copy
+import tomllib
+from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from vantil import blocks as B
+from vantil import build
 from vantil.rules import RuleError
 from vantil.schematic import sections
 
@@ -171,3 +175,23 @@ def test_renamed_refuses_unknown_net():
     cell = B.parts("csa_input")["pair"]
     with pytest.raises(RuleError, match="no net nokit"):
         B.renamed(cell, "copy", {"nokit": "IN"})
+
+
+def test_sign_off_lists_every_block():
+    config = tomllib.loads((Path(__file__).parent.parent / "signoff" / "csa_blocks.toml").read_text())
+    assert config["library"]["cells"] == list(B.DRAW)
+
+
+def test_magic_places_parts_at_their_origins(tmp_path):
+    # Build one block in Magic and read its GDS back with klayout.db
+    build.build(["csa_tail"], out=tmp_path, jobs=2)
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / "csa_tail.gds"))
+    top = layout.cell("csa_tail")
+    placed = {layout.cell(inst.cell_index).name: (round(inst.trans.disp.x * layout.dbu * 1000),
+                                                  round(inst.trans.disp.y * layout.dbu * 1000))
+              for inst in top.each_inst()}
+    expected = {name: (x, y) for name, x, y in B.build_block("csa_tail").layout.instances}
+    assert placed == expected
+    labels = [shape.text.string for shape in top.shapes(layout.find_layer(70, 5)).each() if shape.is_text()]
+    assert sorted(labels) == sorted(B.block_ports("csa_tail"))
