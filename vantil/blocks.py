@@ -430,16 +430,20 @@ def _mid(rect):
     return (rect.y0 + rect.y1) // 2 // R.GRID * R.GRID
 
 
+def _begin(block, sections):
+    """A block's parts, its devices by name, and its assembly."""
+    devices_by_name = {device.name: device for device in block_devices(block, sections)}
+    return parts(block, sections), devices_by_name, Assembly(block, sections)
+
+
 def draw_input(sections=None):
     """csa_input: the pair in a p-tap ring on VSSA, Cf beside it on the left."""
     block = "csa_input"
-    cells = parts(block, sections)
+    cells, t, a = _begin(block, sections)
     pair, cf = cells["pair"], cells["cf"]
-    t = {device.name: device for device in block_devices(block, sections)}
     m1, m2, top, bottom = t["M1"].pins, t["M2"].pins, t["CF"].pins["c0"], t["CF"].pins["c1"]
     if bottom != m1["G"]:
         raise RuleError(f"{block}: Cf's bottom plate is drawn on M1's gate, but the table puts it on {bottom}")
-    a = Assembly(block, sections)
     a.place("pair", pair, 0, 0)
 
     # Ring the pair with a p-tap on VSSA
@@ -483,12 +487,10 @@ def _jog(a, net, strap, y, x):
 def draw_tail(sections=None):
     """csa_tail: MT1's rows with MT2's rows above, joined on tm."""
     block = "csa_tail"
-    cells = parts(block, sections)
-    t = {device.name: device for device in block_devices(block, sections)}
+    cells, t, a = _begin(block, sections)
     mt1, mt2 = t["MT1"].pins, t["MT2"].pins
     if mt1["D"] != mt2["S"]:
         raise RuleError(f"{block}: MT2's source must be MT1's drain")
-    a = Assembly(block, sections)
     a.place("mt1", cells["mt1"], 0, 0)
     a.above("mt2", cells["mt2"], "mt1", WELL_GAP)
     x = SPINE_START
@@ -503,12 +505,10 @@ def draw_tail(sections=None):
 def draw_load(sections=None):
     """csa_load: the mirror MP3, MP4 with the cascodes MP5, MP6 above."""
     block = "csa_load"
-    cells = parts(block, sections)
-    t = {device.name: device for device in block_devices(block, sections)}
+    cells, t, a = _begin(block, sections)
     p3, p4, p5, p6 = (t[name].pins for name in ("MP3", "MP4", "MP5", "MP6"))
     if (p3["D"], p4["D"]) != (p5["S"], p6["S"]):
         raise RuleError(f"{block}: the cascodes' sources must be the mirror's drains")
-    a = Assembly(block, sections)
     a.place("mirror", cells["mirror"], 0, 0)
     a.above("cascodes", cells["cascodes"], "mirror", WELL_GAP)
     x = SPINE_START
@@ -526,13 +526,11 @@ def draw_load(sections=None):
 def draw_fold(sections=None):
     """csa_fold: R3 and R4 at the foot, the sinks above them, the cascodes on top."""
     block = "csa_fold"
-    cells = parts(block, sections)
-    t = {device.name: device for device in block_devices(block, sections)}
+    cells, t, a = _begin(block, sections)
     n3, n4, n5, n6 = (t[name].pins for name in ("MN3", "MN4", "MN5", "MN6"))
     r3, r4 = t["R3"].pins, t["R4"].pins
     if (n3["S"], n4["S"]) != (r3["P"], r4["P"]) or (n3["D"], n4["D"]) != (n5["S"], n6["S"]):
         raise RuleError(f"{block}: the sinks' sources must be R3 and R4, their drains the cascodes' sources")
-    a = Assembly(block, sections)
     a.place("res", cells["res"], 0, 0)
     a.above("sinks", cells["sinks"], "res", WELL_GAP)
     a.above("cascodes", cells["cascodes"], "sinks", DNW_GAP)
