@@ -30,7 +30,7 @@ BLOCKS = {
 # sit a PMOS source-gate voltage or a drain-source drop below it, read from
 # the table's circuit and not from a simulation
 FOLLOW_VDDA = frozenset({"VDDA", "pbias", "pcas", "pbr", "pbl", "pcr", "pcg", "pvr", "tm", "pa", "pb",
-                         "pg", "rp", "rpb", "rt", "vrefc", "ngc", "ncgc", "tmc", "nc", "ne"})
+                         "pg", "rp", "rpb", "vrefc", "ngc", "ncgc", "tmc", "nc", "ne"})
 
 # Supplies that a block's rings carry besides its devices' pins: the input
 # pair's p-tap ring, and the n-well rings over the fold's deep n-wells
