@@ -27,8 +27,9 @@ File                                Contents
 
 You can draw one block with ``python -m vantil build csa_input``. Then
 ``signoff run signoff/csa_blocks.toml`` runs DRC (the kit's KLayout deck and Magic's
-full rules), LVS with pins and sizes against the cut netlist, extraction, and the
-``cf`` bench on each block. CI runs it with the other configurations.
+full rules), LVS with pins and sizes against the cut netlist and extraction on each
+block, and the ``cf`` bench on ``csa_input`` (section `Feedback capacitance`_). CI
+runs it with the other configurations.
 
 One device table
 ----------------
