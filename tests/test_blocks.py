@@ -55,8 +55,10 @@ def test_changed_size_changes_netlist_and_drawn_device():
     assert "XMT1 tm pbias VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=1 m=55" in B.block_netlist("csa_tail", table)
     assert diffusion_heights(B.parts("csa_tail")["mt1"]) == {5000}
     assert 6000 in diffusion_heights(B.parts("csa_tail", table)["mt1"])
-    # The dummies keep the table's width, so the rows mix and LVS of the block would fail
-    assert "W=5 L=1" in B.block_netlist("csa_tail", table)
+    # This copy changes MT1 alone, so its dummies keep 5 um in the netlist while the
+    # generator draws them at 6 um, and LVS would refuse it; the table itself names
+    # the width once for both
+    assert "XMXT1 tm VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 W=5 L=1 m=1" in B.block_netlist("csa_tail", table)
 
 
 def test_changed_count_changes_the_drawn_fingers():

@@ -8,6 +8,7 @@ from .devices import BREAK, MODELS, row, rows, with_dummies
 from .magic import Cell, Layout, Rect
 from .primitives import current_mirror, diff_pair, dnw_enclosure, mim_array, resistor_array, sink_pair
 from .primitives.common import finish
+from .primitives.resistor import EXTRACTED_EXTRA
 from .primitives.rings import RING_WIDTH, tap_ring
 from .rules import RuleError
 from .schematic import table
@@ -223,7 +224,7 @@ def sinks(block, t):
     a, b = t["MN3"], t["MN4"]
     _same(a, b, "sink pair")
     w, l, count = _mos(a, "nfet")
-    _tie(b, G=a.pins["G"])
+    _tie(b, G=a.pins["G"], B=a.pins["B"])
     cell = sink_pair(f"{block}_sinks_x", fingers=_halves(count, a.name), w=w, l=l)
     return renamed(cell, f"{block}_sinks", {"DA": a.pins["D"], "DB": b.pins["D"], "G": a.pins["G"],
                                              "SA": a.pins["S"], "SB": b.pins["S"],
@@ -235,6 +236,7 @@ def cascodes(block, t):
     a, b = t["MN5"], t["MN6"]
     _same(a, b, "cascode pair")
     w, l, count = _mos(a, "nfet")
+    _tie(b, B=a.pins["B"])
     half = _halves(count, a.name)
     if half % 2:
         raise RuleError(f"{a.name}: {count} fingers cannot fill A | B B | A rows")
@@ -254,7 +256,8 @@ def degeneration(block, t):
     _same(a, b, "resistor array")
     if a.kind != "res":
         raise RuleError(f"{a.name} is no resistor")
-    w, l = a.nm("W"), a.nm("L") - 160
+    _tie(b, B=a.pins["B"])
+    w, l = a.nm("W"), a.nm("L") - EXTRACTED_EXTRA
     cell = resistor_array(f"{block}_res_x", w=w, l=l, groups={"A": a.count, "B": b.count}, series=False)
     return renamed(cell, f"{block}_res", {"A_P": a.pins["P"], "A_N": a.pins["M"], "B_P": b.pins["P"],
                                            "B_N": b.pins["M"], "VSS": a.pins["B"]})
