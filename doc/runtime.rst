@@ -25,6 +25,8 @@ after, 2026-12-23 04:35 UTC   328af10    all 8     10.6 min 58.0 min  480 s     
 after, 2026-12-23 04:48 UTC   51f8683    0 and 1   30.7 min 57.3 min  1459 s    287 s
 after, 2026-12-23 06:13 UTC   217d442    0 and 1   34.0 min 64.5 min  1633 s    299 s
 after, 2026-12-23 06:49 UTC   217d442    all 8     11.5 min 63.6 min  515 s     104 s
+blocks, 2026-12-23 08:04 UTC  5d358ff    0 and 1   32.0 min 60.3 min  1512 s    301 s
+blocks, 2026-12-23 08:42 UTC  be78c59    all 8     10.7 min 60.0 min  474 s     99 s
 ============================= ========== ========= ======== ========= ========= ===========
 
 Each run is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone, with
@@ -41,6 +43,16 @@ documents and the tools of this page, landed as commits 0a3fef5 to 217d442. The
 runs of 217d442 were made on a new machine of the same kind; their folder times
 add up to 4210 s against 4166 s for 51f8683, and the 2-core run took 3.3 minutes
 longer, within the budget. The machine is an 8-core AMD EPYC virtual machine.
+
+The runs marked blocks add the signal path's dummies to the CSA's schematic and
+``signoff run signoff/csa_blocks.toml``, which draws nothing itself but signs off
+the four block cells of ``doc/csa_layout.rst`` that ``make`` now builds: 5 s on 2
+cores for DRC, LVS, extraction and the ``cf`` bench, and about 1 s more for the
+build. The 2-core run of 5d358ff took 2 minutes less than that of 217d442 with 13
+more devices in every bench; the difference lies within the spread between runs
+of this page. The whole-machine run is of
+commit be78c59, which differs from 5d358ff in tests, documents, comments and the
+order of the drawing code, and draws the same blocks.
 
 Where the time goes
 -------------------
@@ -244,6 +256,11 @@ in parallel where the flow can.
 
 The split netlist also held every row at tt, 27 C, with the dummies in: gain
 9.92 mV/fC, ENC 139.7 e-, PSRR 56.5 dB, floor margin 90.4 mV.
+
+The forecast ran before the signal path's dummies entered the device table. Since
+then ``tests/fingers.py`` adds two dummies beside each of the table's own dummy
+devices as well, 26 more than the layout draws, so a new ``make forecast`` would
+overstate the split netlist slightly; the forecast above was not run again.
 
 Measuring it again
 ------------------
