@@ -5,6 +5,8 @@ from .magic import Cell, Rect
 from .primitives import (current_mirror, diff_pair, dnw_enclosure, mim_array, nwell_ring, ptap_ring,
                          resistor_array, sink_pair)
 from .primitives.common import finish
+from .rules import GRID
+from .wiring import METALS, Wiring
 
 
 def dnw_sinks(name, fingers, w, l):
@@ -52,14 +54,13 @@ def edge_wiring(name):
     3 um at the wide spacing, OUT on metal 2 beside a metal 2 wire of S at the
     least spacing.
     """
-    from .wiring import METALS, Wiring
     terminals = {"A": ("G", "S", "G"), "B": ("G2", "S", "OUT")}
     drawn = row(name, "nfet", "A B B A", terminals, 2000, 1000, body="S")
     layout = drawn.layout
     tagged = {(layer, rect): net for net, shapes in drawn.nets.items() for layer, rect in shapes}
     wiring = Wiring(layout, [(layer, rect, tagged.get((layer, rect)))
                              for layer, rect in list(layout.shapes) if layer in METALS])
-    bus = {net: (shapes[0][1].y0 + shapes[0][1].y1) // 2 // 5 * 5 for net, shapes in drawn.nets.items()}
+    bus = {net: (shapes[0][1].y0 + shapes[0][1].y1) // 2 // GRID * GRID for net, shapes in drawn.nets.items()}
     top = max(rect.y1 for _, rect in layout.shapes) + 3000
     ends = {}
 
