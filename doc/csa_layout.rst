@@ -224,6 +224,41 @@ below VDDA), not from a simulation. The other three blocks carry no IN. The test
 extracted capacitance weighted by each net's ripple in the psrr bench needs the top
 cell and stays listed as ``vantil:test:in_vdda_cap``.
 
+The extraction of ``csa_input`` (``signoff extract signoff/csa_blocks.toml
+csa_input``, 2026-12-23) gives the wiring capacitance from each input to the
+block's other nets. The two inputs see their own side's nets alike, as the
+common-centroid pair should:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - To
+     - From IN (fF)
+     - From ``vref_f`` (fF)
+   * - ``tail``
+     - 14.88
+     - 14.55
+   * - own drain (``fa`` for IN, ``fb`` for ``vref_f``)
+     - 7.01
+     - 7.04
+   * - the other input
+     - 6.92
+     - 6.92
+   * - OUT
+     - 4.53
+     - 0.03
+   * - VSSA
+     - 4.47
+     - 2.10
+   * - other drain
+     - 0.50
+     - 0.25
+
+About 38 fF of wiring on IN against the detector's 2 pF adds some 2 % to the
+capacitance that sets the series noise. IN's extra coupling to OUT and VSSA comes
+from Cf's bottom plate and its jog past the ring.
+
 Feedback capacitance
 --------------------
 
