@@ -81,7 +81,7 @@ that a device outside the block also uses, then VDDA and VSSA where the block's
 devices or rings use them. A supply that nothing in the block touches is not a port,
 because a pin with nothing on it would be an open pin in LVS: ``csa_input`` has no
 VDDA (its only supply is the p-tap ring on VSSA), and ``csa_tail`` and ``csa_load``
-have no VSSA (they hold PMOS only, in n-wells on VDDA or the tail). Each device
+have no VSSA (they hold PMOS only, in n-wells on VDDA). Each device
 appears in exactly one block: ``vantil.blocks.check_coverage`` refuses a device in
 no block or in two. Until the blocks of part two are drawn, the devices of the
 bias, VREF, reset, clamp and power-on sections are in no block, and the test
