@@ -27,6 +27,8 @@ after, 2026-12-23 06:13 UTC   217d442    0 and 1   34.0 min 64.5 min  1633 s    
 after, 2026-12-23 06:49 UTC   217d442    all 8     11.5 min 63.6 min  515 s     104 s
 blocks, 2026-12-23 08:04 UTC  5d358ff    0 and 1   32.0 min 60.3 min  1512 s    301 s
 blocks, 2026-12-23 08:42 UTC  be78c59    all 8     10.7 min 60.0 min  474 s     99 s
+blocks, 2026-12-23 08:54 UTC  2dcd0ea    all 8     10.7 min 59.9 min  478 s     98 s
+blocks, 2026-12-23 09:05 UTC  7e99964    0 and 1   31.7 min 59.9 min  1509 s    295 s
 ============================= ========== ========= ======== ========= ========= ===========
 
 Each run is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone, with
@@ -50,9 +52,9 @@ the four block cells of ``doc/csa_layout.rst`` that ``make`` now builds: 5 s on 
 cores for DRC, LVS, extraction and the ``cf`` bench, and about 1 s more for the
 build. The 2-core run of 5d358ff took 2 minutes less than that of 217d442 with 13
 more devices in every bench; the difference lies within the spread between runs
-of this page. The whole-machine run is of
-commit be78c59, which differs from 5d358ff in tests, documents, comments and the
-order of the drawing code, and draws the same blocks.
+of this page. The later runs are of commits
+that differ from 5d358ff in tests, documents, comments, an import and checks of
+the table in the drawing code, and draw the same blocks.
 
 Where the time goes
 -------------------
