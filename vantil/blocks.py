@@ -8,16 +8,16 @@ from .devices import BREAK, MODELS, row, rows, with_dummies
 from .magic import Cell, Layout, Rect
 from .primitives import current_mirror, diff_pair, dnw_enclosure, mim_array, resistor_array, sink_pair
 from .primitives.common import finish
-from .primitives.resistor import EXTRACTED_EXTRA
+from .primitives.mim import MODEL as MIM_MODEL
+from .primitives.resistor import EXTRACTED_EXTRA, MODEL as RES_MODEL
 from .primitives.rings import RING_WIDTH, tap_ring
 from .rules import RuleError
-from .schematic import table
+from .schematic import PINS as SCHEMATIC_PINS, table
 from .wiring import SPACE, Wiring
 
 SUPPLIES = ("VDDA", "VSSA")
-KIT = {"nfet": MODELS["nfet"], "pfet": MODELS["pfet"], "mim": "sky130_fd_pr__cap_mim_m3_1",
-       "res": "sky130_fd_pr__res_xhigh_po"}
-PINS = {"nfet": ("D", "G", "S", "B"), "pfet": ("D", "G", "S", "B"), "mim": ("c0", "c1"), "res": ("P", "M", "B")}
+KIT = {"nfet": MODELS["nfet"], "pfet": MODELS["pfet"], "mim": MIM_MODEL, "res": RES_MODEL}
+PINS = {kind: tuple(pins) for kind, pins in SCHEMATIC_PINS.items()}
 
 # Devices of each block, the generators' dummies with them
 BLOCKS = {
@@ -313,7 +313,6 @@ def parts(block, sections=None):
 
 # Assembly: parts placed as instances, wired on metal 3 spines
 
-WIRING_LAYERS = ("metal1", "metal2", "metal3", "metal4")
 EDGE_MARGIN = 2000     # from the parts to the block's edge, where the ports end
 SPINE_PITCH = 1000     # between neighbouring metal 3 spines
 SPINE_START = 1000     # first spine, from a part's origin
@@ -339,10 +338,7 @@ class Assembly:
         """Place a part with its origin at (x, y); its metal becomes the wiring's obstacles."""
         self.layout.instance(cell.name, x, y)
         self.placed[key] = (cell, x, y)
-        tagged = {(layer, rect): net for net, shapes in (cell.reach or {}).items() for layer, rect in shapes}
-        for layer, rect in cell.layout.shapes:
-            if layer in WIRING_LAYERS:
-                self.wiring.obstacles.append((layer, rect.moved(x, y), tagged.get((layer, rect))))
+        self.wiring.add_part(cell.layout.shapes, cell.reach, x, y)
 
     def reach(self, key, net, layer="metal1"):
         """The placed part's shapes of a net on a layer, bottom first."""
@@ -380,7 +376,8 @@ class Assembly:
                 pads.append(self.wiring.via(net, x, y, layer, "metal3"))
             ys.append(y)
 
-        # Fill the notch between pads too close for the spacing rule
+        # Fill the notch between pads too close for the spacing rule; the
+        # wiring's own check compares nets, not the pieces of one net
         for low, high in zip(pads, pads[1:]):
             for layer in set(low) & set(high):
                 if 0 < high[layer].y0 - low[layer].y1 < SPACE[layer].value:

@@ -6,7 +6,7 @@ from .primitives import (current_mirror, diff_pair, dnw_enclosure, mim_array, nw
                          resistor_array, sink_pair)
 from .primitives.common import finish
 from .rules import GRID
-from .wiring import METALS, Wiring
+from .wiring import Wiring
 
 
 def dnw_sinks(name, fingers, w, l):
@@ -57,9 +57,8 @@ def edge_wiring(name):
     terminals = {"A": ("G", "S", "G"), "B": ("G2", "S", "OUT")}
     drawn = row(name, "nfet", "A B B A", terminals, 2000, 1000, body="S")
     layout = drawn.layout
-    tagged = {(layer, rect): net for net, shapes in drawn.nets.items() for layer, rect in shapes}
-    wiring = Wiring(layout, [(layer, rect, tagged.get((layer, rect)))
-                             for layer, rect in list(layout.shapes) if layer in METALS])
+    wiring = Wiring(layout)
+    wiring.add_part(layout.shapes, drawn.nets)
     bus = {net: (shapes[0][1].y0 + shapes[0][1].y1) // 2 // GRID * GRID for net, shapes in drawn.nets.items()}
     top = max(rect.y1 for _, rect in layout.shapes) + 3000
     ends = {}

@@ -71,6 +71,13 @@ class Wiring:
     obstacles: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
 
+    def add_part(self, shapes, reach, dx=0, dy=0):
+        """Take a part's metal as obstacles, moved, each tagged with its net from the part's reach."""
+        tagged = {(layer, rect): net for net, found in (reach or {}).items() for layer, rect in found}
+        for layer, rect in list(shapes):
+            if layer in METALS:
+                self.obstacles.append((layer, rect.moved(dx, dy), tagged.get((layer, rect))))
+
     def path(self, net, layer, points, width=None):
         """Draw a Manhattan path through `points`, square-ended, `width` wide."""
         if layer not in WIDTH:
