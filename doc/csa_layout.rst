@@ -144,8 +144,9 @@ so that the top cell can run its straps there; the test
 Blocks of the signal path
 -------------------------
 
-Sizes are each block's bounding box, with its port wires. Areas are the
-``CELL.area_um2`` figures of the sign-off run named in `Sign-off runs`_.
+Sizes are each block's bounding box, with its port wires, as ``vantil.blocks``
+draws it at the commit of this page. Areas are the ``CELL.area_um2`` figures of the
+sign-off run named in `Sign-off runs`_.
 
 .. list-table::
    :header-rows: 1
@@ -266,8 +267,10 @@ The ``cf`` bench (``benches/csa_cf.sp``) drives IN of the extracted ``csa_input`
 with 1 V of AC at 100 kHz, holds every other port at a DC level near the operating
 point, and reads the capacitance from IN to OUT from the current into OUT's source:
 Cf's MiM with the block's own wiring between the two nets. The charge gain is about
-983.2 fF mV/fC over that capacitance (the schematic's 9.890 mV/fC with its MiM of
-99.41 fF at tt, 27 C), which gives three rows:
+983.2 fF mV/fC over that capacitance (the schematic's 9.890 mV/fC at tt, 27 C in
+``signoff run signoff/csa.toml`` of 2026-12-22, 16:21 UTC, with its MiM of 99.41 fF),
+which gives three rows. The figures are from ``signoff run
+signoff/csa_blocks.toml`` of 2026-12-23, 08:02 UTC:
 
 .. list-table::
    :header-rows: 1
@@ -291,11 +294,14 @@ Cf's MiM with the block's own wiring between the two nets. The charge gain is ab
      - 103.94: missed
 
 On the schematic the same bench gives 99.405 fF at tt (``signoff sim
-signoff/csa_blocks.toml cf --corner tt --samples 0 --schematic``), the MiM alone,
+signoff/csa_blocks.toml cf --corner tt --samples 0 --schematic`` of 2026-12-23), the
+MiM alone,
 which agrees with the CSA guide's one-point run of the MiM (99.41 fF). The extracted
 block adds 4.5 fF between IN and OUT (4.53 fF in the extracted netlist of
-``signoff extract signoff/csa_blocks.toml csa_input``), mostly at the edges of the
-MiM's plates, where the top plate meets the bottom plate's metal 3 margin. With that
+``signoff extract signoff/csa_blocks.toml csa_input`` of 2026-12-23). Its share of
+the MiM's plate edges, where the top plate meets the bottom plate's metal 3 margin,
+and of the straps and lines was not separated; by its size, about 0.16 fF per um of
+the plates' 27.6 um perimeter, the edges are the likely source. With that
 coupling the gain at high R and C would fall to about 8.30 mV/fC, below the gain
 row's 8.5; at typical passives it is about 9.46 mV/fC. The top cell's part sizes Cf
 from its extraction: a total capacitance 2.3 to 5.7 % below today's holds both ends

@@ -475,7 +475,8 @@ findings of the review of the layout plan and gave three of its own.
      - The block's LVS; the CSA rows on the schematic (run of 2026-12-23, 07:50 UTC).
    * - The extracted ``csa_input`` has 103.94 fF from IN to OUT against the MiM's
        99.41 fF; at high R and C (118.38 fF) the gain would fall to about
-       8.30 mV/fC, under the gain row's 8.5.
+       8.30 mV/fC, under the gain row's 8.5 (``signoff run
+       signoff/csa_blocks.toml`` of 2026-12-23, 08:02 UTC).
      - Not mended here: the top cell sizes Cf from its extraction, 2.3 to 5.7 %
        below today's total.
      - The ``cf`` bench's rows ``cf_gain_ff`` (met), ``cf_passives_ff`` and ``cf_ff``
