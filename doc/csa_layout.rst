@@ -360,8 +360,9 @@ The schematic with the dummies
 
 With the dummies in the table, ``signoff run signoff/csa.toml`` of 2026-12-23,
 07:50 UTC (10.2 min on 8 cores) met every binding row on the schematic at the nine
-points and kept the same open rows. At three of the points, against the CI run of
-commit 217d442 on the schematic without them (``doc/runtime.rst``):
+points and kept the same open rows. At three of the points, against the signoff run
+of 2026-12-23, 03:41 UTC with the same benches and without the dummies (the second
+figure of each pair in ``doc/runtime.rst``, section What was cut):
 
 .. list-table::
    :header-rows: 1
@@ -423,8 +424,8 @@ commit 217d442 on the schematic without them (``doc/runtime.rst``):
 The dummies' junctions on ``fa``, ``fb``, ``pa``, ``pg``, ``tm`` and ``tail`` take
 about half a degree of phase margin (66.9 to 69.0 degrees at the nine points). The
 release figure moved most, as ``doc/runtime.rst`` says it can, because it rests on
-the step at the release. Over the 30 samples the least floor margin rose from 33.4
-to 39.8 mV (sample 21, the one sample under 50 mV) and the least output margin
+the step at the release. Over the 30 samples, against the same run, the least floor
+margin rose from 33.4 to 39.8 mV (sample 21, the one sample under 50 mV) and the least output margin
 fell from 334.1 to 311.5 mV; the baseline's sigma is 33.9 mV against 32.7.
 
 Blocks still missing
