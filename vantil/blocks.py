@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 
 from . import rules as R
-from .devices import BREAK, MODELS, row, rows, with_dummies
+from .devices import BREAK, MODELS, ShortError, orient, row, rows, with_dummies
 from .magic import Cell, Layout, Rect
 from .primitives import current_mirror, diff_pair, dnw_enclosure, mim_array, resistor_array, sink_pair
 from .primitives.common import finish
@@ -23,8 +23,16 @@ PINS = {kind: tuple(pins) for kind, pins in SCHEMATIC_PINS.items()}
 BLOCKS = {
     "csa_input": ("M1", "M2", "MXP1", "MXP2", "CF"),
     "csa_tail": ("MT1", "MT2", "MXT1", "MXT2", "MXT3", "MXT4"),
-    "csa_fold": ("MN3", "MN4", "MXS1", "MXS2", "R3", "R4", "RX1", "MN5", "MN6", "MXC1", "MXC2"),
+    "csa_fold": ("MN3", "MN4", "MXS1", "MXS2", "R3", "R4", "RX1", "MN5", "MN6", "MXC1", "MXC2", "MK4", "MK5"),
     "csa_load": ("MP3", "MP4", "MXL1", "MP5", "MP6", "MXL2"),
+    "csa_bias": ("MB1", "MD1", "MD2", "MD3", "MD4", "MDV", "MB2", "MB6", "MS2", "MS1", "RB", "MK1", "MK2",
+                 "MK3", "MB3", "MB4", "MB8", "MS3", "MQBI", "MQCI", "MPD", "MF", "MPL", "MPC", "MPG",
+                 "MQBR", "MQCR", "MQB", "MQC", "MFC", "MGC", "MNR", "RR", "MNC", "RC", "MPV", "MV", "MG",
+                 "CNB", "CPB", "CPC", "CPG", "CNC", "MW3", "MW4"),
+    "csa_vref": ("CV", "MPR1", "MPR2", "CNR", "MPRR", "MPI", "RV", "MVC"),
+    "csa_reset": ("MROA1", "MROA2", "MRPB1", "MRPB2", "MRA", "MRB", "MRT", "MRNA", "MRNB", "MROB", "MRPA",
+                  "MNS", "RS", "MK6"),
+    "csa_power_on": ("MW1", "MW2", "MIN", "MIP", "MPT1", "MPT2", "CT"),
 }
 
 # Nets that follow VDDA: the supply, the PMOS gate lines and the nodes that
@@ -296,12 +304,193 @@ def load_cascodes(block, t):
     return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)
 
 
+def interleave(counts):
+    """Spread the fingers of devices over one row, in pairs where a count is even.
+
+    Two devices of one even count take A B B A order; otherwise each
+    device's units are placed at even steps along the row.
+    """
+    names = list(counts)
+    if len(names) == 2 and len(set(counts.values())) == 1 and counts[names[0]] % 2 == 0:
+        a, b = names
+        return [a, b, b, a] * (counts[a] // 2)
+    units = []
+    for k, name in enumerate(names):
+        size = 2 if counts[name] % 2 == 0 else 1
+        steps = counts[name] // size
+        units += [((i + 0.5) / steps, k, [name] * size) for i in range(steps)]
+    return [finger for _, _, unit in sorted(units) for finger in unit]
+
+
+def with_breaks(fingers, terminals):
+    """Put a diffusion break before each finger that cannot share diffusion with the one before."""
+    pattern, segment = [], []
+    for finger in fingers:
+        trial = segment + [finger]
+        try:
+            orient(trial, {name: terminals[name] for name in trial})
+        except ShortError:
+            pattern.append(BREAK)
+            trial = [finger]
+        segment = trial
+        pattern.append(finger)
+    return pattern
+
+
+def device_rows(name, group, per_row=None):
+    """MOS devices of one kind, size and body in rows, their fingers interleaved."""
+    first = group[0]
+    for device in group[1:]:
+        if (device.kind, device.sizes["W"], device.sizes["L"], device.pins["B"]) != (
+                first.kind, first.sizes["W"], first.sizes["L"], first.pins["B"]):
+            raise RuleError(f"{name}: {device.name} differs from {first.name} in kind, size or body, "
+                            "so it cannot share its rows")
+    w, l, _ = _mos(first, first.kind)
+    body = first.pins["B"]
+    terminals = {d.name: (d.pins["G"], d.pins["S"], d.pins["D"]) for d in group}
+    total = sum(d.count for d in group)
+    count = 1 if per_row is None else -(-total // per_row)
+
+    # Share each device's fingers out over the rows, pairs kept whole
+    patterns = []
+    for k in range(count):
+        share = {}
+        for d in group:
+            size = 2 if d.count % 2 == 0 and d.count >= 2 * count else 1
+            units = d.count // size
+            mine = units // count + (1 if k < units % count else 0)
+            if mine:
+                share[d.name] = mine * size
+        patterns.append(with_breaks(interleave(share), terminals))
+    drawn = rows(name, first.kind, patterns, terminals, w, l, body=body)
+    ports = list(dict.fromkeys(d.pins[pin] for d in group for pin in ("D", "G", "S", "B")))
+    return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)
+
+
+def lone_resistor(name, device):
+    """A resistor as parallel strips without dummies."""
+    if device.kind != "res":
+        raise RuleError(f"{device.name} is no resistor")
+    cell = resistor_array(f"{name}_x", w=device.nm("W"), l=device.nm("L") - EXTRACTED_EXTRA,
+                          groups={"R": device.count}, series=False, dummies=False)
+
+    # Take the ring's other sides as VSS too, so that wires may land anywhere on it
+    tagged = {rect for shapes in cell.reach.values() for _, rect in shapes}
+    ring = [rect for layer, rect in cell.layout.shapes if layer == "metal1" and rect not in tagged]
+    cell.reach["VSS"] = cell.reach["VSS"] + [("metal1", rect) for rect in ring]
+
+    # Tie a terminal on the body to the ring's right side
+    right = max(ring, key=lambda rect: rect.x1)
+    for terminal, pin in (("R_P", "P"), ("R_N", "M")):
+        if device.pins[pin] == device.pins["B"]:
+            for _, bar in list(cell.reach[terminal]):
+                tie = cell.layout.paint("metal1", Rect(bar.x0, bar.y0, right.x1, bar.y1))
+                cell.reach[terminal].append(("metal1", tie))
+    return renamed(cell, name, {"R_P": device.pins["P"], "R_N": device.pins["M"], "VSS": device.pins["B"]})
+
+
+def lone_mim(name, device):
+    """A MiM as an array of square units without dummies."""
+    if device.kind != "mim" or device.nm("W") != device.nm("L"):
+        raise RuleError(f"{device.name}: a MiM unit is square, got {device.sizes}")
+    cell = mim_array(f"{name}_x", unit=device.nm("W"), groups={"C": device.count}, dummies=False)
+    return renamed(cell, name, {"C_TOP": device.pins["c0"], "C_BOT": device.pins["c1"]})
+
+
+def stacked_part(block, key, names, t, per_row=None):
+    """One part of a stacked block: a MOS group in rows, a resistor or a MiM."""
+    group = [t[name] for name in names]
+    name = f"{block}_{key}"
+    if group[0].kind == "res" and len(group) == 1:
+        return lone_resistor(name, group[0])
+    if group[0].kind == "mim" and len(group) == 1:
+        return lone_mim(name, group[0])
+    return device_rows(name, group, per_row)
+
+
+# Parts of the stacked blocks, bottom first: key, devices, fingers per row.
+# The sensitive parts come first, nearest the ports that leave at the bottom
+STACKS = {
+    "csa_bias": [
+        ("nb", ("MB1", "MD1", "MD2", "MD3", "MD4", "MDV"), 8),
+        ("mb2", ("MB2",), 8),
+        ("n41", ("MB6", "MS2"), None),
+        ("ms1", ("MS1",), None),
+        ("rb", ("RB",), None),
+        ("clamps", ("MK1", "MK2", "MK3"), None),
+        ("mb34", ("MB3", "MB4"), None),
+        ("mb8", ("MB8",), None),
+        ("long", ("MS3", "MQBI", "MQCI"), None),
+        ("p51", ("MPD", "MF"), None),
+        ("mpl", ("MPL",), None),
+        ("mpc", ("MPC",), None),
+        ("mpg", ("MPG",), None),
+        ("mqr", ("MQBR", "MQCR"), None),
+        ("mq", ("MQB", "MQC"), None),
+        ("casc", ("MFC", "MGC"), None),
+        ("mnr", ("MNR",), None),
+        ("rr", ("RR",), None),
+        ("mnc", ("MNC",), None),
+        ("rc", ("RC",), None),
+        ("pvr", ("MPV", "MV", "MG"), 6),
+        ("cnb", ("CNB",), None),
+        ("cpb", ("CPB",), None),
+        ("cpc", ("CPC",), None),
+        ("cpg", ("CPG",), None),
+        ("cnc", ("CNC",), None),
+        ("mw", ("MW3", "MW4"), None),
+    ],
+    "csa_vref": [
+        ("cv", ("CV",), None),
+        ("mpr", ("MPR1", "MPR2"), None),
+        ("cnr", ("CNR",), None),
+        ("mprr", ("MPRR",), None),
+        ("mpi", ("MPI",), None),
+        ("rv", ("RV",), None),
+        ("mvc", ("MVC",), None),
+    ],
+    "csa_reset": [
+        ("mroa", ("MROA1", "MROA2"), None),
+        ("mrpb", ("MRPB1", "MRPB2"), None),
+        ("mrab", ("MRA", "MRB"), None),
+        ("mrt", ("MRT",), None),
+        ("mrn", ("MRNA", "MRNB", "MROB"), None),
+        ("mrpa", ("MRPA",), None),
+        ("mns", ("MNS",), None),
+        ("rs", ("RS",), None),
+        ("clamp", ("MK6",), None),
+    ],
+    "csa_power_on": [
+        ("mw", ("MW1", "MW2"), None),
+        ("min", ("MIN",), None),
+        ("mip", ("MIP",), None),
+        ("mpt", ("MPT1", "MPT2"), None),
+        ("ct", ("CT",), None),
+    ],
+}
+
+# Parts that hold IN or the filtered VREF, and the nets whose ports leave at
+# the bottom edge beside them
+SENSITIVE = {
+    "csa_vref": (("cv", "mpr"), ("vref_f",)),
+    "csa_reset": (("mroa", "mrpb", "mrab"), ("IN",)),
+    "csa_power_on": (("mw",), ("IN", "vref_f")),
+}
+
+
+def _stack_maker(key, names, per_row):
+    return lambda block, t: stacked_part(block, key, names, t, per_row)
+
+
 PARTS = {
     "csa_input": {"pair": input_pair, "cf": feedback_cap},
     "csa_tail": {"mt1": lambda block, t: lone_rows(f"{block}_mt1", t["MT1"], 19),
                  "mt2": lambda block, t: lone_rows(f"{block}_mt2", t["MT2"], 28)},
-    "csa_fold": {"sinks": sinks, "res": degeneration, "cascodes": cascodes},
+    "csa_fold": {"sinks": sinks, "res": degeneration, "cascodes": cascodes,
+                 "clamps": lambda block, t: device_rows(f"{block}_clamps", [t["MK4"], t["MK5"]])},
     "csa_load": {"mirror": load_mirror, "cascodes": load_cascodes},
+    **{block: {key: _stack_maker(key, names, per_row) for key, names, per_row in stack}
+       for block, stack in STACKS.items()},
 }
 
 
@@ -333,6 +522,7 @@ class Assembly:
         self.placed = {}
         self.ports = []
         self.edge = None
+        self.sensitive = ()
 
     def place(self, key, cell, x, y):
         """Place a part with its origin at (x, y); its metal becomes the wiring's obstacles."""
@@ -535,11 +725,16 @@ def draw_fold(sections=None):
     a.above("sinks", cells["sinks"], "res", WELL_GAP)
     a.above("cascodes", cells["cascodes"], "sinks", DNW_GAP)
 
+    # Hang the clamps on sa and sb below the degeneration
+    clamps = cells["clamps"]
+    a.place("clamps", clamps, 0, cells["res"].bbox.y0 - WELL_GAP - clamps.bbox.y1)
+
     # Tie the n-well rings over both deep n-wells to VDDA, then join the
     # sinks to the cascodes and the degeneration to the sinks' sources, where
     # the resistors' tracks reach
     x = SPINE_START
-    a.spine("VDDA", x, [a.bus("sinks", "VDDA"), a.bus("cascodes", "VDDA")], port="top")
+    a.spine("VDDA", x, [_reach_out(a, "clamps", "VDDA", x), a.bus("sinks", "VDDA"),
+                        a.bus("cascodes", "VDDA")], port="top")
     for net in (n3["D"], n4["D"]):
         x += SPINE_PITCH
         a.spine(net, x, [a.bus("sinks", net), a.bus("cascodes", net)], port="top")
@@ -547,7 +742,8 @@ def draw_fold(sections=None):
     a.spine(n3["G"], x, [a.bus("sinks", n3["G"])], port="top")
     for net in (r3["P"], r4["P"]):
         x += SPINE_PITCH
-        a.spine(net, x, [a.bus("res", net), a.bus("sinks", net)], port="top")
+        a.spine(net, x, [_reach_out(a, "clamps", net, x), a.bus("res", net), a.bus("sinks", net)],
+                port="top" if net in block_ports(block, sections) else None)
     x += SPINE_PITCH
     ties = [(_mid(rect), "metal1") for rect in a.reach("res", "VSSA")]
     a.spine("VSSA", x, ties + [a.bus("sinks", "VSSA"), a.bus("cascodes", "VSSA")], port="top")
@@ -557,7 +753,88 @@ def draw_fold(sections=None):
     return a
 
 
-DRAW = {"csa_input": draw_input, "csa_tail": draw_tail, "csa_fold": draw_fold, "csa_load": draw_load}
+def _reach_out(a, key, net, x):
+    """Run a part's lowest metal 1 bus of a net on to a spine at x; return the via point."""
+    bus = a.reach(key, net)[0]
+    y = _mid(bus)
+    end = x + R.VIA1_BOX.value
+    if bus.x1 < end:
+        a.wiring.path(net, "metal1", [(bus.x1 - bus.height // 2 // R.GRID * R.GRID, y), (end, y)],
+                      width=bus.height)
+    return (y, "metal1")
+
+
+# Stacked blocks: parts in one column, each net on a metal 3 spine in a
+# channel left of them, reached by a metal 2 run from the part
+
+STACK_GAP = 2000       # between parts, past nwell.2a and the MiM's spacing
+CHANNEL_GAP = 3000     # from the parts' left edge to the nearest spine
+RUN = 200              # metal 2 width of a run to a spine
+LINE_RUN = 700         # how far a MiM's top-plate line runs left of its array, so that
+                       # its via stack stands clear of capm.11
+
+
+def _exit(a, key, net):
+    """The part's lowest metal of a net to leave from: metal 1, else a MiM's plate line."""
+    cell, x, y = a.placed[key]
+    found = [(layer, rect.moved(x, y)) for layer, rect in cell.reach[net]]
+    for layer in ("metal1", "metal2", "metal4"):
+        rects = sorted((rect for lay, rect in found if lay == layer), key=lambda rect: (rect.y0, rect.x0))
+        if rects:
+            return layer, rects[0]
+    raise RuleError(f"{a.name}: part {key} has no metal 1, 2 or 4 of net {net} to leave from")
+
+
+def draw_stack(block, sections=None):
+    """A block of stacked parts, its nets on spines in a channel on the left."""
+    cells, t, a = _begin(block, sections)
+    sensitive, bottom = SENSITIVE.get(block, ((), ()))
+    order = [key for key, _, _ in STACKS[block]]
+
+    # Stack the parts upwards, left edges aligned
+    y = 0
+    for key in order:
+        cell = cells[key]
+        if a.placed:
+            y += STACK_GAP
+        a.place(key, cell, -cell.bbox.x0, y - cell.bbox.y0)
+        y += cell.bbox.height
+
+    # Give a spine to every port and every net of more than one part, the
+    # bottom ports nearest the parts
+    ports = block_ports(block, sections)
+    users = {}
+    for key in order:
+        for port in cells[key].ports:
+            users.setdefault(port.name, []).append(key)
+    wired = [net for net in users if net in ports or len(users[net]) > 1]
+    wired = [net for net in wired if net in bottom] + [net for net in wired if net not in bottom]
+    spine_x = {net: -CHANNEL_GAP - k * SPINE_PITCH for k, net in enumerate(wired)}
+
+    # Run each part's net left to its spine on metal 2
+    taps = {net: [] for net in wired}
+    for key in order:
+        for net in (port.name for port in cells[key].ports if port.name in spine_x):
+            layer, rect = _exit(a, key, net)
+            y = _mid(rect)
+            start = rect.x0 + R.VIA1_BOX.value
+            if layer == "metal4":
+                start = rect.x0 - LINE_RUN
+                a.wiring.path(net, "metal4", [(rect.x0 + rect.height, y), (start, y)], width=rect.height)
+                a.wiring.via(net, start, y, "metal2", "metal4")
+            elif layer == "metal1":
+                a.wiring.via(net, start, y, "metal1", "metal2")
+            a.wiring.path(net, "metal2", [(start, y), (spine_x[net], y)], width=RUN)
+            taps[net].append((y, "metal2"))
+    for net in wired:
+        port = ("bottom" if net in bottom else "top") if net in ports else None
+        a.spine(net, spine_x[net], taps[net], port=port)
+    a.sensitive = tuple(sensitive)
+    return a
+
+
+DRAW = {"csa_input": draw_input, "csa_tail": draw_tail, "csa_fold": draw_fold, "csa_load": draw_load,
+        **{block: (lambda sections=None, block=block: draw_stack(block, sections)) for block in STACKS}}
 
 
 def assembled(name, sections=None):

@@ -140,6 +140,7 @@ def mim_array(name, unit=5000, groups=None, grid=None, dummies=True):
     # Run every line to the last strap, so that no group's lines are longer
     right = len(full[0]) * pitch_x + GAP
     straps = {}
+    drawn = {}
     order = [f"{g}_{end}" for end in ("TOP", "BOT") for g in names]
     end = right + (len(order) - 1) * STRAP_PITCH + STRAP
     for k, net in enumerate(order):
@@ -153,14 +154,16 @@ def mim_array(name, unit=5000, groups=None, grid=None, dummies=True):
         layout.paint("metal3", strap)
         straps[net] = strap
         for y0, y1, layer in sorted(lines[net]):
-            layout.paint(layer, Rect(-GAP, y0, end, y1))
+            line = layout.paint(layer, Rect(-GAP, y0, end, y1))
+            drawn.setdefault(net, []).append((layer, line))
             cut = VIA3 if layer == "metal4" else VIA2
             mid = (y0 + y1) // 2 // R.GRID * R.GRID
             via = "via3" if layer == "metal4" else "via2"
             layout.paint(via, Rect(x + (STRAP - cut) // 2, mid - cut // 2,
                                    x + (STRAP + cut) // 2, mid - cut // 2 + cut))
 
-    reach = {net: [("metal3", rect)] for net, rect in straps.items()}
+    # Offer the plate lines after the straps, bottom first
+    reach = {net: [("metal3", rect), *drawn[net]] for net, rect in straps.items()}
     ports = [f"{g}_{end}" for g in names for end in ("TOP", "BOT")]
     if dummies:
         corner = Rect(0, 0, unit, unit).grown(CAPM_M3)
