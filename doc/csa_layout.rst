@@ -3,10 +3,10 @@ CSA layout
 
 The CSA's layout is a two-level hierarchy: block cells that place generated cells
 and wire them, under a top cell that places the blocks. It is built in three parts,
-each signed off as it lands. This page covers the first part: the wiring module, the
-one device table that both the schematic and the layout read, and the four blocks
-of the signal path. The bias, VREF, reset and power-on blocks and the top cell are
-not drawn yet (see `Blocks still missing`_).
+each signed off as it lands. This page covers the first two: the wiring module, the
+one device table that both the schematic and the layout read, the four blocks of the
+signal path, and the bias, VREF, reset and power-on blocks that draw the rest of the
+table. The top cell is not drawn yet (see `What is not drawn yet`_).
 
 Building and signing off the blocks
 -----------------------------------
@@ -83,9 +83,8 @@ because a pin with nothing on it would be an open pin in LVS: ``csa_input`` has 
 VDDA (its only supply is the p-tap ring on VSSA), and ``csa_tail`` and ``csa_load``
 have no VSSA (they hold PMOS only, in n-wells on VDDA). Each device
 appears in exactly one block: ``vantil.blocks.check_coverage`` refuses a device in
-no block or in two. Until the blocks of part two are drawn, the devices of the
-bias, VREF, reset, clamp and power-on sections are in no block, and the test
-``test_whole_table_misses_only_the_blocks_of_part_two`` holds that list.
+no block or in two, and the test ``test_whole_table_is_drawn_exactly_once`` runs it
+over the whole table.
 
 Wiring module
 -------------
@@ -168,10 +167,10 @@ sign-off run named in `Sign-off runs`_.
      - 1388.6
      - pbias, tail, pcas, VDDA
    * - ``csa_fold``
-     - MN3 to MN6, R3, R4, MXS1, MXS2, RX1, MXC1, MXC2
-     - 50.17 x 89.64
-     - 4503.5
-     - fa, ng, sa, fb, sb, OUT, ncg, pg, VDDA, VSSA
+     - MN3 to MN6, R3, R4, MXS1, MXS2, RX1, MXC1, MXC2, MK4, MK5
+     - 50.17 x 95.92
+     - 4812.1
+     - fa, ng, fb, OUT, ncg, pg, VDDA, VSSA
    * - ``csa_load``
      - MP3 to MP6, MXL1, MXL2
      - 60.61 x 29.84
@@ -201,13 +200,112 @@ sign-off run named in `Sign-off runs`_.
    separate sources) in deep n-well, and on top MN5 and MN6 in a second deep n-well
    in the same order, both with their p-well taps on VSSA and their n-well rings on
    VDDA. The two deep n-wells are 6 um apart in their bounding boxes, which keeps the
-   wells 6.8 um apart (dnwell.3, 6.3 um). Every port ends at the top edge.
+   wells 6.8 um apart (dnwell.3, 6.3 um). The clamps MK4 and MK5 on ``sa`` and
+   ``sb`` share one row below the resistors, their buses run on to the spines of
+   ``sa``, ``sb`` and VDDA, so ``sa`` and ``sb`` are no longer ports. Every port ends
+   at the top edge.
 
 ``csa_load``
    MP3 and MP4 as the library's mirror without a diode (12 fingers each, ABBA, end
    dummies), and MP5 and MP6 above them in one row, A | B B | A A | B B | A with
    diffusion breaks, because each cascode has its own source and drain. Spines join
    ``pa`` and ``pb``; ``pg``, OUT, ``pcg`` and VDDA end at the top edge.
+
+Bias, reference, reset and power-on blocks
+------------------------------------------
+
+These four blocks hold 74 of the table's devices, and ``csa_fold`` now holds the
+clamps MK4 and MK5 as well. Most of them are single devices of their own size, so
+the blocks are drawn as stacks rather than placed by hand.
+``vantil.blocks.STACKS`` lists each block's parts from the foot up, and
+``draw_stack`` places them:
+
+- A part is one of three kinds. MOS devices of one kind, W, L and body share the rows
+  of one ``rows`` cell: ``interleave`` spreads their fingers (A B B A for two devices
+  of one even count, otherwise in pairs at even steps), and ``with_breaks`` puts a
+  diffusion break wherever two neighbours share no net. A resistor is a
+  ``resistor_array`` of its strips, with its ring tied to a terminal on VSSA. A MiM
+  is a ``mim_array`` of its units. None of these parts carries dummies, because the
+  schematic holds none for these devices.
+- The parts of a column sit 2 um apart with their left edges aligned. Each net of a
+  column that is a port, or that another part uses, gets a metal 3 spine in a
+  channel left of the column, 3 um from the parts and 1 um from the next spine. Each
+  part reaches the spine on a metal 2 run from its lowest metal 1 bus of the net, a
+  MiM from its bottom-plate line or, for the top plate, from its metal 3 strap level
+  with its lowest top-plate line, so that no metal 4 leaves the MiM.
+- ``csa_bias`` would stand 364 um tall in one column, so ``COLUMNS`` splits it into
+  three of about equal height. A net used in more than one column meets on its own
+  metal 2 track 2 um above the columns, 1 um from the next track, and its port runs
+  up from the spine of the first column that holds it.
+- The parts that hold IN or ``vref_f`` come first, at the foot, and those nets'
+  ports leave at the bottom edge on the spines nearest the parts, so that their
+  wiring stays in the lowest rows, which the top cell can ring
+  (``vantil.blocks.SENSITIVE``). Every other port ends at the top edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 14 10 22
+
+   * - Block
+     - Parts, from the foot (devices)
+     - Size (um)
+     - Area (um2)
+     - Ports
+   * - ``csa_bias``
+     - column 1: MB1, MD1 to MD4, MDV (two rows on ``nb``); MB2 (two rows); MB6 and
+       MS2; MS1; RB; MK1 to MK3; MB3 and MB4 (A B B A); MB8; MS3, MQBI, MQCI.
+       Column 2: MPD and MF; MPL; MPC; MPG; MQBR and MQCR; MQB and MQC; MFC and MGC;
+       MNR; RR; MNC. Column 3: RC; MPV, MV and MG (two rows on ``pvr``); CNB, CPB,
+       CPC, CPG and CNC; MW3 and MW4
+     - 137.85 x 141.60
+     - 19527.2
+     - nb, pbl, pcg, ng, vtp, pcas, pbias, ncg, vrefc, hold, VDDA, VSSA
+   * - ``csa_vref``
+     - CV (11 units in one row); MPR1 and MPR2; CNR (2 x 2); MPRR; MPI; RV; MVC
+     - 142.65 x 96.19
+     - 13721.0
+     - vref_f, vref, pbl, vtp, pcas, vrefc, VDDA, VSSA
+   * - ``csa_reset``
+     - MROA1 and MROA2; MRPB1 and MRPB2; MRA and MRB (in their n-well on ``rt``);
+       MRT; MRNA, MRNB and MROB; MRPA; MNS; RS; MK6
+     - 55.13 x 112.83
+     - 6220.6
+     - IN, pbl, nb, OUT, VDDA, VSSA
+   * - ``csa_power_on``
+     - MW1 and MW2; MIN; MIP; MPT1 and MPT2; CT (4 x 4)
+     - 61.15 x 74.79
+     - 4573.0
+     - IN, hold, vref_f, vref, pbl, VDDA, VSSA
+
+The sensitive parts are CV with MPR1 and MPR2 in ``csa_vref`` (the lowest 17.7 um of
+the parts), the stacks MROA1, MROA2, MRPB1, MRPB2 and the pair MRA, MRB in
+``csa_reset`` (23.8 um), and MW1 with MW2 in ``csa_power_on`` (4.0 um).
+``test_sensitive_nets_stay_in_the_parts_at_the_foot`` holds every shape of IN and
+``vref_f`` below the top of those parts and their ports on the bottom edge.
+
+**Grouping.** The blocks follow the table's sections, with these changes:
+
+- MV is drawn in ``csa_bias``, in one interdigitated row with MPV (its mirror's
+  diode) and MG, because VREF's mismatch comes mostly from that mirror (the
+  baseline's sigma in ``signoff/pending``). ``vrefc`` then crosses to ``csa_vref``,
+  where MVC sits.
+- MDV shares the row of MD1 to MD4 and MB1 on ``nb``, since all six mirror the bias
+  current from ``nb``.
+- The switches MW3 and MW4 that bypass the ``pbias`` and ``pcas`` filters are drawn in
+  ``csa_bias`` beside those filters, so only ``hold`` crosses from ``csa_power_on``
+  and the filter nodes stay inside the bias block.
+- The clamps go to the block that holds their resistor node: MK1 to MK3 (``rb``,
+  ``rr``, ``vtp``) to ``csa_bias``, MK4 and MK5 (``sa``, ``sb``) to ``csa_fold``,
+  and MK6 (``osh``) to ``csa_reset``.
+
+**Known limits.** CV's 11 units form one row, because the MiM generator fills a
+full grid and 11 is prime; that row sets the width of ``csa_vref``. The matched rows
+of these blocks (the ``nb`` mirror, MB3 with MB4, MPV with MV and MG, MRNB with MROB)
+have no end dummies, so their outer fingers see a row end that the inner ones do
+not. In ``csa_reset`` the row generator puts IN's bus of MRPB1 beside ``rpb`` and
+the VDDA tap strap (design review R25); the neighbour test of that block is kept as
+a listed miss (``test_reset_in_has_no_vdda_follower_beside_it``, marked xfail)
+until the rows on IN are redrawn.
 
 IN's neighbours
 ---------------
@@ -221,9 +319,12 @@ are ``tail`` (the dummies' gate bus and the n-well's tap strap), ``vref_f``, ``f
 ``test_in_has_no_vdda_follower_beside_it`` looks 2 um round IN's metal on metal 1 to
 3 for the nets of ``vantil.blocks.FOLLOW_VDDA``; that list is read from the circuit
 (the PMOS gate lines and the nodes a PMOS gate-source voltage or drain-source drop
-below VDDA), not from a simulation. The other three blocks carry no IN. The test of
-extracted capacitance weighted by each net's ripple in the psrr bench needs the top
-cell and stays listed as ``vantil:test:in_vdda_cap``.
+below VDDA), not from a simulation. The same test runs on IN and ``vref_f`` in
+``csa_vref`` and ``csa_power_on`` (``test_sensitive_net_has_no_vdda_follower_beside_it``)
+and finds none; in ``csa_reset`` it finds ``rpb`` and VDDA beside IN (section
+`Bias, reference, reset and power-on blocks`_). The test of extracted capacitance
+weighted by each net's ripple in the psrr bench stays listed as
+``vantil:test:in_vdda_cap``.
 
 The extraction of ``csa_input`` (``signoff extract signoff/csa_blocks.toml
 csa_input``, 2026-12-23) gives the wiring capacitance from each input to the
@@ -310,8 +411,8 @@ of the passives crossing. Both stretch rows are listed in ``signoff/pending``.
 Sign-off runs
 -------------
 
-``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 08:02 UTC, on the blocks as
-committed with this page, ended ``SIGNOFF PASS`` in 4 s:
+``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 15:25 UTC, on the eight
+blocks as committed with this page, ended ``SIGNOFF PASS`` in 7.5 s on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -338,14 +439,38 @@ committed with this page, ended ``SIGNOFF PASS`` in 4 s:
    * - ``csa_fold``
      - clean
      - match
-     - 4503.5
-     - 732.1
+     - 4812.1
+     - 732.0
      - none
    * - ``csa_load``
      - clean
      - match
      - 1808.6
      - 229.7
+     - none
+   * - ``csa_bias``
+     - clean
+     - match
+     - 19527.2
+     - 1040.2
+     - none
+   * - ``csa_vref``
+     - clean
+     - match
+     - 13721.0
+     - 262.5
+     - none
+   * - ``csa_reset``
+     - clean
+     - match
+     - 6220.6
+     - 208.2
+     - none
+   * - ``csa_power_on``
+     - clean
+     - match
+     - 4573.0
+     - 237.0
      - none
 
 DRC is clean in both the kit's KLayout deck and Magic's full rules; LVS matches
@@ -354,6 +479,9 @@ dummies dropped. Wiring is the ``CELL.wiring_fF`` figure of the extraction. The
 first run of the blocks found one Magic and KLayout m3.2 error in ``csa_fold``: the
 metal 3 pads of two via stacks of VSSA 540 nm apart left a 50 nm notch. A spine now
 fills the gap between pads nearer than the spacing rule.
+The first run of the four blocks of part two was clean in DRC, but LVS found the
+VSSA terminals of RB, RR and RC open inside their rings; a resistor part now ties a
+terminal on its body net to the ring's side.
 
 The schematic with the dummies
 ------------------------------
@@ -428,24 +556,10 @@ the step at the release. Over the 30 samples, against the same run, the least fl
 margin rose from 33.4 to 39.8 mV (sample 21, the one sample under 50 mV) and the least output margin
 fell from 334.1 to 311.5 mV; the baseline's sigma is 33.9 mV against 32.7.
 
-Blocks still missing
---------------------
+What is not drawn yet
+---------------------
 
-Each has its own row in ``signoff/pending`` until it is drawn and signed off:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 35 65
-
-   * - Row
-     - Block
-   * - ``vantil:layout:csa_bias``
-     - the beta multiplier, start-up and gate-line generators with their decoupling MiMs
-   * - ``vantil:layout:csa_vref``
-     - VREF, its replica and its filter with CV
-   * - ``vantil:layout:csa_reset``
-     - the level shift and the reset transconductor
-   * - ``vantil:layout:csa_power_on``
-     - the power-on timer, its inverter and switches
-   * - ``vantil:layout:csa``
-     - the top cell: blocks, guard rings, region markers and supply straps
+Every device of the table is now drawn in a block. The top cell, with the blocks,
+the guard rings and region markers of the sensitive region, the supply straps and
+the rows on its extracted netlist, stays listed as ``vantil:layout:csa`` in
+``signoff/pending``.

@@ -40,8 +40,9 @@ def test_block_ports_are_the_nets_shared_with_the_rest():
     assert B.block_ports("csa_input") == ["fa", "IN", "tail", "fb", "vref_f", "OUT", "VSSA"]
     assert B.block_ports("csa_tail") == ["pbias", "tail", "pcas", "VDDA"]
     assert B.block_ports("csa_load") == ["pg", "OUT", "pcg", "VDDA"]
-    assert set(B.block_ports("csa_fold")) == {"fa", "fb", "ng", "sa", "sb", "OUT", "ncg", "pg",
-                                                "VDDA", "VSSA"}
+    assert set(B.block_ports("csa_fold")) == {"fa", "fb", "ng", "OUT", "ncg", "pg", "VDDA", "VSSA"}
+    assert B.block_ports("csa_reset") == ["IN", "pbl", "nb", "OUT", "VDDA", "VSSA"]
+    assert B.block_ports("csa_power_on") == ["IN", "hold", "vref_f", "vref", "pbl", "VDDA", "VSSA"]
 
 
 def test_block_netlist_counts_fingers_with_m():
@@ -120,11 +121,121 @@ def test_device_in_two_blocks_fails():
         B.check_coverage(blocks, signal)
 
 
-def test_whole_table_misses_only_the_blocks_of_part_two():
+def test_whole_table_is_drawn_exactly_once():
     missing, doubled = B.coverage()
-    rest = {name for title, group in sections() if title not in SIGNAL_PATH for _, name, _, _ in group}
-    assert not doubled
-    assert set(missing) == rest
+    assert missing == [] and doubled == {}
+    B.check_coverage()
+
+
+def test_interleave_takes_abba_for_a_matched_pair():
+    assert B.interleave({"A": 2, "B": 2}) == ["A", "B", "B", "A"]
+    assert B.interleave({"A": 4, "B": 4}) == ["A", "B", "B", "A"] * 2
+
+
+def test_interleave_spreads_unequal_counts_in_pairs():
+    fingers = B.interleave({"A": 4, "B": 2, "C": 1})
+    assert sorted(fingers) == ["A"] * 4 + ["B"] * 2 + ["C"]
+    assert fingers[:2] == ["A", "A"]
+    assert fingers.index("B") < len(fingers) - 2
+    assert B.interleave({"B": 2, "A": 4}).count("A") == 4
+
+
+def test_with_breaks_parts_devices_that_share_no_net():
+    terminals = {"A": ("g", "VSSA", "x"), "B": ("g", "VSSA", "y"), "C": ("h", "p", "q")}
+    assert B.with_breaks(["A", "A", "B", "B"], terminals) == ["A", "A", "B", "B"]
+    assert B.with_breaks(["A", "C"], terminals) == ["A", "|", "C"]
+    assert B.with_breaks(["C", "A"], terminals) == ["C", "|", "A"]
+
+
+def test_device_rows_refuse_mixed_sizes():
+    t = B.devices()
+    with pytest.raises(RuleError, match="MB6 differs from MB2"):
+        B.device_rows("mixed", [t["MB2"], t["MB6"]])
+
+
+def test_device_rows_split_fingers_over_rows():
+    cell = B.device_rows("mb2", [B.devices()["MB2"]], per_row=8)
+    lines = [line for line in cell.spice.splitlines() if line.startswith("XMB2")]
+    assert len(lines) == 16
+    rows = {rect.y0 for layer, rect in cell.layout.shapes if layer == "ndiffusion"}
+    assert len(rows) == 2
+
+
+def test_resistor_on_the_body_is_tied_to_its_ring():
+    cell = B.lone_resistor("rb", B.devices()["RB"])
+    vssa = [rect for layer, rect in cell.reach["VSSA"] if layer == "metal1"]
+    rb = [rect for layer, rect in cell.reach["rb"] if layer == "metal1"]
+    right = max(vssa, key=lambda rect: (rect.x1, rect.height))
+    assert any(rect.x1 >= right.x0 and rect.height < right.height for rect in vssa)
+    assert all(rect.x1 < right.x0 for rect in rb)
+
+
+def test_stacked_parts_sit_in_columns():
+    for block in B.STACKS:
+        a = B.assembled(block)
+        assert [key for key in a.placed] == [key for key, _, _ in B.STACKS[block]]
+        columns = B._columns(block, {key: cell for key, (cell, _, _) in a.placed.items()}, list(a.placed))
+        assert len(columns) == B.COLUMNS.get(block, 1)
+        right = None
+        for column in columns:
+            boxes = [cell.bbox.moved(x, y) for cell, x, y in (a.placed[key] for key in column)]
+            assert len({box.x0 for box in boxes}) == 1, block
+            assert right is None or boxes[0].x0 > right
+            right = max(box.x1 for box in boxes)
+            for low, high in zip(boxes, boxes[1:]):
+                assert high.y0 - low.y1 == B.STACK_GAP, block
+
+
+def test_columns_split_at_about_equal_heights():
+    a = B.assembled("csa_bias")
+    cells = {key: cell for key, (cell, _, _) in a.placed.items()}
+    heights = [sum(cells[key].bbox.height for key in column) for column in B._columns("csa_bias", cells, list(cells))]
+    assert max(heights) < 0.5 * sum(heights)
+
+
+@pytest.mark.parametrize("block", sorted(B.SENSITIVE))
+def test_sensitive_nets_stay_in_the_parts_at_the_foot(block):
+    a = B.assembled(block)
+    keys, nets = B.SENSITIVE[block]
+    top = max(cell.bbox.moved(x, y).y1 for key, (cell, x, y) in a.placed.items() if key in keys)
+    for key, (cell, _, _) in a.placed.items():
+        if key not in keys:
+            assert not set(nets) & {port.name for port in cell.ports}, f"{block}: {key} holds {nets}"
+    for layer, rect, net in a.wiring.shapes:
+        if net in nets:
+            assert rect.y1 <= top, f"{block}: {net} on {layer} reaches {rect.y1} above {top}"
+    cell = a.cell()
+    for port in cell.ports:
+        if port.name in nets:
+            assert port.rect.y0 == cell.bbox.y0, f"{block}: port {port.name} is not at the foot"
+
+
+@pytest.mark.parametrize("block, net", [("csa_vref", "vref_f"), ("csa_power_on", "vref_f"),
+                                        ("csa_power_on", "IN")])
+def test_sensitive_net_has_no_vdda_follower_beside_it(block, net):
+    a = B.assembled(block)
+    for layer in ("metal1", "metal2", "metal3"):
+        near = a.wiring.nets_near(net, layer, 2000)
+        assert not near & B.FOLLOW_VDDA, f"{block}, {layer}: {sorted(near & B.FOLLOW_VDDA)} beside {net}"
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the row generator puts IN's bus of MRPB1 beside "
+                                       "rpb and the VDDA tap strap (design review R25)")
+def test_reset_in_has_no_vdda_follower_beside_it():
+    a = B.assembled("csa_reset")
+    for layer in ("metal1", "metal2", "metal3"):
+        near = a.wiring.nets_near("IN", layer, 2000)
+        assert not near & B.FOLLOW_VDDA, f"{layer}: {sorted(near & B.FOLLOW_VDDA)} beside IN"
+
+
+def test_part_without_metal_to_leave_from_fails():
+    a = B.Assembly("csa_vref")
+    cell = B.parts("csa_vref")["cv"]
+    bare = B.Cell(name="bare", tcl="", spice="", ports=[], bbox=cell.bbox, layout=cell.layout,
+                  reach={"vref_f": [layer_rect for layer_rect in cell.reach["vref_f"] if layer_rect[0] == "metal3"]})
+    a.placed["cv"] = (bare, 0, 0)
+    with pytest.raises(RuleError, match="no metal 1, metal 2 or MiM strap of net vref_f"):
+        B._exit(a, "cv", "vref_f")
 
 
 def test_ports_sit_on_the_block_edge(drawn):

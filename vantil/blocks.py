@@ -469,6 +469,9 @@ STACKS = {
     ],
 }
 
+# Columns of a stack where one would stand too tall
+COLUMNS = {"csa_bias": 3}
+
 # Parts that hold IN or the filtered VREF, and the nets whose ports leave at
 # the bottom edge beside them
 SENSITIVE = {
@@ -770,65 +773,111 @@ def _reach_out(a, key, net, x):
 STACK_GAP = 2000       # between parts, past nwell.2a and the MiM's spacing
 CHANNEL_GAP = 3000     # from the parts' left edge to the nearest spine
 RUN = 200              # metal 2 width of a run to a spine
-LINE_RUN = 700         # how far a MiM's top-plate line runs left of its array, so that
-                       # its via stack stands clear of capm.11
+TRACK_PITCH = 1000     # between the metal 2 tracks that join a net's columns
 
 
 def _exit(a, key, net):
-    """The part's lowest metal of a net to leave from: metal 1, else a MiM's plate line."""
+    """Where a part's net leaves for its spine: (layer, x, y) on its lowest metal 1, else on a MiM's plates.
+
+    A MiM's top plate leaves from its metal 3 strap, level with its lowest
+    metal 4 line, so that no metal 4 lies outside the MiM part.
+    """
     cell, x, y = a.placed[key]
-    found = [(layer, rect.moved(x, y)) for layer, rect in cell.reach[net]]
-    for layer in ("metal1", "metal2", "metal4"):
-        rects = sorted((rect for lay, rect in found if lay == layer), key=lambda rect: (rect.y0, rect.x0))
-        if rects:
-            return layer, rects[0]
-    raise RuleError(f"{a.name}: part {key} has no metal 1, 2 or 4 of net {net} to leave from")
+    found = {}
+    for layer, rect in cell.reach[net]:
+        found.setdefault(layer, []).append(rect.moved(x, y))
+    low = {layer: min(rects, key=lambda rect: (rect.y0, rect.x0)) for layer, rects in found.items()}
+    for layer in ("metal1", "metal2"):
+        if layer in low:
+            return layer, low[layer].x0 + R.VIA1_BOX.value, _mid(low[layer])
+    if "metal4" in low and "metal3" in found:
+        return "metal3", _centre(found["metal3"][0]), _mid(low["metal4"])
+    raise RuleError(f"{a.name}: part {key} has no metal 1, metal 2 or MiM strap of net {net} to leave from")
+
+
+def _columns(block, cells, order):
+    """Split the stack into columns of about equal height, in order."""
+    count = COLUMNS.get(block, 1)
+    heights = [cells[key].bbox.height + STACK_GAP for key in order]
+    total = sum(heights)
+    columns, run = [[]], 0
+    for key, height in zip(order, heights):
+        if columns[-1] and len(columns) < count and run + height / 2 > total * len(columns) / count:
+            columns.append([])
+        columns[-1].append(key)
+        run += height
+    return columns
 
 
 def draw_stack(block, sections=None):
-    """A block of stacked parts, its nets on spines in a channel on the left."""
+    """A block of stacked parts, each column's nets on spines in a channel on its left.
+
+    Nets that more than one column uses meet on metal 2 tracks above the
+    columns; a port runs up from its first column's spine.
+    """
     cells, t, a = _begin(block, sections)
     sensitive, bottom = SENSITIVE.get(block, ((), ()))
     order = [key for key, _, _ in STACKS[block]]
-
-    # Stack the parts upwards, left edges aligned
-    y = 0
-    for key in order:
-        cell = cells[key]
-        if a.placed:
-            y += STACK_GAP
-        a.place(key, cell, -cell.bbox.x0, y - cell.bbox.y0)
-        y += cell.bbox.height
-
-    # Give a spine to every port and every net of more than one part, the
-    # bottom ports nearest the parts
+    columns = _columns(block, cells, order)
     ports = block_ports(block, sections)
     users = {}
     for key in order:
         for port in cells[key].ports:
             users.setdefault(port.name, []).append(key)
-    wired = [net for net in users if net in ports or len(users[net]) > 1]
-    wired = [net for net in wired if net in bottom] + [net for net in wired if net not in bottom]
-    spine_x = {net: -CHANNEL_GAP - k * SPINE_PITCH for k, net in enumerate(wired)}
 
-    # Run each part's net left to its spine on metal 2
-    taps = {net: [] for net in wired}
-    for key in order:
-        for net in (port.name for port in cells[key].ports if port.name in spine_x):
-            layer, rect = _exit(a, key, net)
-            y = _mid(rect)
-            start = rect.x0 + R.VIA1_BOX.value
-            if layer == "metal4":
-                start = rect.x0 - LINE_RUN
-                a.wiring.path(net, "metal4", [(rect.x0 + rect.height, y), (start, y)], width=rect.height)
-                a.wiring.via(net, start, y, "metal2", "metal4")
-            elif layer == "metal1":
-                a.wiring.via(net, start, y, "metal1", "metal2")
-            a.wiring.path(net, "metal2", [(start, y), (spine_x[net], y)], width=RUN)
-            taps[net].append((y, "metal2"))
-    for net in wired:
-        port = ("bottom" if net in bottom else "top") if net in ports else None
-        a.spine(net, spine_x[net], taps[net], port=port)
+    # Give a spine in a column's channel to every net of the column that is a
+    # port or that another part uses, the bottom ports nearest the parts
+    spines = []
+    left = 0
+    for column in columns:
+        nets = list(dict.fromkeys(port.name for key in column for port in cells[key].ports))
+        wired = [net for net in nets if net in ports or len(users[net]) > 1]
+        wired = [net for net in wired if net in bottom] + [net for net in wired if net not in bottom]
+        if spines:
+            left += CHANNEL_GAP + (len(wired) - 1) * SPINE_PITCH + STACK_GAP
+        spines.append({net: left - CHANNEL_GAP - k * SPINE_PITCH for k, net in enumerate(wired)})
+
+        # Stack the column's parts upwards, left edges aligned
+        y = 0
+        for key in column:
+            cell = cells[key]
+            if y:
+                y += STACK_GAP
+            a.place(key, cell, left - cell.bbox.x0, y - cell.bbox.y0)
+            y += cell.bbox.height
+        left = max(cells[key].bbox.moved(*a.placed[key][1:]).x1 for key in column)
+
+    # Run each part's net left to its column's spine on metal 2
+    taps = {}
+    for column, spine_x in zip(columns, spines):
+        for key in column:
+            for net in (port.name for port in cells[key].ports if port.name in spine_x):
+                layer, start, y = _exit(a, key, net)
+                if layer == "metal1":
+                    a.wiring.via(net, start, y, "metal1", "metal2")
+                elif layer == "metal3":
+                    a.wiring.via(net, start, y, "metal2", "metal3")
+                a.wiring.path(net, "metal2", [(start, y), (spine_x[net], y)], width=RUN)
+                taps.setdefault((net, spine_x[net]), []).append((y, "metal2"))
+
+    # Join a net's spines in several columns on its own track above them
+    top = max(cell.bbox.moved(x, y).y1 for cell, x, y in a.placed.values())
+    shared = [net for net in users if sum(net in spine_x for spine_x in spines) > 1]
+    for k, net in enumerate(shared):
+        y = top + STACK_GAP + k * TRACK_PITCH
+        xs = [spine_x[net] for spine_x in spines if net in spine_x]
+        a.wiring.path(net, "metal2", [(min(xs), y), (max(xs), y)], width=RUN)
+        for x in xs:
+            taps[(net, x)].append((y, "metal2"))
+
+    # Draw the spines, each port on its first column's spine
+    for spine_x in spines:
+        for net, x in spine_x.items():
+            first = next(index for index, other in enumerate(spines) if net in other)
+            port = None
+            if net in ports and spine_x is spines[first]:
+                port = "bottom" if net in bottom else "top"
+            a.spine(net, x, taps[(net, x)], port=port)
     a.sensitive = tuple(sensitive)
     return a
 
