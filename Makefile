@@ -8,10 +8,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 # The Monte Carlo and crossing configurations run only with make mc and make crossings
 CONFIGS := $(filter-out %.limits.toml signoff/csa_mc.toml signoff/csa_crossings.toml,$(CONFIGS))
 
-.PHONY: all build netlists signoff test tables size mc crossings forecast clean
+.PHONY: all build netlists signoff leakage test tables size mc crossings forecast clean
 .DELETE_ON_ERROR:
 
-all: signoff
+all: signoff leakage
 
 # Install the packages that pyproject.toml names; the library runs from this folder
 $(VENV)/installed: pyproject.toml
@@ -58,6 +58,15 @@ signoff: build
 	  tail -n 1 build/$$(basename $$config .toml).signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	exit $$status
+
+# Sum the junction leakage on the high-impedance nodes of the VREF, reset and
+# power-on blocks at 85 C and hold it against the floor margin and the ENC budget
+leakage: signoff
+	signoff extract signoff/csa_blocks.toml csa_vref
+	signoff extract signoff/csa_blocks.toml csa_reset
+	signoff extract signoff/csa_blocks.toml csa_power_on
+	set -o pipefail; $(PY) -m vantil leakage build/extracted/csa_vref.spice build/extracted/csa_reset.spice \
+	  build/extracted/csa_power_on.spice --margins build/signoff/csa/spec/values.csv | tee build/leakage.txt
 
 # Run 200 mismatch samples of the CSA at tt, 27 C, run each figure's worst sample
 # again alone from its seed, and write doc/mc.rst (not in CI)

@@ -4,7 +4,7 @@ import sys
 
 
 def main():
-    commands = ("build", "tables", "size", "schematic", "mc", "mc_alone", "noise_bench", "runtime")
+    commands = ("build", "tables", "size", "schematic", "mc", "mc_alone", "noise_bench", "runtime", "leakage")
     if len(sys.argv) < 2 or sys.argv[1] not in commands:
         print(f"usage: python -m vantil {{{'|'.join(commands)}}} [CELL ...]", file=sys.stderr)
         return 2
@@ -32,6 +32,9 @@ def main():
     if sys.argv[1] == "runtime":
         from .runtime import main as runtime_main
         return runtime_main(sys.argv[2:])
+    if sys.argv[1] == "leakage":
+        from .leakage import main as leakage_main
+        return leakage_main(sys.argv[2:])
     return 2
 
 

@@ -2,6 +2,8 @@
 
 import argparse
 import ast
+import csv
+import io
 import math
 import os
 import re
@@ -9,6 +11,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
@@ -28,16 +31,27 @@ CHARGE = 1.602176634e-19
 TAU_S = 1e-6
 ENC_BUDGET_E = 34.0
 
-# By hand, the series devices MPR1 and MPR2 hold the filtered VREF with about
-# 6 Gohm (Charge-sensitive amplifier, Design, VREF paragraph)
+# Series resistance of the VREF filter, about 6 Gohm by hand in the VREF paragraph
+# of the Design section of the guide "Charge-sensitive amplifier"
 VREF_FILTER_OHM = 6e9
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Floor margin rows of the CSA's specification
+SPEC_CONFIG = ROOT / "signoff" / "csa.toml"
+MARGIN_COLUMNS = ("row", "where", "value", "unit", "netlist")
+FLOOR_ROW = "floor_margin_mv"
+
+# Read the schematic's rows only. signoff run writes no others for csa.toml, and
+# a figure of another netlist would need its own limit.
+FLOOR_NETLIST = "schematic"
 
 # Constants as ngspice's BSIM4 takes them, so that the hand figure repeats its own
 KBOQ = 8.617087e-5
 CELSIUS_TO_KELVIN = 273.15
 NOMINAL_C = 27.0
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "junction_leak.sp"
+DECK = ROOT / "benches" / "junction_leak.sp"
 NGSPICE_TIMEOUT = 120
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
@@ -60,6 +74,10 @@ class LeakageError(ValueError):
     """A netlist, kit model or ngspice run that the leakage figures cannot use."""
 
 
+class Miss(LeakageError):
+    """A figure outside its limit."""
+
+
 @dataclass(frozen=True)
 class Junction:
     device: str
@@ -74,6 +92,7 @@ class Junction:
     fingers: float = 1.0
     count: float = 1.0
     line: int = 0
+    cell: str = ""
 
 
 @dataclass(frozen=True)
@@ -164,8 +183,8 @@ def netlist_scale(lines):
     return scale
 
 
-def junctions(text, nets):
-    """Every MOS drain and source of the netlist that lies on one of nets."""
+def read_netlist(text, nets, cell=""):
+    """The junctions on nets, every net named on a line, and the subckt ports."""
     wanted = {net.lower() for net in nets}
     if not wanted:
         raise LeakageError("no nets were asked for")
@@ -177,7 +196,7 @@ def junctions(text, nets):
     subckts = {line.split()[1].lower() for _, line in lines
                if line.split()[0].lower() == ".subckt" and len(line.split()) > 1}
 
-    found, seen, elements = [], set(), 0
+    found, seen, ports, elements = [], set(), set(), 0
     for number, line in lines:
         words = line.split()
         head = words[0].lower()
@@ -187,7 +206,9 @@ def junctions(text, nets):
             if head == ".subckt":
                 if len(words) < 2:
                     raise LeakageError(f"line {number}: .subckt without a name: {line!r}")
-                seen.update(word.lower() for word in words[2:] if "=" not in word)
+                names = [word.lower() for word in words[2:] if "=" not in word]
+                seen.update(names)
+                ports.update(names)
             elif head not in (".ends", ".end", ".option", ".options"):
                 raise LeakageError(f"line {number}: cannot read directive {words[0]}: {line!r}")
             continue
@@ -231,7 +252,8 @@ def junctions(text, nets):
             raise LeakageError(f"line {number}: {positional[0]} has a count that is not above zero")
         count = counts.get("m", 1.0)
 
-        # The kit's subckt passes mult to its mismatch term only, so it must agree with m
+        # Refuse a mult that differs from m. The kit's subckt passes mult to its
+        # mismatch term only, so the current would follow m alone.
         if "mult" in counts and counts["mult"] != count:
             raise LeakageError(f"line {number}: {positional[0]} has mult={counts['mult']:g} but m={count:g}")
 
@@ -241,13 +263,58 @@ def junctions(text, nets):
                 found.append(Junction(positional[0], pin, net, model, body,
                                       values[area_key] * area, values[perimeter_key] * length,
                                       values["w"] * length, values["l"] * length,
-                                      counts.get("nf", 1.0), count, number))
+                                      counts.get("nf", 1.0), count, number, cell))
 
     if not elements:
         raise LeakageError("the netlist holds no devices")
+    return found, seen, ports
+
+
+def refuse_absent(nets, seen, where="the netlist"):
     absent = [net for net in nets if net.lower() not in seen]
     if absent:
-        raise LeakageError(f"net {', '.join(absent)} is on no line of the netlist")
+        raise LeakageError(f"{'net' if len(absent) == 1 else 'nets'} {', '.join(absent)} "
+                           f"{'is' if len(absent) == 1 else 'are'} on no line of {where}")
+
+
+def junctions(text, nets):
+    """Every MOS drain and source of the netlist that lies on one of nets."""
+    found, seen, _ = read_netlist(text, nets)
+    refuse_absent(nets, seen)
+    return found
+
+
+def block_junctions(netlists, nets):
+    """The junctions on nets over several block netlists, given as (cell, text) pairs.
+
+    A net is summed by name over the blocks, so a net that lies in more than one
+    of them must be a port of each. An internal net of the same name would be
+    another node.
+    """
+    if not netlists:
+        raise LeakageError("no netlist was given")
+    cells = [cell for cell, _ in netlists]
+    if len(set(cells)) != len(cells):
+        raise LeakageError(f"a netlist is given twice among {', '.join(cells)}")
+    found, seen, holders = [], set(), {}
+    for cell, text in netlists:
+        try:
+            more, named, ports = read_netlist(text, nets, cell)
+        except LeakageError as error:
+            raise LeakageError(f"{cell}: {error}") from None
+        found += more
+        seen |= named
+        for net in nets:
+            if net.lower() in named:
+                holders.setdefault(net, []).append((cell, net.lower() in ports))
+    refuse_absent(nets, seen, "any netlist")
+
+    # Refuse a net that is internal to one of the blocks that share it
+    for net, cells_of_net in holders.items():
+        internal = [cell for cell, is_port in cells_of_net if not is_port]
+        if len(cells_of_net) > 1 and internal:
+            raise LeakageError(f"net {net} lies in {', '.join(cell for cell, _ in cells_of_net)} "
+                               f"but is no port of {', '.join(internal)}, so it cannot be summed")
     return found
 
 
@@ -440,7 +507,7 @@ def diode(model, w_um, l_um, fingers=1.0, pin="D", corner=CORNER):
     dwc = get("dwc", wint)
     dwj = get("dwj", dwc)
 
-    # Width of the gate edge along the junction, weffCJ
+    # Find the width of the gate edge, BSIM4's weffCJ
     new_l = length + get("xl", 0.0)
     new_w = width + get("xw", 0.0)
     along_l, along_w = new_l ** get("wln", 1.0), new_w ** get("wwn", 1.0)
@@ -511,6 +578,13 @@ def node_totals(leaks):
     return totals
 
 
+def largest_leak(leaks):
+    """The junction with the largest current, the first in the netlist on a tie."""
+    if not leaks:
+        raise LeakageError("there is no junction to choose from")
+    return max(leaks, key=lambda item: (abs(item.into_node_a), -item.junction.line))
+
+
 # Figures for the CSA
 
 def parallel_enc_e(current_a, tau_s=TAU_S):
@@ -527,7 +601,7 @@ def check_enc_budget(enc_e, budget_e=ENC_BUDGET_E):
     if not (isinstance(enc_e, (int, float)) and math.isfinite(enc_e)) or enc_e < 0:
         raise LeakageError(f"ENC must be a number of electrons, not {enc_e!r}")
     if enc_e > budget_e:
-        raise LeakageError(f"parallel ENC {enc_e:.2f} e- is above the budget of {budget_e:g} e-")
+        raise Miss(f"parallel ENC {enc_e:.2f} e- is above the budget of {budget_e:g} e-")
     return budget_e - enc_e
 
 
@@ -538,6 +612,106 @@ def vref_shift_v(current_into_a, resistance_ohm=VREF_FILTER_OHM):
     if not (isinstance(current_into_a, (int, float)) and math.isfinite(current_into_a)):
         raise LeakageError(f"current into vref_f is not a number: {current_into_a!r}")
     return current_into_a * resistance_ohm
+
+
+def check_vref_shift(shift_v, margin_mv):
+    """Refuse a VREF shift whose magnitude is not below the margin; return what is left in mV."""
+    if not (isinstance(shift_v, (int, float)) and math.isfinite(shift_v)):
+        raise LeakageError(f"VREF shift is not a number: {shift_v!r}")
+    if not (isinstance(margin_mv, (int, float)) and math.isfinite(margin_mv)):
+        raise LeakageError(f"floor margin is not a number: {margin_mv!r}")
+    shift_mv = abs(shift_v) * 1e3
+    if not shift_mv < margin_mv:
+        raise Miss(f"VREF shift {shift_mv:.4f} mV is not below the {margin_mv:.4f} mV "
+                   "that the floor margin leaves")
+    return margin_mv - shift_mv
+
+
+# Floor margin
+
+def where_temperature(where):
+    """The temperature in C of a where field such as "ss temp=85"."""
+    words = where.split()
+    if not words or "=" in words[0]:
+        raise LeakageError(f"where {where!r} does not begin with a corner")
+    settings = {}
+    for word in words[1:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value or key in settings:
+            raise LeakageError(f"cannot read where {where!r}")
+        settings[key] = value
+    if "temp" not in settings:
+        raise LeakageError(f"where {where!r} gives no temperature")
+    return spice_number(settings["temp"], f"temperature of {where!r}")
+
+
+def floor_margins(text, temp_c=TEMPERATURE_C, source="values.csv"):
+    """(value in mV, where) of the schematic's floor_margin_mv rows at temp_c, in file order."""
+    try:
+        rows = list(csv.reader(io.StringIO(text), strict=True))
+    except csv.Error as error:
+        raise LeakageError(f"{source}: {error}") from None
+    if not rows:
+        raise LeakageError(f"{source} is empty")
+    if tuple(rows[0]) != MARGIN_COLUMNS:
+        raise LeakageError(f"{source} line 1: columns are {','.join(rows[0])}, not {','.join(MARGIN_COLUMNS)}")
+
+    found = []
+    for number, fields in enumerate(rows[1:], 2):
+        if len(fields) != len(MARGIN_COLUMNS):
+            raise LeakageError(f"{source} line {number}: {len(fields)} fields, not {len(MARGIN_COLUMNS)}")
+        row = dict(zip(MARGIN_COLUMNS, (field.strip() for field in fields)))
+        if row["row"] != FLOOR_ROW:
+            continue
+
+        # Skip the Monte Carlo samples, which have their own row and limit
+        if "sample" in row["where"].split():
+            continue
+        if row["netlist"] != FLOOR_NETLIST:
+            continue
+        try:
+            temperature = where_temperature(row["where"])
+            value = float(row["value"])
+        except (LeakageError, ValueError) as error:
+            raise LeakageError(f"{source} line {number}: {error}") from None
+        if not math.isfinite(value):
+            raise LeakageError(f"{source} line {number}: value {row['value']!r} is not finite")
+        if row["unit"] != "mV":
+            raise LeakageError(f"{source} line {number}: unit {row['unit']!r}, not mV")
+        if math.isclose(temperature, temp_c, abs_tol=1e-9):
+            found.append((value, row["where"]))
+
+    if not found:
+        raise LeakageError(f"{source} has no {FLOOR_NETLIST} {FLOOR_ROW} row at {temp_c:g} C")
+    return found
+
+
+def least_floor_margin(margins):
+    """The least (value in mV, where), the first in the file on a tie."""
+    if not margins:
+        raise LeakageError("there is no floor margin to choose from")
+    return min(margins, key=lambda item: item[0])
+
+
+def floor_limit_mv(config=SPEC_CONFIG):
+    """The least floor_margin_mv that the specification allows, in mV."""
+    config = Path(config)
+    if not config.is_file():
+        raise LeakageError(f"{config} is missing")
+    try:
+        specs = tomllib.loads(config.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise LeakageError(f"{config}: {error}") from None
+    matching = [spec for spec in specs if isinstance(spec, dict) and spec.get("name") == FLOOR_ROW]
+    if len(matching) != 1:
+        raise LeakageError(f"{config} names {FLOOR_ROW} in {len(matching)} [[spec]] tables, not one")
+    spec = matching[0]
+    limit = spec.get("min")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit):
+        raise LeakageError(f"{config}: {FLOOR_ROW} has no numeric min")
+    if spec.get("unit") != "mV":
+        raise LeakageError(f"{config}: {FLOOR_ROW} is in {spec.get('unit')!r}, not mV")
+    return float(limit)
 
 
 # ngspice figure
@@ -633,73 +807,106 @@ def check_against_ngspice(junction, temp_c=TEMPERATURE_C, work=None, corner=CORN
 
 # Command line
 
-def report(leaks, nets, temp_c, resistance_ohm, tau_s, budget_e):
-    """Print the table and the figures; return whether the ENC is within budget."""
-    print(f"{'device':<12} {'pin':<3} {'net':<8} {'area (um2)':>10} {'perim. (um)':>11} "
+def report(leaks, nets, temp_c):
+    """Print every junction and the totals of each net; return the totals by lowered net."""
+    print(f"{'cell':<14} {'device':<8} {'pin':<3} {'net':<8} {'area (um2)':>10} {'perim. (um)':>11} "
           f"{'bin':<20} {f'leak at {temp_c:g} C (fA)':>22}")
     for net in nets:
         for item in (leak for leak in leaks if leak.junction.net.lower() == net.lower()):
             junction = item.junction
-            print(f"{junction.device:<12} {junction.pin:<3} {junction.net:<8} {junction.area_um2:>10.4f} "
-                  f"{junction.perimeter_um:>11.3f} {item.card:<20} {item.into_node_a * 1e15:>22.3f}")
-    totals = node_totals(leaks)
+            print(f"{junction.cell:<14} {junction.device:<8} {junction.pin:<3} {junction.net:<8} "
+                  f"{junction.area_um2:>10.4f} {junction.perimeter_um:>11.3f} {item.card:<20} "
+                  f"{item.into_node_a * 1e15:>22.3f}")
+
+    totals = {}
+    for net, value in node_totals(leaks).items():
+        signed, magnitude = totals.get(net.lower(), (0.0, 0.0))
+        totals[net.lower()] = (signed + value[0], magnitude + value[1])
     print()
     print(f"{'net':<8} {'junctions':>9} {'into node (fA)':>15} {'magnitudes (fA)':>16}")
     for net in nets:
-        spelled = next((name for name in totals if name.lower() == net.lower()), net)
-        signed, magnitude = totals.get(spelled, (0.0, 0.0))
+        signed, magnitude = totals.get(net.lower(), (0.0, 0.0))
         count = sum(1 for item in leaks if item.junction.net.lower() == net.lower())
         print(f"{net:<8} {count:>9} {signed * 1e15:>15.3f} {magnitude * 1e15:>16.3f}")
     print()
-
-    by_net = {net.lower(): value for net, value in totals.items()}
-    lowered = [net.lower() for net in nets]
-    if "vref_f" in lowered:
-        shift = vref_shift_v(by_net.get("vref_f", (0.0, 0.0))[0], resistance_ohm)
-        print(f"VREF shift: {shift * 1e3:.4f} mV through {resistance_ohm:.3g} ohm")
-    else:
-        print("VREF shift: not computed, vref_f is not among the nets")
-    if "in" not in lowered:
-        print("parallel ENC: not computed, IN is not among the nets")
-        return True
-    enc = parallel_enc_e(by_net.get("in", (0.0, 0.0))[1], tau_s)
-    print(f"parallel ENC on IN: {enc:.3f} e- rms (CR-RC, tau {tau_s * 1e6:g} us), budget {budget_e:g} e-")
-    try:
-        check_enc_budget(enc, budget_e)
-    except LeakageError as error:
-        print(f"leakage: {error}", file=sys.stderr)
-        return False
-    return True
+    return totals
 
 
 def main(args):
     parser = argparse.ArgumentParser(prog="python -m vantil leakage",
                                      description="Junction leakage on the CSA's high-impedance nodes")
-    parser.add_argument("netlist", type=Path, help="Magic-extracted SPICE netlist")
-    parser.add_argument("--net", action="append", help=f"node to read (default {' '.join(NETS)})")
+    parser.add_argument("netlists", type=Path, nargs="+", metavar="netlist",
+                        help="Magic-extracted SPICE netlist of a block; each net is summed over them")
+    parser.add_argument("--margins", type=Path, required=True,
+                        help="values.csv that signoff run signoff/csa.toml writes")
+    parser.add_argument("--floor-limit", type=float,
+                        help=f"least {FLOOR_ROW} in mV (default the min of its [[spec]] in signoff/csa.toml)")
     parser.add_argument("--temp", type=float, default=TEMPERATURE_C, help="temperature in C")
     parser.add_argument("--resistance", type=float, default=VREF_FILTER_OHM, help="VREF filter resistance in ohm")
     parser.add_argument("--tau", type=float, default=TAU_S, help="CR-RC shaping time in s")
     parser.add_argument("--budget", type=float, default=ENC_BUDGET_E, help="ENC budget in e-")
     parser.add_argument("--ngspice", action="store_true", help="check the largest junction against ngspice")
     options = parser.parse_args(args)
-    nets = options.net or list(NETS)
+    nets = list(NETS)
     try:
-        print(f"leakage: reading {options.netlist}", flush=True)
-        if not options.netlist.is_file():
-            raise LeakageError(f"{options.netlist} is missing")
-        found = junctions(options.netlist.read_text(errors="replace"), nets)
-        print(f"leakage: {len(found)} junctions on {', '.join(nets)}; kit {CORNER} models", flush=True)
+        # Read the floor margin and its limit
+        print(f"leakage: reading {options.margins}", flush=True)
+        if not options.margins.is_file():
+            raise LeakageError(f"{options.margins} is missing")
+        margins = floor_margins(options.margins.read_text(errors="replace"), options.temp, str(options.margins))
+        floor_mv, corner = least_floor_margin(margins)
+        if options.floor_limit is None:
+            limit_mv, limit_source = floor_limit_mv(), SPEC_CONFIG.relative_to(ROOT)
+        else:
+            limit_mv, limit_source = options.floor_limit, "--floor-limit"
+        if not math.isfinite(limit_mv):
+            raise LeakageError(f"floor limit {limit_mv} is not a number")
+        margin_mv = floor_mv - limit_mv
+        print(f"leakage: least {FLOOR_ROW} at {options.temp:g} C is {floor_mv:g} mV ({corner}, "
+              f"{FLOOR_NETLIST}) of {len(margins)} rows; limit {limit_mv:g} mV from {limit_source}", flush=True)
+
+        # Read the blocks
+        netlists = []
+        for path in options.netlists:
+            print(f"leakage: reading {path}", flush=True)
+            if not path.is_file():
+                raise LeakageError(f"{path} is missing")
+            netlists.append((path.stem, path.read_text(errors="replace")))
+        found = block_junctions(netlists, nets)
+        print(f"leakage: {len(found)} junctions on {', '.join(nets)} in {len(netlists)} netlists; "
+              f"kit {CORNER} models", flush=True)
         leaks = [leak(junction, options.temp) for junction in found]
-        within = report(leaks, nets, options.temp, options.resistance, options.tau, options.budget)
+        totals = report(leaks, nets, options.temp)
+
+        # Hold both figures against their limits
+        into_vref = totals.get("vref_f", (0.0, 0.0))[0]
+        shift = vref_shift_v(into_vref, options.resistance)
+        enc = parallel_enc_e(totals.get("in", (0.0, 0.0))[1], options.tau)
+        print(f"VREF shift: {abs(shift) * 1e3:.4f} mV ({into_vref * 1e15:.3f} fA into vref_f through "
+              f"{options.resistance:.3g} ohm), limit below {margin_mv:.4f} mV "
+              f"({floor_mv:g} mV at {corner} minus {limit_mv:g} mV)")
+        print(f"parallel ENC on IN: {enc:.3f} e- rms (CR-RC, tau {options.tau * 1e6:g} us), "
+              f"limit at most {options.budget:g} e-")
+        misses = []
+        for check, value, limit in ((check_vref_shift, shift, margin_mv), (check_enc_budget, enc, options.budget)):
+            try:
+                check(value, limit)
+            except Miss as miss:
+                misses.append(str(miss))
+
         if options.ngspice:
-            if not leaks:
-                raise LeakageError("there is no junction to check against ngspice")
-            largest = max(leaks, key=lambda item: (abs(item.into_node_a), -item.junction.line)).junction
-            print(f"leakage: ngspice check of {largest.device} {largest.pin} at {options.temp:g} C", flush=True)
+            largest = largest_leak(leaks).junction
+            print(f"leakage: ngspice check of {largest.cell} {largest.device} {largest.pin} "
+                  f"at {options.temp:g} C", flush=True)
             for model, hand, simulated, ratio in check_against_ngspice(largest, options.temp):
                 print(f"{model}: hand {hand * 1e15:.3f} fA, ngspice {simulated * 1e15:.3f} fA, ratio {ratio:.4f}")
     except (LeakageError, KitError, OSError) as error:
-        print(f"leakage: {error}", file=sys.stderr)
+        print(f"leakage: error: {error}", file=sys.stderr)
         return 1
-    return 0 if within else 1
+
+    for miss in misses:
+        print(f"leakage: miss {miss}")
+    if misses:
+        return 1
+    print("leakage: pass")
+    return 0

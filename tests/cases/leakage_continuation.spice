@@ -1,0 +1,2 @@
++ ad=0.1113 pd=1.37
+X0 IN VSSA VSSA VSSA sky130_fd_pr__nfet_01v8 as=0.1113 ps=1.37 w=0.42 l=10
