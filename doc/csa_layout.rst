@@ -361,6 +361,137 @@ About 38 fF of wiring on IN against the detector's 2 pF adds some 2 % to the
 capacitance that sets the series noise. IN's extra coupling to OUT and VSSA comes
 from Cf's bottom plate and its jog past the ring.
 
+Leakage on the gigaohm nodes
+----------------------------
+
+The filtered VREF ``vref_f`` is held by about 6 Gohm (the VREF paragraph of the CSA
+guide), the filter's midpoint ``vm`` and the reset pair's source ``rt`` by nanoamps,
+and IN by the reset's output devices. Their drawn diffusions leak. ``make`` runs
+``signoff extract`` on ``csa_vref``, ``csa_reset`` and ``csa_power_on`` and then
+``python -m vantil leakage`` on the three netlists, which writes
+``build/leakage.txt``:
+
+- Each MOS drain or source on one of the four nets is read with its extracted area
+  and perimeter. Its reverse saturation current comes from the kit's own BSIM4
+  junction parameters of the device's bin at tt (``jss``, ``jsws``, ``njs``,
+  ``xtis``), at 85 C with BSIM4's temperature law, and with the gate edge left out
+  of the perimeter as the kit's ``permod = 1`` does. An n+ diffusion draws current
+  out of its node and a p+ diffusion in an n-well on VDDA pushes current in; a
+  diffusion in a well on its own net counts nothing.
+- The VREF shift is the net current into ``vref_f`` times 6 Gohm. It must stay below
+  the margin of the ``floor_margin_mv`` rows at 85 C, the least of their figures in
+  the last ``signoff run signoff/csa.toml`` less the row's 50 mV.
+- The parallel noise on IN counts the sum of the magnitudes, because the shot noise
+  of opposite currents adds: ENC^2 = (e^2/8) 2qI tau / q^2 for the CR-RC shaper of
+  1 us of the noise budget, at most the 34 e- that the budget gives the reset and
+  switches.
+
+Either miss stops ``make``. The run of 2026-12-23, 15:30 UTC, on the extractions of
+that time and the CSA run of 2026-12-23, 15:12 UTC, read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 10 12 14 14 20
+
+   * - Block
+     - Device
+     - Net
+     - Area (um2)
+     - Perimeter (um)
+     - Into node at 85 C (fA)
+     - Kind
+   * - ``csa_vref``
+     - MPR1
+     - vref_f
+     - 0.1113
+     - 1.370
+     - -266.7
+     - n+, row end
+   * - ``csa_power_on``
+     - MW1
+     - vref_f
+     - 0.0588
+     - 0.700
+     - -100.4
+     - n+, shared with MW2
+   * - ``csa_power_on``
+     - MW2
+     - vref_f
+     - 0.0588
+     - 0.700
+     - -100.4
+     - n+, shared with MW1
+   * - ``csa_vref``
+     - MPR1, MPR2
+     - vm
+     - 0.0588 each
+     - 0.700 each
+     - -200.7 in all
+     - n+, shared
+   * - ``csa_reset``
+     - MRT
+     - rt
+     - 0.1113
+     - 1.370
+     - +256.7
+     - p+ in the VDDA well
+   * - ``csa_reset``
+     - MRA, MRB
+     - rt
+     - 0.5600 each
+     - 4.280 each
+     - 0
+     - p+ in their own well on rt
+   * - ``csa_reset``
+     - MRPB1
+     - IN
+     - 0.5300
+     - 4.530
+     - +685.4
+     - p+ in the VDDA well
+   * - ``csa_reset``
+     - MROA1
+     - IN
+     - 0.5300
+     - 4.530
+     - -905.7
+     - n+
+   * - ``csa_power_on``
+     - MW1
+     - IN
+     - 0.1113
+     - 1.370
+     - -266.7
+     - n+, row end
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 20 25
+
+   * - Figure
+     - Value
+     - Limit
+     - Result
+   * - VREF shift, 467.4 fA out of ``vref_f`` through 6 Gohm
+     - 2.80 mV
+     - below 49.53 mV (99.53 mV at ss, 85 C, less 50)
+     - met
+   * - Parallel ENC on IN, 1.858 pA of magnitudes (487.0 fA net, out of IN)
+     - 4.63 e-
+     - at most 34 e-
+     - met
+
+The hand figure is compared with ngspice once, in ``tests/test_leakage.py``: the
+deck ``benches/junction_leak.sp`` places MPR1's row-end geometry on an nfet and a
+pfet, reverse-biased by 1 V at 85 C with ``gmin=1e-15``, because at the default
+1 pS the bias alone would carry 1 pA beside a junction of 0.27 pA. ngspice gives
+266.677 fA against the hand's 266.676 fA once gmin's 1 fA is taken off, and the
+test refuses a ratio outside 0.9 to 1.1, tight enough to catch a perimeter that
+still counts the gate edge (about 1.3 times high on a 0.42 um finger). Two
+junctions are not counted: the n-well of MRA and MRB, which sits on ``rt`` and
+leaks to the substrate, because Magic does not extract it as a device, and any
+body terminal on these nets. Neither touches ``vref_f`` or IN.
+
 Feedback capacitance
 --------------------
 

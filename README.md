@@ -23,7 +23,10 @@ make test
 
 `make` installs the Python packages that `pyproject.toml` names into `.venv`, builds
 every layout and netlist into `build/` and runs `signoff run` on `signoff/csa.toml`,
-`signoff/csa_blocks.toml` and `signoff/primitives.toml`. `make test` runs pytest.
+`signoff/csa_blocks.toml` and `signoff/primitives.toml`. It then sums the junction
+leakage on the CSA's gigaohm nodes from the extracted blocks into `build/leakage.txt`
+(`doc/csa_layout.rst`, section Leakage on the gigaohm nodes) and stops if it misses
+its limits. `make test` runs pytest.
 
 Three more targets are not part of CI, because of their CPU time:
 
@@ -54,7 +57,7 @@ the table and run that command rather than editing the schematic.
 
 | Path | Contents |
 |---|---|
-| `vantil/` | Tcl writer (`magic.py`), rule table (`rules.py`), row generator (`devices.py`), primitives, cell list and build, block wiring (`wiring.py`) and the CSA's blocks (`blocks.py`) |
+| `vantil/` | Tcl writer (`magic.py`), rule table (`rules.py`), row generator (`devices.py`), primitives, cell list and build, block wiring (`wiring.py`), the CSA's blocks (`blocks.py`) and the junction leakage of their gigaohm nodes (`leakage.py`) |
 | `xschem/` | the CSA's symbol and schematic, and the project's xschem rc |
 | `benches/` | ngspice testbenches and the CSA's xschem testbenches that `signoff` runs on the extracted netlists |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
