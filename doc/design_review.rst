@@ -440,11 +440,12 @@ Timing CI on 2 cores (design review R17) before the layout gave these findings.
      - ``tests/fingers.py`` and ``make forecast``.
      - The forecast table in ``doc/runtime.rst``.
 
-Layout of the signal path
--------------------------
+Layout of the blocks
+--------------------
 
-Drawing the four blocks of the signal path (``doc/csa_layout.rst``) covered two
-findings of the review of the layout plan and gave three of its own.
+Drawing the four blocks of the signal path and the four of part two
+(``doc/csa_layout.rst``) covered two findings of the review of the layout plan and
+gave five of its own.
 
 .. list-table::
    :header-rows: 1
@@ -461,14 +462,18 @@ findings of the review of the layout plan and gave three of its own.
      - LVS of ``csa_input``, ``csa_tail``, ``csa_fold`` and ``csa_load`` in
        ``signoff run signoff/csa_blocks.toml``; every binding row of
        ``signoff/csa.toml`` on the schematic with the dummies (run of 2026-12-23,
-       07:50 UTC). The blocks of part two still need their dummies.
+       07:50 UTC). The blocks of part two draw no dummies, so their rows need
+       none in the table.
    * - R14 in the blocks: a row whose bus carries IN must keep the buses and straps
        of nets that follow VDDA off IN's side.
      - In ``csa_input`` IN's neighbours are ``tail``, ``vref_f``, ``fa``, ``fb``, OUT
-       through Cf and the VSSA ring; no other block carries IN.
+       through Cf and the VSSA ring. In ``csa_power_on`` and ``csa_vref`` no net that
+       follows VDDA lies beside IN or ``vref_f``; in ``csa_reset`` MRPB1's row puts
+       ``rpb`` and the VDDA tap strap beside IN (R25), not mended here.
      - ``test_in_has_no_vdda_follower_beside_it`` and its failing counterpart
-       ``test_follower_beside_in_is_found``. The extracted, ripple-weighted test
-       needs the top cell (``vantil:test:in_vdda_cap``).
+       ``test_follower_beside_in_is_found``; ``test_sensitive_net_has_no_vdda_follower_beside_it``
+       and the listed miss ``test_reset_in_has_no_vdda_follower_beside_it``. The
+       extracted, ripple-weighted test stays listed as ``vantil:test:in_vdda_cap``.
    * - MN3 and MN4 of 14 fingers could not fill the sink pair's two
        common-centroid rows, which need an even count per row.
      - 16 fingers of 7/2 um, the same 112 um of width.
@@ -486,3 +491,16 @@ findings of the review of the layout plan and gave three of its own.
        compares nets, did not see.
      - A spine fills the gap between its own pads nearer than the spacing rule.
      - DRC of the four blocks.
+   * - The bias, VREF, reset and power-on blocks: the first LVS left the VSSA
+       terminals of RB, RR and RC open inside their p-tap rings, because a resistor
+       array joins only its dummies to the ring.
+     - A resistor part ties a terminal on its body net to its ring's side.
+     - LVS of ``csa_bias`` in ``signoff run signoff/csa_blocks.toml``;
+       ``test_resistor_on_the_body_is_tied_to_its_ring``.
+   * - The junctions that the blocks of part two draw on ``vref_f`` and IN leak at
+       85 C, which moves VREF through the filter's gigaohms and adds shot noise on IN.
+     - Measured, not mended: 467 fA out of ``vref_f`` (a 2.80 mV shift against the
+       85 C floor margin's 49.5 mV) and 4.63 e- of parallel noise against the 34 e-
+       of the budget (run of 2026-12-23, 15:30 UTC).
+     - ``make``'s leakage step, which stops on a miss, and ``tests/test_leakage.py``
+       with its one ngspice comparison.
