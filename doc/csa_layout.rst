@@ -221,9 +221,11 @@ the blocks are drawn as stacks rather than placed by hand.
 ``draw_stack`` places them:
 
 - A part is one of three kinds. MOS devices of one kind, W, L and body share the rows
-  of one ``rows`` cell: ``interleave`` spreads their fingers (A B B A for two devices
-  of one even count, otherwise in pairs at even steps), and ``with_breaks`` puts a
-  diffusion break wherever two neighbours share no net. A resistor is a
+  of one ``rows`` cell. ``interleave`` spreads the fingers of the devices on one gate
+  net among themselves (A B B A for two devices of one even count, otherwise in
+  pairs at even steps) and puts the gate nets' groups one after another; every
+  second row is mirrored, so that each device's centroid sits mid-row; and
+  ``with_breaks`` puts a diffusion break wherever two neighbours share no net. A resistor is a
   ``resistor_array`` of its strips, with its ring tied to a terminal on VSSA. A MiM
   is a ``mim_array`` of its units. None of these parts carries dummies, because the
   schematic holds none for these devices.
@@ -257,8 +259,8 @@ the blocks are drawn as stacks rather than placed by hand.
        Column 2: MPD and MF; MPL; MPC; MPG; MQBR and MQCR; MQB and MQC; MFC and MGC;
        MNR; RR; MNC. Column 3: RC; MPV, MV and MG (two rows on ``pvr``); CNB, CPB,
        CPC, CPG and CNC; MW3 and MW4
-     - 137.85 x 141.60
-     - 19527.2
+     - 136.29 x 141.60
+     - 19306.2
      - nb, pbl, pcg, ng, vtp, pcas, pbias, ncg, vrefc, hold, VDDA, VSSA
    * - ``csa_vref``
      - CV (11 units in one row); MPR1 and MPR2; CNR (2 x 2); MPRR; MPI; RV; MVC
@@ -542,8 +544,10 @@ of the passives crossing. Both stretch rows are listed in ``signoff/pending``.
 Sign-off runs
 -------------
 
-``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 15:25 UTC, on the eight
-blocks as committed with this page, ended ``SIGNOFF PASS`` in 7.5 s on 8 cores:
+``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 15:37 UTC, on the eight
+blocks as committed with this page, ended ``SIGNOFF PASS`` (7.5 s on 8 idle cores in
+a run of 15:25 UTC before the last change to the rows' order, 20 s in this one
+beside two CI runs):
 
 .. list-table::
    :header-rows: 1
@@ -582,8 +586,8 @@ blocks as committed with this page, ended ``SIGNOFF PASS`` in 7.5 s on 8 cores:
    * - ``csa_bias``
      - clean
      - match
-     - 19527.2
-     - 1040.2
+     - 19306.2
+     - 1036.1
      - none
    * - ``csa_vref``
      - clean
@@ -595,7 +599,7 @@ blocks as committed with this page, ended ``SIGNOFF PASS`` in 7.5 s on 8 cores:
      - clean
      - match
      - 6220.6
-     - 208.2
+     - 209.7
      - none
    * - ``csa_power_on``
      - clean

@@ -140,6 +140,27 @@ def test_interleave_spreads_unequal_counts_in_pairs():
     assert B.interleave({"B": 2, "A": 4}).count("A") == 4
 
 
+def test_interleave_matches_devices_of_one_gate_only():
+    gates = {"A": "g", "B": "g", "C": "h", "D": "h"}
+    assert B.interleave({"A": 2, "C": 4, "B": 2}, gates) == ["A", "B", "B", "A"] + ["C"] * 4
+    assert B.interleave({"C": 4, "A": 2, "B": 2}, gates) == ["C"] * 4 + ["A", "B", "B", "A"]
+
+
+def test_second_row_is_mirrored(monkeypatch):
+    t = B.devices()
+    drawn = {}
+    rows = B.rows
+
+    def record(name, kind, patterns, *args, **kwargs):
+        drawn["patterns"] = patterns
+        return rows(name, kind, patterns, *args, **kwargs)
+
+    monkeypatch.setattr(B, "rows", record)
+    B.device_rows("pvr", [t["MPV"], t["MV"], t["MG"]], per_row=6)
+    first, second = drawn["patterns"]
+    assert second == first[::-1] and first != second
+
+
 def test_with_breaks_parts_devices_that_share_no_net():
     terminals = {"A": ("g", "VSSA", "x"), "B": ("g", "VSSA", "y"), "C": ("h", "p", "q")}
     assert B.with_breaks(["A", "A", "B", "B"], terminals) == ["A", "A", "B", "B"]

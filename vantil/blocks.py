@@ -304,12 +304,19 @@ def load_cascodes(block, t):
     return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)
 
 
-def interleave(counts):
+def interleave(counts, gates=None):
     """Spread the fingers of devices over one row, in pairs where a count is even.
 
-    Two devices of one even count take A B B A order; otherwise each
-    device's units are placed at even steps along the row.
+    Only devices on one gate net are matched, so each gate's devices are
+    spread among themselves and the groups follow one another. Two devices
+    of one even count take A B B A order; otherwise each device's units are
+    placed at even steps along the group.
     """
+    if gates is not None:
+        groups = {}
+        for name in counts:
+            groups.setdefault(gates[name], {})[name] = counts[name]
+        return [finger for group in groups.values() for finger in interleave(group)]
     names = list(counts)
     if len(names) == 2 and len(set(counts.values())) == 1 and counts[names[0]] % 2 == 0:
         a, b = names
@@ -361,7 +368,9 @@ def device_rows(name, group, per_row=None):
             mine = units // count + (1 if k < units % count else 0)
             if mine:
                 share[d.name] = mine * size
-        patterns.append(with_breaks(interleave(share), terminals))
+        # Mirror every other row, so that each device's centroid sits mid-row
+        fingers = interleave(share, {d.name: d.pins["G"] for d in group})
+        patterns.append(with_breaks(fingers[::-1] if k % 2 else fingers, terminals))
     drawn = rows(name, first.kind, patterns, terminals, w, l, body=body)
     ports = list(dict.fromkeys(d.pins[pin] for d in group for pin in ("D", "G", "S", "B")))
     return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)
