@@ -225,7 +225,8 @@ the blocks are drawn as stacks rather than placed by hand.
   net among themselves (A B B A for two devices of one even count, otherwise in
   pairs at even steps) and puts the gate nets' groups one after another; every
   second row is mirrored, so that each device's centroid sits mid-row; and
-  ``with_breaks`` puts a diffusion break wherever two neighbours share no net. A resistor is a
+  ``with_breaks`` and ``joined`` put a diffusion break wherever two neighbours share
+  no net, between the groups where one is needed there. A resistor is a
   ``resistor_array`` of its strips, with its ring tied to a terminal on VSSA. A MiM
   is a ``mim_array`` of its units. None of these parts carries dummies, because the
   schematic holds none for these devices.
@@ -389,7 +390,8 @@ and IN by the reset's output devices. Their drawn diffusions leak. ``make`` runs
   switches.
 
 Either miss stops ``make``. The run of 2026-12-23, 15:30 UTC, on the extractions of
-that time and the CSA run of 2026-12-23, 15:12 UTC, read:
+that time and the CSA run of 2026-12-23, 15:12 UTC, read as below, and a run of
+16:28 UTC on the blocks as committed with this page gave the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -544,10 +546,10 @@ of the passives crossing. Both stretch rows are listed in ``signoff/pending``.
 Sign-off runs
 -------------
 
-``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 15:37 UTC, on the eight
-blocks as committed with this page, ended ``SIGNOFF PASS`` (7.5 s on 8 idle cores in
-a run of 15:25 UTC before the last change to the rows' order, 20 s in this one
-beside two CI runs):
+``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 16:27 UTC, on the eight
+blocks as committed with this page, ended ``SIGNOFF PASS`` in 13 s, beside a CI run
+on two other cores (7.5 s on 8 idle cores in a run of 15:25 UTC, before the last
+changes to the rows' order):
 
 .. list-table::
    :header-rows: 1
@@ -587,7 +589,7 @@ beside two CI runs):
      - clean
      - match
      - 19306.2
-     - 1036.1
+     - 1036.0
      - none
    * - ``csa_vref``
      - clean
@@ -599,7 +601,7 @@ beside two CI runs):
      - clean
      - match
      - 6220.6
-     - 209.7
+     - 209.6
      - none
    * - ``csa_power_on``
      - clean

@@ -29,6 +29,8 @@ blocks, 2026-12-23 08:04 UTC  5d358ff    0 and 1   32.0 min 60.3 min  1512 s    
 blocks, 2026-12-23 08:42 UTC  be78c59    all 8     10.7 min 60.0 min  474 s     99 s
 blocks, 2026-12-23 08:54 UTC  2dcd0ea    all 8     10.7 min 59.9 min  478 s     98 s
 blocks, 2026-12-23 09:05 UTC  7e99964    0 and 1   31.7 min 59.9 min  1509 s    295 s
+part two, 2026-12-23 15:34    1160eee    2 to 7    15.9 min 74.3 min  708 s     118 s
+part two, 2026-12-23 15:34    1160eee    0 and 1   38.3 min 72.6 min  1847 s    318 s
 ============================= ========== ========= ======== ========= ========= ===========
 
 Each run is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone, with
@@ -55,6 +57,15 @@ more devices in every bench; the difference lies within the spread between runs
 of this page. The later runs are of commits
 that differ from 5d358ff in tests, documents, comments, an import and checks of
 the table in the drawing code, and draw the same blocks.
+
+The runs marked part two add the bias, VREF, reset and power-on blocks to
+``signoff run signoff/csa_blocks.toml`` (2 s of spec and 6 s of DRC for all eight
+blocks on six cores) and ``make``'s leakage step, whose three extractions and
+leakage command take about 7 s. The two runs of 1160eee started together on a clean
+clone each, one on cores 2 to 7 and one on cores 0 and 1, so they shared the
+machine's memory and caches for the first 16 minutes; the 2-core run's CSA spec
+took 1847 s against 1509 s for 7e99964 with the same benches, and its wall time of
+38.3 min stays within the budget.
 
 Where the time goes
 -------------------

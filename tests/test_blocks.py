@@ -168,6 +168,13 @@ def test_with_breaks_parts_devices_that_share_no_net():
     assert B.with_breaks(["C", "A"], terminals) == ["C", "|", "A"]
 
 
+def test_joined_breaks_only_where_the_ends_share_no_net():
+    terminals = {"A": ("g", "VSSA", "x"), "B": ("h", "VSSA", "y"), "C": ("h", "VSSA", "z")}
+    assert B.joined(["A", "A"], ["B", "B"], terminals) == ["A", "A", "B", "B"]
+    assert B.joined(["A", "A"], ["B", "C", "C", "B"], terminals) == ["A", "A", "|", "B", "C", "C", "B"]
+    assert B.joined([], ["B"], terminals) == ["B"]
+
+
 def test_device_rows_refuse_mixed_sizes():
     t = B.devices()
     with pytest.raises(RuleError, match="MB6 differs from MB2"):

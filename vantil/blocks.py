@@ -344,6 +344,20 @@ def with_breaks(fingers, terminals):
     return pattern
 
 
+def joined(left, right, terminals):
+    """Join two patterns, with a diffusion break only where their ends share no net."""
+    if not left:
+        return right
+    tail = left[len(left) - left[::-1].index(BREAK):] if BREAK in left else left
+    head = right[:right.index(BREAK)] if BREAK in right else right
+    trial = tail + head
+    try:
+        orient(trial, {name: terminals[name] for name in trial})
+    except ShortError:
+        return left + [BREAK] + right
+    return left + right
+
+
 def device_rows(name, group, per_row=None):
     """MOS devices of one kind, size and body in rows, their fingers interleaved."""
     first = group[0]
@@ -369,8 +383,15 @@ def device_rows(name, group, per_row=None):
             if mine:
                 share[d.name] = mine * size
         # Mirror every other row, so that each device's centroid sits mid-row
-        fingers = interleave(share, {d.name: d.pins["G"] for d in group})
-        patterns.append(with_breaks(fingers[::-1] if k % 2 else fingers, terminals))
+        gates = {}
+        for d in group:
+            if d.name in share:
+                gates.setdefault(d.pins["G"], {})[d.name] = share[d.name]
+        pattern = []
+        for counts in (list(gates.values())[::-1] if k % 2 else gates.values()):
+            fingers = interleave(counts)
+            pattern = joined(pattern, with_breaks(fingers[::-1] if k % 2 else fingers, terminals), terminals)
+        patterns.append(pattern)
     drawn = rows(name, first.kind, patterns, terminals, w, l, body=body)
     ports = list(dict.fromkeys(d.pins[pin] for d in group for pin in ("D", "G", "S", "B")))
     return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)
