@@ -31,6 +31,7 @@ blocks, 2026-12-23 08:54 UTC  2dcd0ea    all 8     10.7 min 59.9 min  478 s     
 blocks, 2026-12-23 09:05 UTC  7e99964    0 and 1   31.7 min 59.9 min  1509 s    295 s
 part two, 2026-12-23 15:34    1160eee    2 to 7    15.9 min 74.3 min  708 s     118 s
 part two, 2026-12-23 15:34    1160eee    0 and 1   38.3 min 72.6 min  1847 s    318 s
+part two, 2026-12-23 16:26    a68b374    0 and 1   33.5 min 63.1 min  1602 s    290 s
 ============================= ========== ========= ======== ========= ========= ===========
 
 Each run is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone, with
@@ -65,7 +66,11 @@ leakage command take about 7 s. The two runs of 1160eee started together on a cl
 clone each, one on cores 2 to 7 and one on cores 0 and 1, so they shared the
 machine's memory and caches for the first 16 minutes; the 2-core run's CSA spec
 took 1847 s against 1509 s for 7e99964 with the same benches, and its wall time of
-38.3 min stays within the budget.
+38.3 min stays within the budget. The run of a68b374 had the machine to itself but
+for about a minute of block builds and sign-off on the other cores, and took
+33.5 min, 1.8 minutes more than 7e99964. Commit 670066d, which follows it, changes
+only where one row of ``csa_reset`` breaks its diffusion, with its tests and
+documents, and runs the same benches.
 
 Where the time goes
 -------------------
