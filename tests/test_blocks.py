@@ -238,22 +238,24 @@ def test_sensitive_nets_stay_in_the_parts_at_the_foot(block):
             assert port.rect.y0 == cell.bbox.y0, f"{block}: port {port.name} is not at the foot"
 
 
+def followers_beside(block, net):
+    """Nets that follow VDDA within 2 um of a net's metal 1 to 3, by layer."""
+    a = B.assembled(block)
+    near = {layer: a.wiring.nets_near(net, layer, 2000) & B.FOLLOW_VDDA
+            for layer in ("metal1", "metal2", "metal3")}
+    return {layer: sorted(nets) for layer, nets in near.items() if nets}
+
+
 @pytest.mark.parametrize("block, net", [("csa_vref", "vref_f"), ("csa_power_on", "vref_f"),
                                         ("csa_power_on", "IN")])
 def test_sensitive_net_has_no_vdda_follower_beside_it(block, net):
-    a = B.assembled(block)
-    for layer in ("metal1", "metal2", "metal3"):
-        near = a.wiring.nets_near(net, layer, 2000)
-        assert not near & B.FOLLOW_VDDA, f"{block}, {layer}: {sorted(near & B.FOLLOW_VDDA)} beside {net}"
+    assert followers_beside(block, net) == {}
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: the row generator puts IN's bus of MRPB1 beside "
                                        "rpb and the VDDA tap strap (design review R25)")
 def test_reset_in_has_no_vdda_follower_beside_it():
-    a = B.assembled("csa_reset")
-    for layer in ("metal1", "metal2", "metal3"):
-        near = a.wiring.nets_near("IN", layer, 2000)
-        assert not near & B.FOLLOW_VDDA, f"{layer}: {sorted(near & B.FOLLOW_VDDA)} beside IN"
+    assert followers_beside("csa_reset", "IN") == {}
 
 
 def test_part_without_metal_to_leave_from_fails():
@@ -298,11 +300,7 @@ def test_no_mim_over_the_pair(drawn):
 
 
 def test_in_has_no_vdda_follower_beside_it():
-    # Rebuild csa_input to reach its wiring, then look 2 um round IN on every metal
-    a = B.assembled("csa_input")
-    for layer in ("metal1", "metal2", "metal3"):
-        near = a.wiring.nets_near("IN", layer, 2000)
-        assert not near & B.FOLLOW_VDDA, f"{layer}: {sorted(near & B.FOLLOW_VDDA)} beside IN"
+    assert followers_beside("csa_input", "IN") == {}
 
 
 def test_follower_beside_in_is_found():

@@ -5,9 +5,7 @@ import ast
 import csv
 import io
 import math
-import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -17,6 +15,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .kit import KitError, kit_path
+from .sizing.tables import TableError, run_ngspice
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -52,7 +51,6 @@ CELSIUS_TO_KELVIN = 273.15
 NOMINAL_C = 27.0
 
 DECK = ROOT / "benches" / "junction_leak.sp"
-NGSPICE_TIMEOUT = 120
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
 # The hand figure repeats BSIM4's own diode equations, so the two agree within
@@ -750,25 +748,16 @@ def printed(log, name):
 
 def simulated_leakage(junction, temp_c=TEMPERATURE_C, work=None, corner=CORNER):
     """Drain current of the junction's geometry on either kind, into the drain node, in amperes."""
-    if shutil.which("ngspice") is None:
-        raise LeakageError("ngspice is not on PATH")
     deck = junction_deck(junction, temp_c, corner)
     gmin = deck_value(deck, r"^\.options?\s.*\bgmin\s*=\s*(\S+)", "gmin")
     reverse = deck_value(deck, r"^\.param\s+reverse_v\s*=\s*(\S+)\s*$", "reverse_v")
     with tempfile.TemporaryDirectory(prefix="junction_leak_", dir=work) as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text(SPICEINIT)
-        (folder / "junction_leak.sp").write_text(deck)
-        env = dict(os.environ, OMP_NUM_THREADS="1")
         try:
-            result = subprocess.run(["ngspice", "-b", "junction_leak.sp"], cwd=folder, capture_output=True,
-                                    text=True, timeout=NGSPICE_TIMEOUT, env=env)
-        except subprocess.TimeoutExpired:
-            raise LeakageError(f"ngspice ran longer than {NGSPICE_TIMEOUT} s") from None
-    log = result.stdout + result.stderr
-    errors = [line.strip() for line in log.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
-    if result.returncode or errors:
-        raise LeakageError("ngspice failed: " + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
+            log = run_ngspice(deck, folder)
+        except (TableError, subprocess.TimeoutExpired) as error:
+            raise LeakageError(f"junction deck: {error}") from None
 
     # Take gmin's share off, which flows beside each reverse-biased junction
     shunt = gmin * reverse
