@@ -236,7 +236,8 @@ the blocks are drawn as stacks rather than placed by hand.
   part reaches the spine on a metal 2 run from its lowest metal 1 bus of the net, a
   MiM from its bottom-plate line or, for the top plate, from its metal 3 strap level
   with its lowest top-plate line, so that no metal 4 leaves the MiM.
-- ``csa_bias`` would stand 364 um tall in one column, so ``COLUMNS`` splits it into
+- ``csa_bias`` would stand 364 um tall in one column (as drawn at commit b715ed0),
+  so ``COLUMNS`` splits it into
   three of about equal height. A net used in more than one column meets on its own
   metal 2 track 2 um above the columns, 1 um from the next track, and its port runs
   up from the spine of the first column that holds it.
@@ -280,8 +281,8 @@ the blocks are drawn as stacks rather than placed by hand.
      - 4573.0
      - IN, hold, vref_f, vref, pbl, VDDA, VSSA
 
-The sensitive parts are CV with MPR1 and MPR2 in ``csa_vref`` (the lowest 17.7 um of
-the parts), the stacks MROA1, MROA2, MRPB1, MRPB2 and the pair MRA, MRB in
+As ``vantil.blocks`` draws them at the commit of this page, the sensitive parts are
+CV with MPR1 and MPR2 in ``csa_vref`` (the lowest 17.7 um of the parts), the stacks MROA1, MROA2, MRPB1, MRPB2 and the pair MRA, MRB in
 ``csa_reset`` (23.8 um), and MW1 with MW2 in ``csa_power_on`` (4.0 um).
 ``test_sensitive_nets_stay_in_the_parts_at_the_foot`` holds every shape of IN and
 ``vref_f`` below the top of those parts and their ports on the bottom edge.
@@ -488,8 +489,9 @@ that time and the CSA run of 2026-12-23, 15:12 UTC, read as below, and a run of
 The hand figure is compared with ngspice once, in ``tests/test_leakage.py``: the
 deck ``benches/junction_leak.sp`` places MPR1's row-end geometry on an nfet and a
 pfet, reverse-biased by 1 V at 85 C with ``gmin=1e-15``, because at the default
-1 pS the bias alone would carry 1 pA beside a junction of 0.27 pA. ngspice gives
-266.677 fA against the hand's 266.676 fA once gmin's 1 fA is taken off, and the
+1 pS the bias alone would carry 1 pA beside a junction of 0.27 pA. In the pytest run of
+2026-12-23, 17:35 UTC at commit 5339a46, ngspice gives 266.677 fA against the hand's
+266.676 fA once gmin's 1 fA is taken off (256.742 fA for both on the pfet), and the
 test refuses a ratio outside 0.9 to 1.1, tight enough to catch a perimeter that
 still counts the gate edge (about 1.3 times high on a 0.42 um finger). Two
 junctions are not counted: the n-well of MRA and MRB, which sits on ``rt`` and

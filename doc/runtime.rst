@@ -61,9 +61,10 @@ the table in the drawing code, and draw the same blocks.
 
 The runs marked part two add the bias, VREF, reset and power-on blocks to
 ``signoff run signoff/csa_blocks.toml`` (2 s of spec and 6 s of DRC for all eight
-blocks on six cores) and ``make``'s leakage step, whose three extractions and
-leakage command take about 7 s. The two runs of 1160eee started together on a clean
-clone each, one on cores 2 to 7 and one on cores 0 and 1, so they shared the
+blocks in the 6-core run of 1160eee) and ``make``'s leakage step, whose three
+extractions and leakage command took 7 s, timed on 2026-12-23 at commit a68b374
+while the two CI runs of 1160eee held the machine. Those two runs started together
+on a clean clone each, one on cores 2 to 7 and one on cores 0 and 1, so they shared the
 machine's memory and caches for the first 16 minutes; the 2-core run's CSA spec
 took 1847 s against 1509 s for 7e99964 with the same benches, and its wall time of
 38.3 min stays within the budget. The run of a68b374 had the machine to itself but
