@@ -193,20 +193,21 @@ meas tran out_early avg v(out) from=2u to=2.5u
 meas tran out_late avg v(out) from=2.5u to=3u
 let in_step = (in_early + in_late) / 2 - in_rest
 let out_step = (out_early + out_late) / 2 - out_rest
-let in_drift = abs(in_late - in_early) / abs(in_step)
 let out_drift = abs(out_late - out_early) / abs(out_step)
 
-* Count the charge left on IN against the 10 fC
+* Count the charge left on IN against the 10 fC. IN's drift is judged as charge,
+* because a CCE near 1 leaves only microvolts on IN to compare it with.
 let cin_held = \{$loop_plot\}.cin_mid
 let cin_moved = \{$loop_plot\}.cin_spread
 let charge = -50f * 0.2
 let cce = 1 - cin_held * in_step / charge
+let in_drift = cin_held * abs(in_late - in_early) / abs(charge)
 
 * Print no cce when the reading is not settled or exceeds all of the charge
 if cin_moved gt 0.01
   echo \\"note: the capacitance on IN varies by more than 1 % from 10 kHz to 1 MHz, so cce is not printed\\"
 else
-  if in_drift gt 0.05 or out_drift gt 0.01
+  if in_drift gt 0.005 or out_drift gt 0.01
     echo \\"note: IN or OUT still moves between 2 and 3 us, so cce is not printed\\"
   else
     if cce gt 1
@@ -217,13 +218,14 @@ else
   end
 end
 
-* Inject 50 fC and time the 10 to 90 % rise
+* Inject 50 fC and time the 10 to 90 % rise of the step read 1 us after the
+* charge, so that the figure does not depend on how long the run is
 alterparam vstep = 1
 reset
 optran 0 0 0 200n 2m 0
 tran 0.1n 3u 0 1n
 let base = v(out)[0]
-let peak = vecmax(v(out))
+meas tran peak find v(out) at=1.5u
 let low = base + 0.1 * (peak - base)
 let high = base + 0.9 * (peak - base)
 meas tran t10 when v(out) = $&low rise=1 from=500n

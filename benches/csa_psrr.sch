@@ -88,7 +88,9 @@ C {devices/lab_pin.sym} 1820 -50 0 0 {name=l31 lab=shaped}
 C {devices/gnd.sym} 1820 50 0 0 {name=l32 lab=0}
 C {devices/lab_pin.sym} 1760 -20 0 0 {name=l33 lab=integ}
 C {devices/gnd.sym} 1760 20 0 0 {name=l34 lab=0}
-C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value=".control
+C {devices/code_shown.sym} -60 380 0 0 {name=control only_toplevel=true value="* Probe current into VREF, off in the PSRR run
+Iprobe 0 xdut.vref dc 0 ac 0
+.control
 option noinit
 
 * Reach every operating point through a 2 ms power-up transient at steps of
@@ -103,4 +105,11 @@ optran 0 0 0 1u 2m 0
 ac lin 1 100k 100k
 let psrr = db(1 / v(out))
 echo \\"psrr_db = $&psrr\\"
+
+* Drive VREF alone and read how much of it passes the filter to vref_f
+alter @vvdda[acmag] = 0
+alter @iprobe[acmag] = 1u
+ac lin 1 100k 100k
+let leak = 100 * mag(v(xdut.vref_f)) / mag(v(xdut.vref))
+echo \\"vref_filter_leak_pct = $&leak\\"
 .endc"}

@@ -110,7 +110,8 @@ let charge_fc = 0.5 * 10 ^ (2 * vector(count) / (count - 1))
 let step_mv = vector(count)
 let shaped_mv = vector(count)
 
-* Run one transient for each charge
+* Run one transient for each charge, and read OUT's step 1 us after the charge,
+* so that no figure depends on how long the run is
 let k = 0
 while k < count
   let vstep = charge_fc[k] / 50
@@ -118,7 +119,8 @@ while k < count
   reset
   optran 0 0 0 1u 2m 0
   tran 0.5n 4u 0 2n
-  let const.step_mv[const.k] = (vecmax(v(out)) - v(out)[0]) * 1e3
+  meas tran out_1us find v(out) at=1.5u
+  let const.step_mv[const.k] = (out_1us - v(out)[0]) * 1e3
   let const.shaped_mv[const.k] = vecmax(v(shaped)) * 1e3
   setplot const
   let k = k + 1
@@ -138,4 +140,32 @@ let shaped_nonlinearity = 100 * shaped_error / shaped_mv[count - 1]
 echo \\"gain_mv_fc = $&gain\\"
 echo \\"nonlinearity_pct = $&nonlinearity\\"
 echo \\"shaped_nonlinearity_pct = $&shaped_nonlinearity\\"
+
+* Compare the step per fC at 0.5 and 5 fC, the first and sixth charges, with the
+* step per fC at 50 fC, the last
+let per_fc = step_mv / charge_fc
+let per_fc_0p5 = per_fc[0]
+let per_fc_5 = per_fc[5]
+let per_fc_50 = per_fc[count - 1]
+let error_0p5 = 100 * abs(per_fc_0p5 / per_fc_50 - 1)
+let error_5 = 100 * abs(per_fc_5 / per_fc_50 - 1)
+echo \\"step_0p5fc_mv_fc = $&per_fc_0p5\\"
+echo \\"step_5fc_mv_fc = $&per_fc_5\\"
+echo \\"step_50fc_mv_fc = $&per_fc_50\\"
+echo \\"gain_error_0p5fc_pct = $&error_0p5\\"
+echo \\"gain_error_5fc_pct = $&error_5\\"
+
+* Follow OUT for 10 us after 1 fC, and keep the waveform beside the log
+alterparam vstep = 0.02
+reset
+optran 0 0 0 1u 2m 0
+tran 0.5n 10.5u 0 2n
+let creep_base = v(out)[0]
+meas tran creep_early find v(out) at=700n
+meas tran creep_late find v(out) at=10.5u
+let creep_signed = 100 * (creep_late - creep_early) / (creep_early - creep_base)
+let creep = abs(creep_signed)
+wrdata creep_out.txt v(out)
+echo \\"creep_signed_pct = $&creep_signed\\"
+echo \\"creep_pct = $&creep\\"
 .endc"}

@@ -94,14 +94,25 @@ inject       ``cce``                      1 - ``cin_ff`` x dVin / Q at 10 fC, wi
                                           mean of IN from 2 to 3 us (not printed above 1)
 inject       ``cin_ff``                   capacitance on IN other than Cf in fF, the
                                           imaginary part of a + b over omega at 100 kHz
-inject       ``rise_ns``                  10 to 90 % rise of OUT at 50 fC
+inject       ``peak``                     OUT 1 us after 50 fC, in V
+inject       ``rise_ns``                  10 to 90 % rise of OUT at 50 fC, from the
+                                          baseline to ``peak``
 inject       ``phase_margin_deg``         180 + phase(T) where \|T\| falls through 1
 inject       ``a0_db``                    open-loop gain at 10 Hz
-sweep        ``gain_mv_fc``               least-squares slope of the OUT step against
-                                          \|Q\|, 0.5 to 50 fC in 11 log steps
+sweep        ``gain_mv_fc``               least-squares slope of the OUT step, read 1 us
+                                          after the charge, against \|Q\|, 0.5 to 50 fC
+                                          in 11 log steps
 sweep        ``nonlinearity_pct``         largest deviation from that line over the
                                           50 fC step
 sweep        ``shaped_nonlinearity_pct``  the same on the shaper's peaks
+sweep        ``step_0p5fc_mv_fc``         the OUT step 1 us after 0.5 fC, over the charge
+                                          (also ``step_5fc_mv_fc``, ``step_50fc_mv_fc``)
+sweep        ``gain_error_0p5fc_pct``     \|``step_0p5fc_mv_fc`` over ``step_50fc_mv_fc``
+                                          minus 1\| in % (also ``gain_error_5fc_pct``)
+sweep        ``creep_signed_pct``         OUT 10 us after 1 fC minus OUT 200 ns after it,
+                                          over OUT 200 ns after it minus the baseline,
+                                          in %
+sweep        ``creep_pct``                the magnitude of ``creep_signed_pct``
 noise        ``onoise_uv``                shaper output noise, 10 Hz to 100 MHz, with the
                                           poly body noise
 noise        ``shaper_peak_uv_per_e``     shaper peak for 1 fC over 6241.5
@@ -116,6 +127,9 @@ noise        ``enc_heads_only_e``         ``enc_e`` without the poly body noise,
                                           ngspice's .noise gives it (also
                                           ``enc_1pf_heads_only_e``, ``enc_3pf_heads_only_e``)
 psrr         ``psrr_db``                  20 log10 of 1 V on VDDA over OUT at 100 kHz
+psrr         ``vref_filter_leak_pct``     ``xdut.vref_f`` over ``xdut.vref`` at 100 kHz,
+                                          in %, with 1 uA AC driven into ``xdut.vref``
+                                          alone
 startup      ``release_us``               first fall of ``xdut.hold`` through VDD/2
                                           after the 10 us ramp, from the ramp's end
 startup      ``vref_error_mv``            ``xdut.vref_f`` at release against its
@@ -268,8 +282,11 @@ The CCE is read from IN after the loop has settled, as the mean from 2 to 3 us, 
 counts ``cin_ff`` against the 10 fC. At OUT's peak IN is still ringing, and at -40 C
 it had swung past its rest there, which gave a CCE above 1. The bench prints a note
 and no ``cce`` when the means of IN over the two halves of the window differ by more
-than 5 % of its step, when those of OUT differ by more than 1 % of its step, or when
-the CCE comes out above 1. The ``cce`` row then fails for want of a figure.
+than 0.5 % of the 10 fC, counted through ``cin_ff``, when those of OUT differ by more
+than 1 % of its step, or when the CCE comes out above 1. IN's drift is judged as
+charge rather than against IN's own step, because a CCE near 1 leaves only
+microvolts on IN, and a drift of a fraction of a microvolt would then withhold the
+figure. The ``cce`` row then fails for want of a figure.
 
 In ``signoff sim signoff/csa.toml inject`` at the nine points, ``cin_ff`` lay between
 2254 and 2262 fF, of which about 205 fF is the CSA's own, and moved by at most 0.1 %

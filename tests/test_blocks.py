@@ -41,7 +41,7 @@ def test_block_ports_are_the_nets_shared_with_the_rest():
     assert B.block_ports("csa_tail") == ["pbias", "tail", "pcas", "VDDA"]
     assert B.block_ports("csa_load") == ["pg", "OUT", "pcg", "VDDA"]
     assert set(B.block_ports("csa_fold")) == {"fa", "fb", "ng", "OUT", "ncg", "pg", "VDDA", "VSSA"}
-    assert B.block_ports("csa_reset") == ["IN", "pbl", "nb", "OUT", "VDDA", "VSSA"]
+    assert B.block_ports("csa_reset") == ["IN", "vref", "pbl", "nb", "OUT", "VDDA", "VSSA"]
     assert B.block_ports("csa_power_on") == ["IN", "hold", "vref_f", "vref", "pbl", "VDDA", "VSSA"]
 
 

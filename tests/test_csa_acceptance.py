@@ -10,9 +10,11 @@ from pathlib import Path
 import pytest
 from runs import CSA_REPORT, ROOT
 
-from vantil.acceptance import (CCE_TOLERANCE, ENC_TOLERANCE, GAIN_TOLERANCE, cce_error, cce_hand,
-                               cf_from_netlist, check_cce, check_pair, enc_error, figure_at,
-                               gain_error, mim_capacitance_ff, pair_from_netlist)
+from vantil.acceptance import (CCE_TOLERANCE, CHARGE_AT_S, CREEP_TOLERANCE, ENC_TOLERANCE,
+                               GAIN_TOLERANCE, STEP_TOLERANCE, cce_error, cce_hand, cf_from_netlist,
+                               check_cce, check_pair, creep_by_windows, creep_error, enc_error,
+                               figure_at, gain_error, mim_capacitance_ff, pair_from_netlist,
+                               read_waveform, step_error)
 
 REPORT = CSA_REPORT
 NETLIST = ROOT / "build" / "spice" / "csa.spice"
@@ -20,6 +22,7 @@ SIZING = ROOT / "design" / "csa_sizing.json"
 LIMITS = ROOT / "signoff" / "csa.limits.toml"
 CASES = Path(__file__).parent / "cases"
 CASE_RUNS = CASES / "csa_runs"
+SWEEP_RUN = REPORT.parent / "spec" / "sweep" / "tt_temp_27"
 FIGURES = ("inject.cce", "inject.cin_ff", "inject.a0_db", "sweep.gain_mv_fc", "noise.enc_e")
 
 # Synthetic values for the tolerance cases
@@ -48,6 +51,15 @@ def real(tmp_path_factory):
     unit = mim_capacitance_ff(cf["w"], cf["l"], tmp_path_factory.mktemp("mim"))
     values["cf_ff"] = cf["mf"] * unit
     print(f"XCF: {cf['mf']:g} x {cf['w']:g} x {cf['l']:g} um, {values['cf_ff']:.4g} fF at tt")
+    return values
+
+
+@pytest.fixture(scope="module")
+def real_sweep():
+    names = ("sweep.gain_mv_fc", "sweep.step_50fc_mv_fc", "sweep.creep_signed_pct")
+    values = {figure: figure_at(REPORT, figure, "tt", 27) for figure in names}
+    for figure, value in values.items():
+        print(f"{REPORT}: {figure} = {value:.6g} at tt, 27 C")
     return values
 
 
@@ -273,3 +285,85 @@ def test_mim_refuses_garbled_size(w, l):
 def test_cce_comparison_refuses_a_cce_of_one():
     with pytest.raises(ValueError, match="no charge"):
         cce_error(1.0, A0_DB, CF_FF, CIN_FF)
+
+
+# Sweep bench: the step per fC at 50 fC and the creep
+
+def test_step_at_50fc_matches_gain(real_sweep):
+    error, within = step_error(real_sweep["sweep.step_50fc_mv_fc"], real_sweep["sweep.gain_mv_fc"])
+    print(f"step per fC at 50 fC {real_sweep['sweep.step_50fc_mv_fc']:.5g} mV/fC, gain "
+          f"{real_sweep['sweep.gain_mv_fc']:.5g} mV/fC, error {error * 100:+.2f} %")
+    assert within
+
+
+def test_creep_matches_its_waveform(real_sweep):
+    times, values = read_waveform(SWEEP_RUN / "creep_out.txt")
+    by_windows = creep_by_windows(times, values)
+    error, within = creep_error(real_sweep["sweep.creep_signed_pct"], by_windows)
+    print(f"creep {real_sweep['sweep.creep_signed_pct']:+.4g} %, by windows of the waveform "
+          f"{by_windows:+.4g} %, error {error * 100:+.2f} %")
+    assert within
+
+
+def write_wave(path, step=10e-3, creep_pct=2.0, stop=10.5e-6):
+    """OUT of 1 fC: flat, a step at 500 ns, then a linear creep to 10.5 us."""
+    lines = []
+    for k in range(2101):
+        time = stop * k / 2100
+        value = 0.6
+        if time > CHARGE_AT_S:
+            value += step * (1 + creep_pct / 100 * (time - CHARGE_AT_S - 200e-9) / 9.8e-6)
+        lines.append(f" {time:.10e}  {value:.10e} ")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("creep_pct", [2.0, -0.3])
+def test_creep_by_windows_reads_a_made_waveform(tmp_path, creep_pct):
+    by_windows = creep_by_windows(*read_waveform(write_wave(tmp_path / "wave.txt", creep_pct=creep_pct)))
+    print(f"made creep {creep_pct:+.3g} %, read {by_windows:+.4g} %")
+    assert creep_error(creep_pct, by_windows)[1]
+    assert not creep_error(2 * creep_pct, by_windows)[1]
+    assert not creep_error(-creep_pct, by_windows)[1]
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["high", "low"])
+@pytest.mark.parametrize("share, within", [(INSIDE, True), (PAST, False)], ids=["inside", "past"])
+def test_sweep_tolerances(share, within, sign):
+    assert step_error(9.9 * (1 + sign * share * STEP_TOLERANCE), 9.9)[1] is within
+    assert creep_error(2.0 * (1 + sign * share * CREEP_TOLERANCE), 2.0)[1] is within
+
+
+@pytest.mark.parametrize("factor", [2, 0.5])
+def test_sweep_factor_of_two_fails(factor):
+    assert not step_error(9.9 * factor, 9.9)[1]
+    assert not creep_error(2.0 * factor, 2.0)[1]
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "missing"),
+    ("", "no waveform"),
+    (" 0.0 0.6\n 1e-9 0.6 0.1\n", "not a time and a value"),
+    (" 0.0 0.6\n 1e-9 nan\n", "not finite"),
+    (" 0.0 0.6\n 1e-9 0.6\n 1e-9 0.6\n", "does not follow"),
+    (" 0.0 0.6\n 5e-6 0.6\n", "does not cover"),
+])
+def test_broken_waveform_is_refused(tmp_path, text, match):
+    path = tmp_path / "wave.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=match):
+        creep_by_windows(*read_waveform(path))
+
+
+def test_flat_waveform_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="does not step"):
+        creep_by_windows(*read_waveform(write_wave(tmp_path / "wave.txt", step=0.0)))
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, "2.0", True])
+def test_sweep_comparisons_refuse_garbled_numbers(value):
+    for call in (lambda: step_error(value, 9.9), lambda: step_error(9.9, value),
+                 lambda: creep_error(value, 2.0), lambda: creep_error(2.0, value)):
+        with pytest.raises(ValueError):
+            call()

@@ -1,5 +1,6 @@
 """CSA acceptance figures"""
 
+import bisect
 import json
 import math
 import re
@@ -311,3 +312,82 @@ def body_share_e(enc_e, heads_only_e):
 def body_error(enc_e, heads_only_e, hand_e):
     """The bodies' share of the ENC against the hand value for the sink resistors."""
     return relative(body_share_e(enc_e, heads_only_e), positive(hand_e, "hand body ENC"), BODY_TOLERANCE)
+
+
+# Sweep bench
+
+# The step per fC at 50 fC against the gain row's slope, and the creep against a
+# reading of the 1 fC waveform by windows; each must catch a factor of 2
+STEP_TOLERANCE = 0.25
+CREEP_TOLERANCE = 0.25
+CHARGE_AT_S = 500e-9
+CREEP_EARLY_S = (150e-9, 250e-9)
+CREEP_LATE_S = (9.9e-6, 10e-6)
+
+
+def step_error(step_50fc_mv_fc, gain_mv_fc):
+    """Step per fC at 50 fC against the least-squares slope over 0.5 to 50 fC."""
+    return relative(positive(step_50fc_mv_fc, "step per fC"), positive(gain_mv_fc, "gain"), STEP_TOLERANCE)
+
+
+def read_waveform(path):
+    """Time and value columns that ngspice's wrdata wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing: run make first")
+    times, values = [], []
+    for number_, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            time, value = (float(field) for field in fields)
+        except ValueError:
+            raise ValueError(f"{path}:{number_}: not a time and a value: {line.strip()!r}") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise ValueError(f"{path}:{number_}: not finite: {line.strip()!r}")
+        if times and time <= times[-1]:
+            raise ValueError(f"{path}:{number_}: time {time:g} does not follow {times[-1]:g}")
+        times.append(time)
+        values.append(value)
+    if len(times) < 2:
+        raise ValueError(f"{path} holds no waveform")
+    return times, values
+
+
+def window_mean(times, values, start, stop):
+    """Time average of a waveform over [start, stop], by trapezoids."""
+    slack = 1e-9 * (times[-1] - times[0])
+    if start < times[0] - slack or stop > times[-1] + slack:
+        raise ValueError(f"the waveform from {times[0]:g} to {times[-1]:g} s does not cover "
+                         f"{start:g} to {stop:g} s")
+    start, stop = max(start, times[0]), min(stop, times[-1])
+    grid = [start] + [time for time in times if start < time < stop] + [stop]
+    level = [interpolate(times, values, time) for time in grid]
+    area = sum((grid[k + 1] - grid[k]) * (level[k + 1] + level[k]) / 2 for k in range(len(grid) - 1))
+    return area / (stop - start)
+
+
+def interpolate(times, values, time):
+    if not times[0] <= time <= times[-1]:
+        raise ValueError(f"{time:g} s lies outside the waveform")
+    k = min(max(bisect.bisect_right(times, time) - 1, 0), len(times) - 2)
+    share = (time - times[k]) / (times[k + 1] - times[k])
+    return values[k] + share * (values[k + 1] - values[k])
+
+
+def creep_by_windows(times, values):
+    """Creep in % from window averages: the baseline before the charge, OUT 150 to
+    250 ns after it and OUT 9.9 to 10 us after it."""
+    base = window_mean(times, values, times[0], CHARGE_AT_S - 100e-9)
+    early = window_mean(times, values, *(CHARGE_AT_S + t for t in CREEP_EARLY_S))
+    late = window_mean(times, values, *(CHARGE_AT_S + t for t in CREEP_LATE_S))
+    if abs(early - base) <= 1e-9:
+        raise ValueError("OUT does not step after the charge")
+    return 100 * (late - early) / (early - base)
+
+
+def creep_error(creep_signed_pct, by_windows_pct):
+    """The bench's signed creep against the reading by windows."""
+    return relative(number(creep_signed_pct, "creep"), number(by_windows_pct, "creep by windows"),
+                    CREEP_TOLERANCE)

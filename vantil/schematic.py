@@ -127,8 +127,10 @@ def sections():
             nfet("MNR", "ng", "ng", "rr", "VSSA", 3.5, 2),
             res("RR", "rr", "VSSA", 0.35, 14),
             pfet("MG", "ncgc", "pvr", "VDDA", "VDDA", 5, 4, 4),
-            pfet("MGC", "ncg", "pcas", "ncgc", "VDDA", 5, 0.5),
-            nfet("MNC", "ncg", "ncg", "vtp", "VSSA", 2, 2),
+            pfet("MGC", "ncr", "pcas", "ncgc", "VDDA", 5, 0.5),
+            nfet("MNC", "ncr", "ncr", "vtp", "VSSA", 2, 2),
+            # Pass VREF's level to ncg but not its noise, through a device at zero gate drive
+            nfet("MNF", "ncg", "ncr", "ncr", "VSSA", 0.42, 2),
             mim("CNC", "ncg", "VSSA", 10, 10),
         ]),
         ("Proportional VREF and its filter", [
@@ -141,8 +143,13 @@ def sections():
             pfet("MPI", "nrg", "pbl", "VDDA", "VDDA", 0.42, 10),
             nfet("MPRR", "nrg", "nrg", "vref", "VSSA", 10, 0.5, 4),
             mim("CNR", "nrg", "vref", 10, 10, 4),
-            nfet("MPR1", "vref_f", "nrg", "vm", "VSSA", 0.42, 10),
+            # Give the device beside vref_f a gate that does not follow VREF
+            nfet("MNG", "nrgf", "nrg", "nrg", "VSSA", 0.42, 2),
+            mim("CNG", "nrgf", "VSSA", 10, 10),
+            nfet("MPR1", "vref_f", "nrgf", "vm", "VSSA", 0.42, 10),
             nfet("MPR2", "vm", "nrg", "vref", "VSSA", 0.42, 10),
+            # Hold the middle node, which MPR2's gate and source drag with VREF
+            mim("CVM", "vm", "VSSA", 10, 10),
             mim("CV", "vref_f", "VSSA", 10, 10, 11),
         ]),
         ("Level shift and reset transconductor", [
@@ -150,14 +157,14 @@ def sections():
             nfet("MNS", "osh", "nb", "VSSA", "VSSA", 4, 4, 2),
             pfet("MRT", "rt", "pbl", "VDDA", "VDDA", 0.42, 10),
             pfet("MRA", "ra", "osh", "rt", "rt", 4, 2),
-            pfet("MRB", "rbn", "IN", "rt", "rt", 4, 2),
+            pfet("MRB", "rbn", "vref", "rt", "rt", 4, 2),
             nfet("MRNA", "ra", "ra", "VSSA", "VSSA", 8, 1, 2),
             nfet("MRNB", "rbn", "rbn", "VSSA", "VSSA", 8, 1, 2),
-            nfet("MROA1", "IN", "ra", "roa", "VSSA", 2, 20),
+            nfet("MROA1", "IN", "ra", "roa", "VSSA", 1.2, 12),
             nfet("MROA2", "roa", "ra", "VSSA", "VSSA", 2, 20),
             nfet("MROB", "rp", "rbn", "VSSA", "VSSA", 8, 1, 2),
             pfet("MRPA", "rp", "rp", "VDDA", "VDDA", 8, 1, 2),
-            pfet("MRPB1", "IN", "rp", "rpb", "VDDA", 2, 20),
+            pfet("MRPB1", "IN", "rp", "rpb", "VDDA", 1.2, 12),
             pfet("MRPB2", "rpb", "rp", "VDDA", "VDDA", 2, 20),
         ]),
         ("Junction clamps on resistor nodes, off", [
@@ -178,6 +185,9 @@ def sections():
             nfet("MW2", "vref", "hold", "vref_f", "VSSA", 0.42, 0.5),
             nfet("MW3", "pbr", "hold", "pbias", "VSSA", 0.42, 0.5),
             nfet("MW4", "pcr", "hold", "pcas", "VSSA", 0.42, 0.5),
+            nfet("MW5", "ncr", "hold", "ncg", "VSSA", 0.42, 0.5),
+            nfet("MW6", "nrg", "hold", "nrgf", "VSSA", 0.42, 0.5),
+            nfet("MW7", "vref", "hold", "vm", "VSSA", 0.42, 0.5),
         ]),
     ]
 
