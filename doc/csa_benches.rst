@@ -371,6 +371,31 @@ The return's charge over one period is checked against the inverters' loads,
 ``slew_ma_ns``, by ``tests/test_csa_aggressor.py`` at tt, 27 C. A bench whose logic
 does not toggle carries almost no charge and fails the first.
 
+Gain against charge, creep and the VREF filter
+----------------------------------------------
+
+The sweep bench reads every OUT step 1 us after its charge, so that a slow drift of
+OUT after the step cannot move the gain, nonlinearity and gain-error figures with
+the window's length. The charges of 0.5, 5 and 50 fC are the first, sixth and last
+of its 11 log steps. A twelfth run injects 1 fC and follows OUT for 10 us after it.
+The bench prints the signed creep and its magnitude, which the row ``creep_pct``
+judges, and writes OUT of that run to ``creep_out.txt`` in the run's folder.
+
+Two figures are compared with a second reading at tt, 27 C by
+``tests/test_csa_acceptance.py``, each within 25 %, which catches a factor of 2:
+
+- ``step_50fc_mv_fc`` against ``gain_mv_fc``, the slope over all 11 charges.
+- ``creep_signed_pct`` against the creep read from ``creep_out.txt`` by time
+  averages: the baseline over the first 400 ns, OUT from 150 to 250 ns after the
+  charge, and OUT from 9.9 to 10 us after it.
+
+The psrr bench holds a current source ``Iprobe`` into ``xdut.vref``, off in the PSRR
+run. A second AC run at 100 kHz turns VDDA's AC off and drives 1 uA into VREF, and
+``vref_filter_leak_pct`` is the share of VREF's swing that reaches ``vref_f``. VREF's
+node is the resistor string's, about 150 kOhm at 100 kHz at tt, 27 C in a scratch AC
+run, so the current
+stands for any noise that the string and its mirror put on VREF.
+
 Running one bench
 -----------------
 
