@@ -288,11 +288,14 @@ charge rather than against IN's own step, because a CCE near 1 leaves only
 microvolts on IN, and a drift of a fraction of a microvolt would then withhold the
 figure. The ``cce`` row then fails for want of a figure.
 
-In ``signoff sim signoff/csa.toml inject`` at the nine points, ``cin_ff`` lay between
-2254 and 2262 fF, of which about 205 fF is the CSA's own, and moved by at most 0.1 %
-from 10 kHz to 1 MHz. The halves of IN differed by less than 2 % of its step and
-those of OUT by at most 0.3 %. OUT still creeps up by about 0.3 % per microsecond in
-the window at 27 and 85 C, while IN holds.
+In ``signoff sim signoff/csa.toml inject`` at the nine points before the repair of
+the reset (``doc/csa.rst``, section Gain against charge and creep), ``cin_ff`` lay
+between 2254 and 2262 fF, of which about 205 fF is the CSA's own, and moved by at
+most 0.1 % from 10 kHz to 1 MHz. The halves of IN differed by less than 2 % of its
+step and those of OUT by at most 0.3 %, while OUT crept up by about 0.3 % per
+microsecond. After the repair, in ``signoff run signoff/csa.toml --only spec`` of
+2026-12-23, 21:21 UTC, ``cin_ff`` lay between 2256 and 2262 fF, and the halves of
+IN differed by at most 0.016 % of the 10 fC.
 
 The kit's ``res_xhigh_po`` writes its body as a voltage-dependent resistor, which
 ngspice's .noise leaves out, so only the two head resistors of each strip make

@@ -523,13 +523,13 @@ The repair of the schematic after the trial of the schematic beyond its rows
      - MRB's gate on VREF, so that no gate on IN has a source or drain that
        follows OUT.
      - The own rows ``gain_error_0p5fc_pct`` and ``gain_error_5fc_pct``, met at
-       the nine points (at most 0.60 %, run of 2026-12-23, 20:52 UTC).
+       the nine points (at most 0.50 %, run of 2026-12-23, 21:21 UTC).
    * - R23: OUT crept up by 2.7 % over 10 us after 1 fC. Scratch ammeter runs put
        it on the reset's output stacks, whose channel charge and slow middle nodes
        outweighed the reset's own decay, and not on MRB.
      - The top devices of the output stacks 1.2/12 um, which balance the two at 27
        and 85 C.
-     - The own row ``creep_pct``, missed at three points (-3.03 % at ss, -40 C) and
+     - The own row ``creep_pct``, missed at two points (-3.00 % at ss, -40 C) and
        listed in ``signoff/pending`` with its attempts.
    * - R28: the VREF filter passed 0.90 % of VREF at 100 kHz and the tail moved by
        2.6 % of it, mostly through ``ncg``, the fold nodes and the input pair's
@@ -538,7 +538,7 @@ The repair of the schematic after the trial of the schematic beyond its rows
        CVM on the filter's middle node; MW5 to MW7 short the new elements at
        power-up.
      - The own row ``vref_filter_leak_pct``, met at the nine points (at most
-       0.0144 %); ``release_vref_error_mv`` and ``startup``.
+       0.0138 %); ``release_vref_error_mv`` and ``startup``.
    * - The inject bench withheld ``cce`` at four points once the CCE came near 1,
        because IN's drift was judged against IN's own step of a few microvolts.
      - IN's drift is judged as charge, at most 0.5 % of the 10 fC.

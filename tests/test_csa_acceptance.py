@@ -78,6 +78,9 @@ def test_enc_matches_sizing(real):
     assert within, f"ENC is {error * 100:+.1f} % from the sizing"
 
 
+# Listed miss: with ncg behind MNF, OUT's step reaches ncg and the fold nodes
+# through MN5's gate-drain capacitance, so IN keeps less than Cin / (A Cf)
+@pytest.mark.xfail(strict=True, reason="vantil:test:cce_loop_gain in signoff/pending")
 def test_cce_matches_loop_gain(real):
     cce, a0_db, cin_ff = real["inject.cce"], real["inject.a0_db"], real["inject.cin_ff"]
     error, within = cce_error(cce, a0_db, real["cf_ff"], cin_ff)

@@ -153,7 +153,7 @@ def sections():
             mim("CV", "vref_f", "VSSA", 10, 10, 11),
         ]),
         ("Level shift and reset transconductor", [
-            res("RS", "OUT", "osh", 0.35, 26),
+            res("RS", "OUT", "osh", 0.35, 28.8),
             nfet("MNS", "osh", "nb", "VSSA", "VSSA", 4, 4, 2),
             pfet("MRT", "rt", "pbl", "VDDA", "VDDA", 0.42, 10),
             pfet("MRA", "ra", "osh", "rt", "rt", 4, 2),
