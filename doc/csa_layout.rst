@@ -259,22 +259,23 @@ the blocks are drawn as stacks rather than placed by hand.
      - column 1: MB1, MD1 to MD4, MDV (two rows on ``nb``); MB2 (two rows); MB6 and
        MS2; MS1; RB; MK1 to MK3; MB3 and MB4 (A B B A); MB8; MS3, MQBI, MQCI.
        Column 2: MPD and MF; MPL; MPC; MPG; MQBR and MQCR; MQB and MQC; MFC and MGC;
-       MNR; RR; MNC. Column 3: RC; MPV, MV and MG (two rows on ``pvr``); CNB, CPB,
-       CPC, CPG and CNC; MW3 and MW4
-     - 136.29 x 141.60
-     - 19306.2
+       MNR; RR; MNC; MNF. Column 3: RC; MPV, MV and MG (two rows on ``pvr``); CNB,
+       CPB, CPC, CPG and CNC; MW3 to MW5
+     - 137.29 x 143.36
+     - 19682.6
      - nb, pbl, pcg, ng, vtp, pcas, pbias, ncg, vrefc, hold, VDDA, VSSA
    * - ``csa_vref``
-     - CV (11 units in one row); MPR1 and MPR2; CNR (2 x 2); MPRR; MPI; RV; MVC
-     - 142.65 x 96.19
-     - 13721.0
+     - CV (11 units in one row); MPR1 and MPR2; CVM; MNG; CNG; MW6 and MW7; CNR
+       (2 x 2); MPRR; MPI; RV; MVC
+     - 145.65 x 136.13
+     - 19826.7
      - vref_f, vref, pbl, vtp, pcas, vrefc, VDDA, VSSA
    * - ``csa_reset``
-     - MROA1 and MROA2; MRPB1 and MRPB2; MRA and MRB (in their n-well on ``rt``);
-       MRT; MRNA, MRNB and MROB; MRPA; MNS; RS; MK6
-     - 55.13 x 112.83
-     - 6220.6
-     - IN, pbl, nb, OUT, VDDA, VSSA
+     - MROA1; MRPB1; MROA2; MRPB2; MRA and MRB (in their n-well on ``rt``); MRT;
+       MRNA, MRNB and MROB; MRPA; MNS; RS; MK6
+     - 37.86 x 127.29
+     - 4818.6
+     - IN, vref, pbl, nb, OUT, VDDA, VSSA
    * - ``csa_power_on``
      - MW1 and MW2; MIN; MIP; MPT1 and MPT2; CT (4 x 4)
      - 61.15 x 74.79
@@ -282,8 +283,10 @@ the blocks are drawn as stacks rather than placed by hand.
      - IN, hold, vref_f, vref, pbl, VDDA, VSSA
 
 As ``vantil.blocks`` draws them at the commit of this page, the sensitive parts are
-CV with MPR1 and MPR2 in ``csa_vref`` (the lowest 17.7 um of the parts), the stacks MROA1, MROA2, MRPB1, MRPB2 and the pair MRA, MRB in
-``csa_reset`` (23.8 um), and MW1 with MW2 in ``csa_power_on`` (4.0 um).
+CV with MPR1 and MPR2 in ``csa_vref``, the top devices of the output stacks, MROA1
+and MRPB1, in ``csa_reset``, and MW1 with MW2 in ``csa_power_on``. The stacks' lower
+devices have their own parts, because the top devices are 1.2/12 um and the lower
+ones 2/20 um (``doc/csa.rst``, section Gain against charge and creep).
 ``test_sensitive_nets_stay_in_the_parts_at_the_foot`` holds every shape of IN and
 ``vref_f`` below the top of those parts and their ports on the bottom edge.
 
@@ -297,7 +300,9 @@ CV with MPR1 and MPR2 in ``csa_vref`` (the lowest 17.7 um of the parts), the sta
   current from ``nb``.
 - The switches MW3 and MW4 that bypass the ``pbias`` and ``pcas`` filters are drawn in
   ``csa_bias`` beside those filters, so only ``hold`` crosses from ``csa_power_on``
-  and the filter nodes stay inside the bias block.
+  and the filter nodes stay inside the bias block. MNF and MW5, which filter
+  ``ncg``, sit there too, and MNG, CNG, CVM, MW6 and MW7 of the VREF filter sit in
+  ``csa_vref``.
 - The clamps go to the block that holds their resistor node: MK1 to MK3 (``rb``,
   ``rr``, ``vtp``) to ``csa_bias``, MK4 and MK5 (``sa``, ``sb``) to ``csa_fold``,
   and MK6 (``osh``) to ``csa_reset``.
@@ -390,9 +395,9 @@ and IN by the reset's output devices. Their drawn diffusions leak. ``make`` runs
   1 us of the noise budget, at most the 34 e- that the budget gives the reset and
   switches.
 
-Either miss stops ``make``. The run of 2026-12-23, 15:30 UTC, on the extractions of
-that time and the CSA run of 2026-12-23, 15:12 UTC, read as below, and a run of
-16:28 UTC on the blocks as committed with this page gave the same figures:
+Either miss stops ``make``. The run of 2026-12-23, about 22:10 UTC, on the blocks as
+committed with this page and the CSA run of 2026-12-23, 21:21 UTC, read as below.
+The reset's smaller top devices cut IN's junctions, and MW7 adds one on ``vm``:
 
 .. list-table::
    :header-rows: 1
@@ -433,6 +438,13 @@ that time and the CSA run of 2026-12-23, 15:12 UTC, read as below, and a run of
      - 0.700 each
      - -200.7 in all
      - n+, shared
+   * - ``csa_vref``
+     - MW7
+     - vm
+     - 0.1113
+     - 1.370
+     - -266.7
+     - n+, row end
    * - ``csa_reset``
      - MRT
      - rt
@@ -450,16 +462,16 @@ that time and the CSA run of 2026-12-23, 15:12 UTC, read as below, and a run of
    * - ``csa_reset``
      - MRPB1
      - IN
-     - 0.5300
-     - 4.530
-     - +685.4
+     - 0.3180
+     - 2.930
+     - +468.4
      - p+ in the VDDA well
    * - ``csa_reset``
      - MROA1
      - IN
-     - 0.5300
-     - 4.530
-     - -905.7
+     - 0.3180
+     - 2.930
+     - -582.2
      - n+
    * - ``csa_power_on``
      - MW1
@@ -479,10 +491,10 @@ that time and the CSA run of 2026-12-23, 15:12 UTC, read as below, and a run of
      - Result
    * - VREF shift, 467.4 fA out of ``vref_f`` through 6 Gohm
      - 2.80 mV
-     - below 49.53 mV (99.53 mV at ss, 85 C, less 50)
+     - below 34.08 mV (84.08 mV at ss, 85 C, less 50)
      - met
-   * - Parallel ENC on IN, 1.858 pA of magnitudes (487.0 fA net, out of IN)
-     - 4.63 e-
+   * - Parallel ENC on IN, 1.317 pA of magnitudes (380.5 fA net, out of IN)
+     - 3.90 e-
      - at most 34 e-
      - met
 
@@ -548,10 +560,8 @@ of the passives crossing. Both stretch rows are listed in ``signoff/pending``.
 Sign-off runs
 -------------
 
-``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 16:27 UTC, on the eight
-blocks as committed with this page, ended ``SIGNOFF PASS`` in 13 s, beside a CI run
-on two other cores (7.5 s on 8 idle cores in a run of 15:25 UTC, before the last
-changes to the rows' order):
+``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 21:21 UTC, on the eight
+blocks as committed with this page, ended ``SIGNOFF PASS``:
 
 .. list-table::
    :header-rows: 1
@@ -590,20 +600,20 @@ changes to the rows' order):
    * - ``csa_bias``
      - clean
      - match
-     - 19306.2
-     - 1036.0
+     - 19682.6
+     - 1067.4
      - none
    * - ``csa_vref``
      - clean
      - match
-     - 13721.0
-     - 262.5
+     - 19826.7
+     - 328.0
      - none
    * - ``csa_reset``
      - clean
      - match
-     - 6220.6
-     - 209.6
+     - 4818.6
+     - 208.0
      - none
    * - ``csa_power_on``
      - clean

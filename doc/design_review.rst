@@ -501,7 +501,8 @@ gave five of its own.
        85 C, which moves VREF through the filter's gigaohms and adds shot noise on IN.
      - Measured, not mended: 467 fA out of ``vref_f`` (a 2.80 mV shift against the
        85 C floor margin's 49.5 mV) and 4.63 e- of parallel noise against the 34 e-
-       of the budget (run of 2026-12-23, 15:30 UTC).
+       of the budget (run of 2026-12-23, 15:30 UTC); 3.90 e- with the reset's
+       smaller top devices (run of about 22:10 UTC, ``doc/csa_layout.rst``).
      - ``make``'s leakage step, which stops on a miss, and ``tests/test_leakage.py``
        with its one ngspice comparison.
 
