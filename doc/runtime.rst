@@ -73,6 +73,22 @@ for about a minute of block builds and sign-off on the other cores, and took
 only where one row of ``csa_reset`` breaks its diffusion, with its tests and
 documents, and runs the same benches.
 
+The repair of the reset and the VREF filter (commits 140d723 to 3be4735) adds to
+the sweep bench a twelfth transient, 10.5 us after 1 fC, and to the psrr bench a
+second AC point; every other bench runs as before on eleven more devices. Its
+2-core CI run on a clean clone of a2ad928, started 2026-12-23 at 22:01 UTC on a new
+machine of this session, took 3798 s for the CSA's spec stage alone, against
+1602 s for a68b374, and every bench's folder times grew by about the same factor
+(sweep 564 s, inject 1376 s, op 680 s, startup 438 s, aggressor 3275 s), the
+aggressor and startup benches included, whose decks did not change. So the new
+machine, not the circuit, is slower. On it, one at a time on a core of its own,
+the op bench at tt, 27 C took 58.4 s on the schematic of 20467eb and 61.7 s on
+that of a2ad928, and the psrr bench at ss, 85 C 14.7 and 14.3 s (``signoff sim``,
+2026-12-23, about 23:05 UTC). Scaling the run of a68b374 by the sweep bench's extra
+run, about a fifth of that bench, gives about 34.5 min on the machine of that run.
+The 45-minute budget is therefore not shown on this machine: the 2-core wall time
+must be measured again on a machine as fast as that of the runs above.
+
 Where the time goes
 -------------------
 
