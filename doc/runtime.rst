@@ -77,8 +77,8 @@ The repair of the reset and the VREF filter (commits 140d723 to 3be4735) adds to
 the sweep bench a twelfth transient, 10.5 us after 1 fC, and to the psrr bench a
 second AC point; every other bench runs as before on eleven more devices. Its
 2-core CI run on a clean clone of a2ad928, started 2026-12-23 at 22:01 UTC on a new
-machine of this session, took 3798 s for the CSA's spec stage alone, against
-1602 s for a68b374, and every bench's folder times grew by about the same factor
+machine of this session, took 80.9 min in all and 3798 s for the CSA's spec stage,
+against 33.5 min and 1602 s for a68b374, and every bench's folder times grew by about the same factor
 (sweep 564 s, inject 1376 s, op 680 s, startup 438 s, aggressor 3275 s), the
 aggressor and startup benches included, whose decks did not change. So the new
 machine, not the circuit, is slower. On it, one at a time on a core of its own,
