@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 # The Monte Carlo and crossing configurations run only with make mc and make crossings
 CONFIGS := $(filter-out %.limits.toml signoff/csa_mc.toml signoff/csa_crossings.toml,$(CONFIGS))
 
-.PHONY: all build netlists signoff leakage test tables size mc crossings forecast clean
+.PHONY: all build netlists extraction signoff leakage test tables size mc crossings forecast clean
 .DELETE_ON_ERROR:
 
 all: signoff leakage
@@ -49,8 +49,14 @@ build/spice/csa.spice: xschem/csa.sch xschem/csa.sym xschem/xschemrc
 build/benches/%.spice: benches/%.sch xschem/csa.sch xschem/csa.sym xschem/xschemrc
 	$(netlist)
 
+# Write the project's extraction of the CSA blocks from Magic's own netlists,
+# which signoff extract gives with the configuration's extraction path emptied
+extraction: build
+	signoff extract signoff/csa_blocks.toml -D own_extraction= --to build/magic --out build/signoff/csa_blocks.magic
+	$(PY) -m vantil extraction build/magic build/pex --config signoff/csa_blocks.toml
+
 # Sign off every configuration; a FAIL or ERROR stops make
-signoff: build
+signoff: build extraction
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

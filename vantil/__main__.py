@@ -4,7 +4,7 @@ import sys
 
 
 def main():
-    commands = ("build", "tables", "size", "schematic", "mc", "mc_alone", "noise_bench", "runtime", "leakage")
+    commands = ("build", "tables", "size", "schematic", "mc", "mc_alone", "noise_bench", "runtime", "leakage", "extraction")
     if len(sys.argv) < 2 or sys.argv[1] not in commands:
         print(f"usage: python -m vantil {{{'|'.join(commands)}}} [CELL ...]", file=sys.stderr)
         return 2
@@ -35,6 +35,9 @@ def main():
     if sys.argv[1] == "leakage":
         from .leakage import main as leakage_main
         return leakage_main(sys.argv[2:])
+    if sys.argv[1] == "extraction":
+        from .extraction import main as extraction_main
+        return extraction_main(sys.argv[2:])
     return 2
 
 
