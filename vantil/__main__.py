@@ -4,7 +4,7 @@ import sys
 
 
 def main():
-    commands = ("build", "tables", "size", "schematic", "mc", "mc_alone", "noise_bench", "runtime", "leakage", "extraction")
+    commands = ("build", "tables", "size", "schematic", "mc", "mc_alone", "noise_bench", "runtime", "leakage", "extraction", "ripple")
     if len(sys.argv) < 2 or sys.argv[1] not in commands:
         print(f"usage: python -m vantil {{{'|'.join(commands)}}} [CELL ...]", file=sys.stderr)
         return 2
@@ -38,6 +38,9 @@ def main():
     if sys.argv[1] == "extraction":
         from .extraction import main as extraction_main
         return extraction_main(sys.argv[2:])
+    if sys.argv[1] == "ripple":
+        from .coupling import main as ripple_main
+        return ripple_main(sys.argv[2:])
     return 2
 
 
