@@ -94,16 +94,20 @@ crossings: build
 	set -o pipefail; $(CROSS) sweep --corner ss_low_rc,ff_high_rc --samples 0 --out build/crossings/passives | tee build/crossings/passives.txt
 	set -o pipefail; $(CROSS) op --corner ss_low_rc --at temp=85 --samples 0 --out build/crossings/ss_hot_low_r | tee build/crossings/ss_hot_low_r.txt
 
-# Time every bench at tt, 27 C on the schematic and on the CSA split into its
-# fingers with their dummies, the device count that extraction will give (not in CI)
+# Time every bench at tt, 27 C on the schematic, on the CSA split into its
+# fingers with their dummies, the device count that Magic gives, and on that
+# netlist merged by the project's extraction (not in CI)
 FORECAST_BENCHES := op inject sweep noise psrr aggressor startup
 FORECAST := signoff sim signoff/csa.toml $(FORECAST_BENCHES) --corner tt --at temp=27 --samples 0
 forecast: build
-	PYTHONPATH=. $(PY) tests/fingers.py build/spice/csa.spice build/forecast/csa_fingers.spice
+	PYTHONPATH=. $(PY) tests/fingers.py build/spice/csa.spice build/forecast/split/csa.spice
+	$(PY) -m vantil extraction build/forecast/split build/forecast/merged csa --no-wiring
 	set -o pipefail; $(FORECAST) --out build/forecast/schematic | tee build/forecast/schematic.txt
-	set -o pipefail; $(FORECAST) -D netlist=build/forecast/csa_fingers.spice --out build/forecast/fingers | tee build/forecast/fingers.txt
+	set -o pipefail; $(FORECAST) -D netlist=build/forecast/split/csa.spice --out build/forecast/fingers | tee build/forecast/fingers.txt
+	set -o pipefail; $(FORECAST) -D netlist=build/forecast/merged/csa.spice --out build/forecast/merged_run | tee build/forecast/merged.txt
 	$(PY) -m vantil runtime --sim build/forecast/schematic
 	$(PY) -m vantil runtime --sim build/forecast/fingers
+	$(PY) -m vantil runtime --sim build/forecast/merged_run
 
 # Regenerate the committed device tables and the sizing result
 tables: $(VENV)/installed

@@ -282,11 +282,15 @@ def write(netlist):
     return "\n".join(lines) + "\n"
 
 
-def extract(text, area_af_um2):
-    """Magic's netlist text in, the project's netlist text out, with what was done."""
+def extract(text, area_af_um2, wiring=True):
+    """Magic's netlist text in, the project's netlist text out, with what was done.
+
+    Without `wiring` the MiMs' area terms stay, for a netlist that carries no
+    wiring capacitance, such as the forecast's split schematic.
+    """
     netlist = read(text)
     merged, dropped = merge(netlist)
-    corrected, removed = remove_mim_area(merged, area_af_um2)
+    corrected, removed = remove_mim_area(merged, area_af_um2) if wiring else (merged, {})
     return write(corrected), {"devices": len(netlist.devices), "merged": len(merged.devices),
                               "dropped": [device.name for device in dropped], "removed": removed}
 
@@ -298,6 +302,8 @@ def main(argv):
     parser.add_argument("target", type=Path, help="folder for the project's netlists")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--config", type=Path, help="take the cells from this configuration's [library]")
+    parser.add_argument("--no-wiring", action="store_true",
+                        help="merge a netlist without wiring capacitance, keeping the MiMs as they are")
     args = parser.parse_args(argv)
     try:
         cells = list(args.cells)
@@ -314,7 +320,7 @@ def main(argv):
             path = args.source / f"{cell}.spice"
             if not path.is_file():
                 raise ExtractionError(f"{path} is missing: run signoff extract first")
-            text, done = extract(path.read_text(), area)
+            text, done = extract(path.read_text(), area, wiring=not args.no_wiring)
             (args.target / f"{cell}.spice").write_text(text)
             removed = sum(done["removed"].values()) * 1e15
             print(f"{cell}: {done['devices']} devices in, {done['merged']} out, "
