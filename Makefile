@@ -66,13 +66,11 @@ signoff: build extraction
 	exit $$status
 
 # Sum the junction leakage on the high-impedance nodes of the VREF, reset and
-# power-on blocks at 85 C and hold it against the floor margin and the ENC budget
+# power-on blocks at 85 C and hold it against the floor margin and the ENC budget;
+# the project's extraction keeps Magic's junctions in total
 leakage: signoff
-	signoff extract signoff/csa_blocks.toml csa_vref
-	signoff extract signoff/csa_blocks.toml csa_reset
-	signoff extract signoff/csa_blocks.toml csa_power_on
-	set -o pipefail; $(PY) -m vantil leakage build/extracted/csa_vref.spice build/extracted/csa_reset.spice \
-	  build/extracted/csa_power_on.spice --margins build/signoff/csa/spec/values.csv | tee build/leakage.txt
+	set -o pipefail; $(PY) -m vantil leakage build/pex/csa_vref.spice build/pex/csa_reset.spice \
+	  build/pex/csa_power_on.spice --margins build/signoff/csa/spec/values.csv | tee build/leakage.txt
 
 # Run 200 mismatch samples of the CSA at tt, 27 C, run each figure's worst sample
 # again alone from its seed, and write doc/mc.rst (not in CI)

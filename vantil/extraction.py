@@ -298,7 +298,7 @@ def extract(text, area_af_um2, wiring=True):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python -m vantil extraction",
                                      description="Merge Magic's extracted netlists for simulation.")
-    parser.add_argument("source", type=Path, help="folder of Magic's netlists (signoff extract's build/extracted)")
+    parser.add_argument("source", type=Path, help="folder of Magic's netlists, from signoff extract")
     parser.add_argument("target", type=Path, help="folder for the project's netlists")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--config", type=Path, help="take the cells from this configuration's [library]")
