@@ -7,10 +7,11 @@ import pytest
 
 from vantil import rules as R
 from vantil.cells import lone_pair
-from vantil.devices import ShortError, _farthest, latchup_reach, orient, parse_pattern, row
+from vantil.devices import ShortError, _farthest, latchup_reach, orient, parse_pattern, row, rows, with_dummies
 from vantil.magic import NM_PER_UNIT, Layout, Rect
 from vantil.primitives import diff_pair, ptap_ring, sink_pair
 from vantil.rules import RuleError
+from vantil.wiring import pad_sizes
 
 MIRROR = {"A": ("G", "S", "G"), "B": ("G", "S", "OUT")}
 
@@ -290,3 +291,104 @@ def test_no_npc_gap_below_npc2_at_any_length():
                 short[length] = min(gaps)
     print(f"lengths 150 to 500 nm: NPC gaps below 270 nm at {short or 'none'}")
     assert not short
+
+
+# Quiet nets
+
+QUIET = {"A": ("G", "P", "IN")}
+
+
+def quiet_row(pattern="A A", kind="pfet", body="VDD", **changes):
+    args = dict(name="probe", kind=kind, pattern=pattern, terminals=QUIET, w=600, l=1000,
+                body=body, quiet=("IN",), shield="VSS")
+    args.update(changes)
+    return row(**args)
+
+
+def metal1(drawn, net):
+    return [rect for layer, rect in drawn.nets[net] if layer == "metal1"]
+
+
+def contacts(drawn, kind="pfet"):
+    """Diffusion contacts left to right, each with its region's net."""
+    layer = "pdcontact" if kind == "pfet" else "ndcontact"
+    found = sorted((rect for name, rect in drawn.layout.shapes if name == layer), key=lambda rect: rect.x0)
+    return list(zip(found, drawn.regions[0]))
+
+
+def test_quiet_net_takes_the_inner_diffusion():
+    assert orient("A A", QUIET) == ["IN", "P", "IN"]
+    assert orient("A A", QUIET, quiet=("IN",)) == ["P", "IN", "P"]
+    drawn = quiet_row()
+    print(f"regions {drawn.regions}")
+    assert drawn.regions == [["P", "IN", "P"]]
+
+
+def test_dummies_sit_on_the_other_net_of_a_quiet_row():
+    pattern, terminals = with_dummies(["A", "A"], QUIET, gate="VDD", source="VDD", quiet=("IN",))
+    assert terminals["DL"][2] == terminals["DR"][2] == "P"
+    drawn = quiet_row(pattern=pattern, terminals=terminals)
+    assert drawn.regions == [["VDD", "P", "IN", "P", "VDD"]]
+
+
+@pytest.mark.parametrize("fingers", [4, 6])
+def test_quiet_bus_spans_only_its_contacts(fingers):
+    drawn = quiet_row(pattern=["A"] * fingers)
+    (bus,) = metal1(drawn, "IN")
+    mine = [rect for rect, net in contacts(drawn) if net == "IN"]
+    others = [rect for rect, net in contacts(drawn) if net != "IN"]
+    print(f"{fingers} fingers: IN bus {bus.x0}..{bus.x1}, IN contacts {[rect.x0 for rect in mine]}")
+    assert bus.x1 == max(rect.x1 for rect in mine) + R.M1_MCON_END.value
+    assert bus.x0 == min(rect.x0 for rect in mine) - R.M1_MCON_END.value
+    assert all(rect.x1 < bus.x0 or rect.x0 > bus.x1 for rect in (others[0], others[-1]))
+
+
+def test_lone_quiet_contact_holds_an_exit_via():
+    (bus,) = metal1(quiet_row(), "IN")
+    print(f"IN bus {bus.width} nm wide")
+    assert bus.width >= R.VIA1_BOX.value + pad_sizes("metal1", "metal2")["metal1"] // 2
+
+
+@pytest.mark.parametrize("kind, body", [("pfet", "VDD"), ("nfet", "VSS")])
+def test_shield_lies_between_quiet_bus_and_every_neighbour(kind, body):
+    drawn = quiet_row(kind=kind, body=body)
+    (bus,) = metal1(drawn, "IN")
+    shields = metal1(drawn, "VSS")
+    neighbours = [(net, rect) for net in drawn.nets if net not in ("IN", "VSS") for rect in metal1(drawn, net)]
+    print(f"{kind}: IN bus at {bus.y0}..{bus.y1}, shields {[(rect.y0, rect.y1) for rect in shields]}")
+    for net, rect in neighbours:
+        assert min(abs(rect.y0 - bus.y1), abs(bus.y0 - rect.y1)) >= 2000, net
+        low, high = (rect, bus) if rect.y1 <= bus.y0 else (bus, rect)
+        between = [s for s in shields if low.y1 < s.y0 and s.y1 < high.y0 and s.x0 <= bus.x0 and s.x1 >= bus.x1]
+        assert between, f"no shield between IN and {net}"
+    # The n-row's own tap strap is the shield net and may sit beside the quiet bus
+    if body == "VSS":
+        assert min(rect.y0 for rect in shields if rect.y0 > bus.y1) - bus.y1 == 405
+
+
+def test_shield_lines_are_joined():
+    drawn = quiet_row()
+    assert [layer for layer, _ in drawn.nets["VSS"]] == ["metal1", "metal1", "metal2"]
+
+
+def test_quiet_net_only_at_an_end_fails():
+    with pytest.raises(RuleError, match="quiet net IN cannot sit on an inner diffusion of A"):
+        quiet_row(pattern="A")
+    with pytest.raises(RuleError, match="quiet net IN cannot sit on an inner diffusion of A"):
+        quiet_row(pattern="A A A")
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"shield": None}, "need a shield net"),
+    ({"quiet": ("VDD",)}, "cannot be the row's shield or body net"),
+    ({"quiet": "IN"}, "not one string"),
+    ({"terminals": {"A": ("IN", "P", "Q")}, "quiet": ("IN",)}, "is the gate of A"),
+])
+def test_garbled_quiet_request_fails(changes, message):
+    with pytest.raises(RuleError, match=message):
+        quiet_row(**changes)
+
+
+def test_quiet_net_in_two_rows_fails():
+    with pytest.raises(RuleError, match="lies in 2 rows"):
+        rows("probe", "pfet", ["A A", "A A"], QUIET, 600, 1000, body="VDD", quiet=("IN",), shield="VSS")

@@ -8,6 +8,7 @@ import numpy as np
 from . import rules as R
 from .magic import Layout, Rect
 from .rules import RuleError, require, snap_up, um
+from .wiring import pad_sizes
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
@@ -18,6 +19,11 @@ BUS = 340          # metal 1 bus height, fits mcon and via 1 with their enclosur
 PITCH = 540        # bus pitch, BUS plus 200 of metal 1 spacing
 JOIN = 260         # metal 2 join column width, one via 1
 JOIN_PITCH = 500
+
+# A quiet net's bus keeps this far from every other net's metal 1 but the
+# shield's, the reach of the blocks' neighbour check, and the gap is filled
+# with the shield
+QUIET_SPACE = 2000
 
 
 class ShortError(RuleError):
@@ -106,16 +112,17 @@ def parse_terminals(mapping, pattern):
     return out
 
 
-def orient(pattern, terminals):
+def orient(pattern, terminals, quiet=()):
     """Flip each finger so that neighbours share a net; return the region nets.
 
     A diffusion break ends one region list and starts the next, so the result
-    holds one more region than fingers for every segment.
+    holds one more region than fingers for every segment. A net in `quiet`
+    is kept off the end regions of every segment.
     """
-    return [net for regions in _orient_segments(pattern, terminals) for net in regions]
+    return [net for regions in _orient_segments(pattern, terminals, quiet) for net in regions]
 
 
-def _orient_segments(pattern, terminals):
+def _orient_segments(pattern, terminals, quiet=()):
     pattern = parse_pattern(pattern)
     terminals = parse_terminals(terminals, finger_names(pattern))
     parts = segments(pattern)
@@ -127,12 +134,12 @@ def _orient_segments(pattern, terminals):
         if mate < k and parts[mate] == part[::-1]:
             chosen.append(chosen[mate][::-1])
         else:
-            chosen.append(_orient_segment(part, terminals, offset))
+            chosen.append(_orient_segment(part, terminals, offset, quiet))
         offset += len(part)
     return chosen
 
 
-def _orient_segment(part, terminals, offset):
+def _orient_segment(part, terminals, offset, quiet=()):
     # Walk the segment keeping every reachable net of the region to the right
     states = [{}]
     first = terminals[part[0]]
@@ -153,10 +160,23 @@ def _orient_segment(part, terminals, offset):
                 f"'{BREAK}' between them")
         states.append(step)
 
-    # Trace back one consistent choice
-    right = sorted(states[-1])[0]
+    # Take the first consistent choice that keeps every quiet net off the ends
+    choices = [_trace(states, right) for right in sorted(states[-1])]
+    for regions in choices:
+        if not {regions[0], regions[-1]} & set(quiet):
+            return regions
+    net = sorted({choices[0][0], choices[0][-1]} & set(quiet))[0]
+    devices = sorted({d for d in part if net in (terminals[d].source, terminals[d].drain)})
+    raise RuleError(
+        f"quiet net {net} cannot sit on an inner diffusion of {', '.join(devices)}: every "
+        f"orientation of fingers {offset} to {offset + len(part) - 1} puts it on an end "
+        f"diffusion, and a quiet net must sit on inner diffusions only")
+
+
+def _trace(states, right):
+    """Region nets of the choice that ends on `right`, left to right."""
     regions = [right]
-    for index in range(len(part) - 1, 0, -1):
+    for index in range(len(states) - 1, 0, -1):
         left, _ = states[index][right]
         regions.append(left)
         right = left
@@ -164,12 +184,12 @@ def _orient_segment(part, terminals, offset):
     return regions[::-1]
 
 
-def with_dummies(pattern, terminals, gate, source, suffix=""):
+def with_dummies(pattern, terminals, gate, source, suffix="", quiet=()):
     """Add a tied-off dummy at each end on the net of the end region it shares."""
     pattern = parse_pattern(pattern)
     if not isinstance(terminals, dict):
         raise RuleError("terminal map must be a dict of device -> (gate, source, drain)")
-    regions = orient(pattern, {d: t for d, t in terminals.items() if d in finger_names(pattern)})
+    regions = orient(pattern, {d: t for d, t in terminals.items() if d in finger_names(pattern)}, quiet)
     terminals = dict(terminals)
     left, right = f"DL{suffix}", f"DR{suffix}"
     terminals[left] = (gate, source, regions[0])
@@ -177,16 +197,21 @@ def with_dummies(pattern, terminals, gate, source, suffix=""):
     return [left, *pattern, right], terminals
 
 
-def row(name, kind, pattern, terminals, w, l, body, tap=True, order=()):
+def row(name, kind, pattern, terminals, w, l, body, tap=True, order=(), quiet=(), shield=None):
     """Draw fingers of one diffusion row with their buses, gate contacts and tap."""
-    return rows(name, kind, [pattern], terminals, w, l, body, tap, order)
+    return rows(name, kind, [pattern], terminals, w, l, body, tap, order, quiet, shield)
 
 
-def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=()):
+def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=(), quiet=(), shield=None):
     """Draw diffusion rows stacked upwards and join their buses by net.
 
     With `tap`, a tap strip lies below the lowest row's gate buses and above
     every row's source and drain buses, so each row has a tap on both sides.
+
+    A net in `quiet` sits on inner diffusions only, its bus spans its own
+    contacts and lies above the other source and drain buses, and metal 1
+    of the `shield` net runs the full row between it and every other bus
+    or tap strap.
     """
     if kind not in MODELS:
         raise RuleError(f"device kind must be nfet or pfet, not {kind!r}")
@@ -198,6 +223,7 @@ def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=()):
     require(l, R.POLY_WIDTH, "gate length")
     if not isinstance(body, str) or not NAME.match(body):
         raise RuleError(f"bad body net {body!r}")
+    quiet = _check_quiet(quiet, shield, patterns, terminals, body)
     layout = Layout(name)
     horizontal = []
     regions = []
@@ -206,7 +232,7 @@ def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=()):
     for index, pattern in enumerate(patterns):
         if index:
             y += _depth(pattern, terminals) + PITCH - BUS
-        drawn = _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap)
+        drawn = _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap, quiet, shield)
         regions.append(drawn["regions"])
         horizontal += drawn["horizontal"]
         widths.append(drawn["width"])
@@ -219,7 +245,7 @@ def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=()):
     if tap:
         strap = -_depth(patterns[0], terminals) - PITCH
         tap_rect = _paint_tap(layout, kind, width, strap, below=True)
-        horizontal.append((body, strap, BUS))
+        horizontal.append((body, strap, BUS, None))
         bottom = tap_rect.y0 - R.NWELL_NTAP.value
     nets = _join(layout, horizontal, width, order)
 
@@ -239,6 +265,31 @@ def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=()):
             f"X{device}{counts[device]} {term.drain} {term.gate} {term.source} {body} "
             f"{MODELS[kind]} L={um(l)} W={um(w)}")
     return Row(layout, devices, nets, regions, body)
+
+
+def _check_quiet(quiet, shield, patterns, terminals, body):
+    """Refuse quiet nets that the row cannot end at their own contacts; return them as a tuple."""
+    if isinstance(quiet, str):
+        raise RuleError("quiet nets must be a list of net names, not one string")
+    quiet = tuple(quiet)
+    if not quiet:
+        return quiet
+    if not isinstance(shield, str) or not NAME.match(shield):
+        raise RuleError(f"quiet nets {', '.join(quiet)} need a shield net, not {shield!r}")
+    devices = [d for pattern in patterns for d in finger_names(pattern)]
+    for net in quiet:
+        if net in (shield, body):
+            raise RuleError(f"quiet net {net} cannot be the row's shield or body net")
+        gates = sorted({d for d in devices if terminals[d].gate == net})
+        if gates:
+            raise RuleError(f"quiet net {net} is the gate of {', '.join(gates)}; a quiet net's bus "
+                            "runs on source and drain contacts only")
+        holders = [k for k, pattern in enumerate(patterns)
+                   if any(net in (terminals[d].source, terminals[d].drain) for d in finger_names(pattern))]
+        if len(holders) > 1:
+            raise RuleError(f"quiet net {net} lies in {len(holders)} rows; its bus ends at its own "
+                            "contacts, so it cannot be joined to another row")
+    return quiet
 
 
 def _gate_geometry():
@@ -279,10 +330,10 @@ def region_widths(l):
     return inner, end
 
 
-def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap):
+def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap, quiet=(), shield=None):
     """Paint one row with its diffusion at height y; return its buses."""
     parts = _orient_segments(pattern, {d: t for d, t in terminals.items()
-                                       if d in finger_names(pattern)})
+                                       if d in finger_names(pattern)}, quiet)
     pdiff = kind == "pfet"
     diff, contact = ("pdiffusion", "pdcontact") if pdiff else ("ndiffusion", "ndcontact")
     inner, end = region_widths(l)
@@ -311,9 +362,20 @@ def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap):
     width = x
     cy0, cy1 = y + R.DIFF_LICON_END.value, y + w - R.DIFF_LICON_END.value
 
-    # Stack source and drain buses above the row
+    # Stack source and drain buses above the row, quiet nets on top
     sd_nets = list(dict.fromkeys(regions))
-    bus_y = {net: y + w + 200 + k * PITCH for k, net in enumerate(sd_nets)}
+    plain = [net for net in sd_nets if net not in quiet]
+    bus_y = {net: y + w + 200 + k * PITCH for k, net in enumerate(plain)}
+    first, mcon_y0, pc_y0 = _gate_geometry()
+    below = max(bus_y.values()) + BUS if plain else y + first + BUS
+    shields = []
+    spans = {}
+    for net in (net for net in sd_nets if net in quiet):
+        low = (below if bus_y else y + w) + 200
+        bus_y[net] = max(below + QUIET_SPACE, low + BUS + 200)
+        shields.append((low, bus_y[net] - 200 - low))
+        below = bus_y[net] + BUS
+        spans[net] = _quiet_span([cx for cx, region in zip(contact_x, regions) if region == net])
     for cx, net in zip(contact_x, regions):
         layout.paint(contact, Rect(cx, cy0, cx + R.LICON.value, cy1))
         top = bus_y[net] + (BUS + R.MCON.value) // 2
@@ -325,7 +387,6 @@ def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap):
     # because Magic replaces a contact painted over another one
     devices = finger_names(pattern)
     gate_nets = list(dict.fromkeys(terminals[d].gate for d in devices))
-    first, mcon_y0, pc_y0 = _gate_geometry()
     gate_y = {net: y + first - k * PITCH for k, net in enumerate(gate_nets)}
     for gx, device in zip(gates_x, devices):
         y0 = gate_y[terminals[device].gate]
@@ -339,17 +400,34 @@ def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap):
         layout.paint("locali", Rect(pc.x0, y0 + mcon_y0, pc.x1, pc.y1 + R.LI_LICON_END.value))
         layout.paint("viali", Rect(pc.x0, y0 + mcon_y0, pc.x1, y0 + mcon_y0 + R.MCON.value))
 
-    # Add the body tap above the buses
+    # Add the body tap above the buses, shielded from a quiet bus unless it
+    # is on the shield net itself
     top_bus = max(bus_y.values())
-    horizontal = [(net, bus, BUS) for net, bus in bus_y.items()]
-    horizontal += [(net, bus, BUS) for net, bus in gate_y.items()]
+    horizontal = [(net, bus, BUS, spans.get(net)) for net, bus in bus_y.items()]
+    horizontal += [(net, bus, BUS, None) for net, bus in gate_y.items()]
     top = top_bus + BUS
     if tap:
         strap = top_bus + PITCH + R.TAP_LICON_END.value + R.LICON.value - (BUS - R.MCON.value) // 2
+        if spans and body != shield:
+            strap = max(strap, top + QUIET_SPACE)
+            shields.append((top + 200, strap - 400 - top))
         _paint_tap(layout, kind, width, strap, below=False)
-        horizontal.append((body, strap, BUS))
+        horizontal.append((body, strap, BUS, None))
         top = strap + BUS
+    horizontal += [(shield, low, height, None) for low, height in shields]
     return {"regions": regions, "horizontal": horizontal, "width": width, "top": top}
+
+
+def _quiet_span(contacts):
+    """Metal 1 of a quiet bus from its first to its last contact column.
+
+    The bus reaches far enough left of its last contact to hold the via that
+    the blocks' wiring puts one via box in from its left end.
+    """
+    x0 = min(contacts) - R.M1_MCON_END.value
+    x1 = max(contacts) + R.MCON.value + R.M1_MCON_END.value
+    exit_via = R.VIA1_BOX.value + pad_sizes("metal1", "metal2")["metal1"] // 2
+    return min(x0, x1 - exit_via), x1
 
 
 def _paint_tap(layout, kind, width, strap, below):
@@ -385,18 +463,18 @@ def _join(layout, horizontal, width, order=()):
     """
     nets = {}
     by_net = {}
-    for net, y, height in horizontal:
+    for net, y, height, _ in horizontal:
         by_net.setdefault(net, []).append((y, height))
     joined = [net for net in by_net if len(by_net[net]) > 1]
     unknown = [net for net in order if net not in joined]
     if unknown:
         raise RuleError(f"join order names nets without a column: {', '.join(unknown)}")
     joined = list(order) + [net for net in joined if net not in order]
-    low = min(y for _, y, _ in horizontal)
-    high = max(y + height for _, y, height in horizontal)
+    low = min(y for _, y, _, _ in horizontal)
+    high = max(y + height for _, y, height, _ in horizontal)
     right = width + 400 + len(joined) * JOIN_PITCH
-    for net, y, height in horizontal:
-        rect = Rect(-100, y, right, y + height)
+    for net, y, height, span in horizontal:
+        rect = Rect(-100, y, right, y + height) if span is None else Rect(span[0], y, span[1], y + height)
         layout.paint("metal1", rect)
         nets.setdefault(net, []).append(("metal1", rect))
     for k, net in enumerate(joined):
