@@ -252,10 +252,24 @@ def test_sensitive_net_has_no_vdda_follower_beside_it(block, net):
     assert followers_beside(block, net) == {}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the row generator puts IN's bus of MRPB1 beside "
-                                       "rpb and the VDDA tap strap (design review R25)")
 def test_reset_in_has_no_vdda_follower_beside_it():
     assert followers_beside("csa_reset", "IN") == {}
+
+
+@pytest.mark.parametrize("key", ["mroa1", "mrpb1"])
+def test_reset_outputs_keep_in_short_and_mid_row(key):
+    cell = B.parts("csa_reset")[key]
+    (bus,) = [rect for layer, rect in cell.reach["IN"] if layer == "metal1"]
+    box = cell.bbox
+    print(f"{key}: IN bus {bus.x0}..{bus.x1} in a part {box.x0}..{box.x1}")
+    assert "VSSA" in [port.name for port in cell.ports]
+    assert box.x0 + box.width / 3 < bus.x0 and bus.x1 < box.x1 - box.width / 3
+
+
+def test_reset_output_on_one_finger_fails():
+    table = changed("MRPB1", "mult", 1)
+    with pytest.raises(RuleError, match="quiet net IN cannot sit on an inner diffusion of MRPB1"):
+        B.parts("csa_reset", table)
 
 
 def test_part_without_metal_to_leave_from_fails():

@@ -359,8 +359,12 @@ def joined(left, right, terminals):
     return left + right
 
 
-def device_rows(name, group, per_row=None):
-    """MOS devices of one kind, size and body in rows, their fingers interleaved."""
+def device_rows(name, group, per_row=None, quiet=(), shield=None):
+    """MOS devices of one kind, size and body in rows, their fingers interleaved.
+
+    Nets in `quiet` get short buses shielded by metal 1 of `shield`, which
+    becomes a port of the part.
+    """
     first = group[0]
     for device in group[1:]:
         if (device.kind, device.sizes["W"], device.sizes["L"], device.pins["B"]) != (
@@ -393,8 +397,10 @@ def device_rows(name, group, per_row=None):
             fingers = interleave(counts)
             pattern = joined(pattern, with_breaks(fingers[::-1] if k % 2 else fingers, terminals), terminals)
         patterns.append(pattern)
-    drawn = rows(name, first.kind, patterns, terminals, w, l, body=body)
+    drawn = rows(name, first.kind, patterns, terminals, w, l, body=body, quiet=quiet, shield=shield)
     ports = list(dict.fromkeys(d.pins[pin] for d in group for pin in ("D", "G", "S", "B")))
+    if quiet and shield not in ports:
+        ports.append(shield)
     return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)
 
 
@@ -436,7 +442,8 @@ def stacked_part(block, key, names, t, per_row=None):
         return lone_resistor(name, group[0])
     if group[0].kind == "mim" and len(group) == 1:
         return lone_mim(name, group[0])
-    return device_rows(name, group, per_row)
+    quiet = QUIET.get(block, {}).get(key, ())
+    return device_rows(name, group, per_row, quiet=quiet, shield=SHIELD if quiet else None)
 
 
 # Parts of the stacked blocks, bottom first: key, devices, fingers per row.
@@ -505,6 +512,13 @@ STACKS = {
         ("mpt", ("MPT1", "MPT2"), None),
         ("ct", ("CT",), None),
     ],
+}
+
+# Parts whose rows keep these nets on inner diffusions with short buses,
+# shielded by VSSA from the nets that follow VDDA
+SHIELD = "VSSA"
+QUIET = {
+    "csa_reset": {"mroa1": ("IN",), "mrpb1": ("IN",)},
 }
 
 # Columns of a stack where one would stand too tall
