@@ -266,6 +266,14 @@ def test_reset_outputs_keep_in_short_and_mid_row(key):
     assert box.x0 + box.width / 3 < bus.x0 and bus.x1 < box.x1 - box.width / 3
 
 
+def test_vref_filter_keeps_vref_f_short_at_its_end():
+    cell = B.parts("csa_vref")["mpr"]
+    (bus,) = [rect for layer, rect in cell.reach["vref_f"] if layer == "metal1"]
+    print(f"mpr: vref_f bus {bus.x0}..{bus.x1} in a part {cell.bbox.x0}..{cell.bbox.x1}")
+    assert bus.width < cell.bbox.width / 10
+    assert len([rect for layer, rect in cell.reach["VSSA"] if layer == "metal1"]) == 3
+
+
 def test_reset_output_on_one_finger_fails():
     table = changed("MRPB1", "mult", 1)
     with pytest.raises(RuleError, match="quiet net IN cannot sit on an inner diffusion of MRPB1"):

@@ -392,3 +392,12 @@ def test_garbled_quiet_request_fails(changes, message):
 def test_quiet_net_in_two_rows_fails():
     with pytest.raises(RuleError, match="lies in 2 rows"):
         rows("probe", "pfet", ["A A", "A A"], QUIET, 600, 1000, body="VDD", quiet=("IN",), shield="VSS")
+
+
+def test_quiet_net_may_take_an_end_when_allowed():
+    drawn = quiet_row(pattern="A", inner=False)
+    (bus,) = metal1(drawn, "IN")
+    (contact,) = [rect for rect, net in contacts(drawn) if net == "IN"]
+    print(f"regions {drawn.regions}, IN bus {bus.x0}..{bus.x1}")
+    assert bus.x1 == contact.x1 + R.M1_MCON_END.value
+    assert len(metal1(drawn, "VSS")) == 2

@@ -359,11 +359,11 @@ def joined(left, right, terminals):
     return left + right
 
 
-def device_rows(name, group, per_row=None, quiet=(), shield=None):
+def device_rows(name, group, per_row=None, quiet=(), shield=None, inner=True):
     """MOS devices of one kind, size and body in rows, their fingers interleaved.
 
     Nets in `quiet` get short buses shielded by metal 1 of `shield`, which
-    becomes a port of the part.
+    becomes a port of the part, on inner diffusions unless `inner` is false.
     """
     first = group[0]
     for device in group[1:]:
@@ -397,7 +397,8 @@ def device_rows(name, group, per_row=None, quiet=(), shield=None):
             fingers = interleave(counts)
             pattern = joined(pattern, with_breaks(fingers[::-1] if k % 2 else fingers, terminals), terminals)
         patterns.append(pattern)
-    drawn = rows(name, first.kind, patterns, terminals, w, l, body=body, quiet=quiet, shield=shield)
+    drawn = rows(name, first.kind, patterns, terminals, w, l, body=body, quiet=quiet, shield=shield,
+                 inner=inner)
     ports = list(dict.fromkeys(d.pins[pin] for d in group for pin in ("D", "G", "S", "B")))
     if quiet and shield not in ports:
         ports.append(shield)
@@ -443,7 +444,8 @@ def stacked_part(block, key, names, t, per_row=None):
     if group[0].kind == "mim" and len(group) == 1:
         return lone_mim(name, group[0])
     quiet = QUIET.get(block, {}).get(key, ())
-    return device_rows(name, group, per_row, quiet=quiet, shield=SHIELD if quiet else None)
+    return device_rows(name, group, per_row, quiet=quiet, shield=SHIELD if quiet else None,
+                       inner=(block, key) not in QUIET_AT_END)
 
 
 # Parts of the stacked blocks, bottom first: key, devices, fingers per row.
@@ -519,7 +521,12 @@ STACKS = {
 SHIELD = "VSSA"
 QUIET = {
     "csa_reset": {"mroa1": ("IN",), "mrpb1": ("IN",)},
+    "csa_vref": {"mpr": ("vref_f",)},
 }
+
+# Quiet parts drawn with the net on an end diffusion, because MPR1 is one
+# finger of minimum width and cannot be split
+QUIET_AT_END = {("csa_vref", "mpr")}
 
 # Columns of a stack where one would stand too tall
 COLUMNS = {"csa_bias": 3}

@@ -112,17 +112,18 @@ def parse_terminals(mapping, pattern):
     return out
 
 
-def orient(pattern, terminals, quiet=()):
+def orient(pattern, terminals, quiet=(), inner=True):
     """Flip each finger so that neighbours share a net; return the region nets.
 
     A diffusion break ends one region list and starts the next, so the result
     holds one more region than fingers for every segment. A net in `quiet`
-    is kept off the end regions of every segment.
+    is kept off the end regions of every segment; with `inner` false it may
+    take an end where no other choice exists.
     """
-    return [net for regions in _orient_segments(pattern, terminals, quiet) for net in regions]
+    return [net for regions in _orient_segments(pattern, terminals, quiet, inner) for net in regions]
 
 
-def _orient_segments(pattern, terminals, quiet=()):
+def _orient_segments(pattern, terminals, quiet=(), inner=True):
     pattern = parse_pattern(pattern)
     terminals = parse_terminals(terminals, finger_names(pattern))
     parts = segments(pattern)
@@ -134,12 +135,12 @@ def _orient_segments(pattern, terminals, quiet=()):
         if mate < k and parts[mate] == part[::-1]:
             chosen.append(chosen[mate][::-1])
         else:
-            chosen.append(_orient_segment(part, terminals, offset, quiet))
+            chosen.append(_orient_segment(part, terminals, offset, quiet, inner))
         offset += len(part)
     return chosen
 
 
-def _orient_segment(part, terminals, offset, quiet=()):
+def _orient_segment(part, terminals, offset, quiet=(), inner=True):
     # Walk the segment keeping every reachable net of the region to the right
     states = [{}]
     first = terminals[part[0]]
@@ -165,6 +166,8 @@ def _orient_segment(part, terminals, offset, quiet=()):
     for regions in choices:
         if not {regions[0], regions[-1]} & set(quiet):
             return regions
+    if not inner:
+        return choices[0]
     net = sorted({choices[0][0], choices[0][-1]} & set(quiet))[0]
     devices = sorted({d for d in part if net in (terminals[d].source, terminals[d].drain)})
     raise RuleError(
@@ -197,12 +200,12 @@ def with_dummies(pattern, terminals, gate, source, suffix="", quiet=()):
     return [left, *pattern, right], terminals
 
 
-def row(name, kind, pattern, terminals, w, l, body, tap=True, order=(), quiet=(), shield=None):
+def row(name, kind, pattern, terminals, w, l, body, tap=True, order=(), quiet=(), shield=None, inner=True):
     """Draw fingers of one diffusion row with their buses, gate contacts and tap."""
-    return rows(name, kind, [pattern], terminals, w, l, body, tap, order, quiet, shield)
+    return rows(name, kind, [pattern], terminals, w, l, body, tap, order, quiet, shield, inner)
 
 
-def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=(), quiet=(), shield=None):
+def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=(), quiet=(), shield=None, inner=True):
     """Draw diffusion rows stacked upwards and join their buses by net.
 
     With `tap`, a tap strip lies below the lowest row's gate buses and above
@@ -211,7 +214,8 @@ def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=(), quiet=
     A net in `quiet` sits on inner diffusions only, its bus spans its own
     contacts and lies above the other source and drain buses, and metal 1
     of the `shield` net runs the full row between it and every other bus
-    or tap strap.
+    or tap strap. With `inner` false a quiet net that cannot sit inside
+    the row is drawn on an end diffusion, still with its short, shielded bus.
     """
     if kind not in MODELS:
         raise RuleError(f"device kind must be nfet or pfet, not {kind!r}")
@@ -232,7 +236,7 @@ def rows(name, kind, patterns, terminals, w, l, body, tap=True, order=(), quiet=
     for index, pattern in enumerate(patterns):
         if index:
             y += _depth(pattern, terminals) + PITCH - BUS
-        drawn = _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap, quiet, shield)
+        drawn = _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap, quiet, shield, inner)
         regions.append(drawn["regions"])
         horizontal += drawn["horizontal"]
         widths.append(drawn["width"])
@@ -330,10 +334,10 @@ def region_widths(l):
     return inner, end
 
 
-def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap, quiet=(), shield=None):
+def _paint_row(layout, y, kind, pattern, terminals, w, l, body, tap, quiet=(), shield=None, inner=True):
     """Paint one row with its diffusion at height y; return its buses."""
     parts = _orient_segments(pattern, {d: t for d, t in terminals.items()
-                                       if d in finger_names(pattern)}, quiet)
+                                       if d in finger_names(pattern)}, quiet, inner)
     pdiff = kind == "pfet"
     diff, contact = ("pdiffusion", "pdcontact") if pdiff else ("ndiffusion", "ndcontact")
     inner, end = region_widths(l)
