@@ -257,13 +257,13 @@ def test_reset_in_has_no_vdda_follower_beside_it():
 
 
 @pytest.mark.parametrize("key", ["mroa1", "mrpb1"])
-def test_reset_outputs_keep_in_short_and_mid_row(key):
+def test_reset_outputs_keep_in_short_at_the_left_end(key):
     cell = B.parts("csa_reset")[key]
     (bus,) = [rect for layer, rect in cell.reach["IN"] if layer == "metal1"]
     box = cell.bbox
     print(f"{key}: IN bus {bus.x0}..{bus.x1} in a part {box.x0}..{box.x1}")
     assert "VSSA" in [port.name for port in cell.ports]
-    assert box.x0 + box.width / 3 < bus.x0 and bus.x1 < box.x1 - box.width / 3
+    assert bus.x0 - box.x0 < 500 and bus.x1 < box.x0 + box.width / 3
 
 
 def test_vref_filter_keeps_vref_f_short_at_its_end():
@@ -272,12 +272,6 @@ def test_vref_filter_keeps_vref_f_short_at_its_end():
     print(f"mpr: vref_f bus {bus.x0}..{bus.x1} in a part {cell.bbox.x0}..{cell.bbox.x1}")
     assert bus.width < cell.bbox.width / 10
     assert len([rect for layer, rect in cell.reach["VSSA"] if layer == "metal1"]) == 3
-
-
-def test_reset_output_on_one_finger_fails():
-    table = changed("MRPB1", "mult", 1)
-    with pytest.raises(RuleError, match="quiet net IN cannot sit on an inner diffusion of MRPB1"):
-        B.parts("csa_reset", table)
 
 
 def test_part_without_metal_to_leave_from_fails():

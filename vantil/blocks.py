@@ -524,9 +524,10 @@ QUIET = {
     "csa_vref": {"mpr": ("vref_f",)},
 }
 
-# Quiet parts drawn with the net on an end diffusion, because MPR1 is one
-# finger of minimum width and cannot be split
-QUIET_AT_END = {("csa_vref", "mpr")}
+# Quiet parts drawn with the net on the left end diffusion. MPR1 is one finger
+# of minimum width. MROA1 and MRPB1 stay one finger each, because two fingers
+# of 0.6 um moved the reset's creep at tt, 27 C from -0.27 % to +0.62 %
+QUIET_AT_END = {("csa_vref", "mpr"), ("csa_reset", "mroa1"), ("csa_reset", "mrpb1")}
 
 # Columns of a stack where one would stand too tall
 COLUMNS = {"csa_bias": 3}

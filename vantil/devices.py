@@ -167,7 +167,9 @@ def _orient_segment(part, terminals, offset, quiet=(), inner=True):
         if not {regions[0], regions[-1]} & set(quiet):
             return regions
     if not inner:
-        return choices[0]
+        # Put the quiet net on the left end, nearest the spines that the block runs it to
+        left = [regions for regions in choices if regions[0] in quiet]
+        return (left or choices)[0]
     net = sorted({choices[0][0], choices[0][-1]} & set(quiet))[0]
     devices = sorted({d for d in part if net in (terminals[d].source, terminals[d].drain)})
     raise RuleError(

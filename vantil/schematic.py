@@ -160,11 +160,11 @@ def sections():
             pfet("MRB", "rbn", "vref", "rt", "rt", 4, 2),
             nfet("MRNA", "ra", "ra", "VSSA", "VSSA", 8, 1, 2),
             nfet("MRNB", "rbn", "rbn", "VSSA", "VSSA", 8, 1, 2),
-            nfet("MROA1", "IN", "ra", "roa", "VSSA", 0.6, 12, 2),
+            nfet("MROA1", "IN", "ra", "roa", "VSSA", 1.2, 12),
             nfet("MROA2", "roa", "ra", "VSSA", "VSSA", 2, 20),
             nfet("MROB", "rp", "rbn", "VSSA", "VSSA", 8, 1, 2),
             pfet("MRPA", "rp", "rp", "VDDA", "VDDA", 8, 1, 2),
-            pfet("MRPB1", "IN", "rp", "rpb", "VDDA", 0.6, 12, 2),
+            pfet("MRPB1", "IN", "rp", "rpb", "VDDA", 1.2, 12),
             pfet("MRPB2", "rpb", "rp", "VDDA", "VDDA", 2, 20),
         ]),
         ("Junction clamps on resistor nodes, off", [
