@@ -252,10 +252,26 @@ def test_sensitive_net_has_no_vdda_follower_beside_it(block, net):
     assert followers_beside(block, net) == {}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the row generator puts IN's bus of MRPB1 beside "
-                                       "rpb and the VDDA tap strap (design review R25)")
 def test_reset_in_has_no_vdda_follower_beside_it():
     assert followers_beside("csa_reset", "IN") == {}
+
+
+@pytest.mark.parametrize("key", ["mroa1", "mrpb1"])
+def test_reset_outputs_keep_in_short_at_the_left_end(key):
+    cell = B.parts("csa_reset")[key]
+    (bus,) = [rect for layer, rect in cell.reach["IN"] if layer == "metal1"]
+    box = cell.bbox
+    print(f"{key}: IN bus {bus.x0}..{bus.x1} in a part {box.x0}..{box.x1}")
+    assert "VSSA" in [port.name for port in cell.ports]
+    assert bus.x0 - box.x0 < 500 and bus.x1 < box.x0 + box.width / 3
+
+
+def test_vref_filter_keeps_vref_f_short_at_its_end():
+    cell = B.parts("csa_vref")["mpr"]
+    (bus,) = [rect for layer, rect in cell.reach["vref_f"] if layer == "metal1"]
+    print(f"mpr: vref_f bus {bus.x0}..{bus.x1} in a part {cell.bbox.x0}..{cell.bbox.x1}")
+    assert bus.width < cell.bbox.width / 10
+    assert len([rect for layer, rect in cell.reach["VSSA"] if layer == "metal1"]) == 3
 
 
 def test_part_without_metal_to_leave_from_fails():

@@ -359,8 +359,12 @@ def joined(left, right, terminals):
     return left + right
 
 
-def device_rows(name, group, per_row=None):
-    """MOS devices of one kind, size and body in rows, their fingers interleaved."""
+def device_rows(name, group, per_row=None, quiet=(), shield=None, inner=True):
+    """MOS devices of one kind, size and body in rows, their fingers interleaved.
+
+    Nets in `quiet` get short buses shielded by metal 1 of `shield`, which
+    becomes a port of the part, on inner diffusions unless `inner` is false.
+    """
     first = group[0]
     for device in group[1:]:
         if (device.kind, device.sizes["W"], device.sizes["L"], device.pins["B"]) != (
@@ -393,8 +397,11 @@ def device_rows(name, group, per_row=None):
             fingers = interleave(counts)
             pattern = joined(pattern, with_breaks(fingers[::-1] if k % 2 else fingers, terminals), terminals)
         patterns.append(pattern)
-    drawn = rows(name, first.kind, patterns, terminals, w, l, body=body)
+    drawn = rows(name, first.kind, patterns, terminals, w, l, body=body, quiet=quiet, shield=shield,
+                 inner=inner)
     ports = list(dict.fromkeys(d.pins[pin] for d in group for pin in ("D", "G", "S", "B")))
+    if quiet and shield not in ports:
+        ports.append(shield)
     return finish(name, drawn.layout, ports, drawn.devices, drawn.nets)
 
 
@@ -436,7 +443,9 @@ def stacked_part(block, key, names, t, per_row=None):
         return lone_resistor(name, group[0])
     if group[0].kind == "mim" and len(group) == 1:
         return lone_mim(name, group[0])
-    return device_rows(name, group, per_row)
+    quiet = QUIET.get(block, {}).get(key, ())
+    return device_rows(name, group, per_row, quiet=quiet, shield=SHIELD if quiet else None,
+                       inner=(block, key) not in QUIET_AT_END)
 
 
 # Parts of the stacked blocks, bottom first: key, devices, fingers per row.
@@ -506,6 +515,19 @@ STACKS = {
         ("ct", ("CT",), None),
     ],
 }
+
+# Parts whose rows keep these nets on inner diffusions with short buses,
+# shielded by VSSA from the nets that follow VDDA
+SHIELD = "VSSA"
+QUIET = {
+    "csa_reset": {"mroa1": ("IN",), "mrpb1": ("IN",)},
+    "csa_vref": {"mpr": ("vref_f",)},
+}
+
+# Quiet parts drawn with the net on the left end diffusion. MPR1 is one finger
+# of minimum width. MROA1 and MRPB1 stay one finger each, because two fingers
+# of 0.6 um moved the reset's creep at tt, 27 C from -0.27 % to +0.62 %
+QUIET_AT_END = {("csa_vref", "mpr"), ("csa_reset", "mroa1"), ("csa_reset", "mrpb1")}
 
 # Columns of a stack where one would stand too tall
 COLUMNS = {"csa_bias": 3}
