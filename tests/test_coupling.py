@@ -1,10 +1,14 @@
 """Supply coupling onto IN and vref_f over the project's extraction of every block."""
 
 import math
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
 
+from vantil.extraction import read
 from vantil.coupling import (HOLDERS, INPUTS, LIMIT_FF, TABLE, CouplingError, block_couplings, coupling,
                              over_limit, read_raw, read_table)
 
@@ -129,3 +133,29 @@ def test_garbled_raw_file_fails(tmp_path):
                     "Values:\n 0\t1.0e5,0\n")
     with pytest.raises(CouplingError, match="2 variables but 1 values"):
         read_raw(path)
+
+
+def test_reset_figure_matches_an_ac_run_of_its_capacitors(tmp_path):
+    # Drive every other net of the extracted csa_reset with its ripple, hold IN
+    # at AC ground, and read the charge that flows into IN per volt of VDDA
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    text = (OWN / "csa_reset.spice").read_text()
+    ripple = read_table()
+    total, _ = coupling(text, "IN", ripple)
+    netlist = read(text)
+    nets = sorted({node for c in netlist.capacitors for node in c.nodes} - {"IN"})
+    lines = ["* csa_reset's wiring capacitors, every net driven by its ripple"]
+    lines += [f"C{k} {' '.join(c.nodes)} {c.params['value']:.9e}"
+              for k, c in enumerate(netlist.capacitors)]
+    lines += [f"V{k} {net} 0 dc 0 ac {ripple[net]:.9e}" for k, net in enumerate(nets)]
+    lines += ["Vin IN 0 dc 0 ac 0", ".control", "ac lin 1 100k 100k",
+              "let cap = mag(i(vin)) / (2 * 3.141592653589793 * 1e5)", 'echo "cap = $&cap"', ".endc", ".end"]
+    (tmp_path / "run.sp").write_text("\n".join(lines) + "\n")
+    (tmp_path / ".spiceinit").write_text("set numdgt=10\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.findall(r"^cap = ([-0-9.eE+]+)$", result.stdout, re.M)
+    assert len(found) == 1, result.stdout
+    print(f"csa_reset IN: {total * 1e15:.4f} fF summed, {float(found[0]) * 1e15:.4f} fF from the AC run")
+    assert float(found[0]) == pytest.approx(total, rel=1e-6)
