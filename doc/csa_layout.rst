@@ -25,11 +25,13 @@ File                                Contents
 ``build/spice/BLOCK.spice``         the block's netlist, cut from the device table
 =================================== ================================================
 
-You can draw one block with ``python -m vantil build csa_input``. Then
+You can draw one block with ``python -m vantil build csa_input``. ``make`` then
+writes the project's extraction of every block (section `Extraction`_), and
 ``signoff run signoff/csa_blocks.toml`` runs DRC (the kit's KLayout deck and Magic's
-full rules), LVS with pins and sizes against the cut netlist and extraction on each
-block, and the ``cf`` bench on ``csa_input`` (section `Feedback capacitance`_). CI
-runs it with the other configurations.
+full rules), LVS with pins and sizes against the cut netlist, the check of the
+project's extraction against Magic's on each block, and the ``cf`` bench on
+``csa_input`` (section `Feedback capacitance`_). CI runs it with the other
+configurations.
 
 One device table
 ----------------
@@ -267,14 +269,14 @@ the blocks are drawn as stacks rather than placed by hand.
    * - ``csa_vref``
      - CV (11 units in one row); MPR1 and MPR2; CVM; MNG; CNG; MW6 and MW7; CNR
        (2 x 2); MPRR; MPI; RV; MVC
-     - 145.65 x 136.13
-     - 19826.7
+     - 145.65 x 137.93
+     - 20088.8
      - vref_f, vref, pbl, vtp, pcas, vrefc, VDDA, VSSA
    * - ``csa_reset``
      - MROA1; MRPB1; MROA2; MRPB2; MRA and MRB (in their n-well on ``rt``); MRT;
        MRNA, MRNB and MROB; MRPA; MNS; RS; MK6
-     - 37.86 x 127.29
-     - 4818.6
+     - 37.86 x 132.49
+     - 5015.2
      - IN, vref, pbl, nb, OUT, VDDA, VSSA
    * - ``csa_power_on``
      - MW1 and MW2; MIN; MIP; MPT1 and MPT2; CT (4 x 4)
@@ -289,6 +291,30 @@ devices have their own parts, because the top devices are 1.2/12 um and the lowe
 ones 2/20 um (``doc/csa.rst``, section Gain against charge and creep).
 ``test_sensitive_nets_stay_in_the_parts_at_the_foot`` holds every shape of IN and
 ``vref_f`` below the top of those parts and their ports on the bottom edge.
+
+**Quiet rows.** The rows of MROA1, MRPB1 and MPR1 draw IN or ``vref_f`` as a quiet
+net (``vantil.blocks.QUIET``; ``quiet``, ``shield`` and ``inner`` of
+``vantil.devices.rows``):
+
+- The quiet net's metal 1 bus spans only its own contacts, and it lies above the
+  other source and drain buses.
+- A VSSA line fills the 2 um between the quiet bus and every other bus, and between
+  it and the tap strap where that strap is not VSSA. VSSA becomes a port of the
+  part, so the block runs it to its spine.
+- The quiet net takes an inner diffusion where the fingers allow one, so that end
+  dummies sit on the other net; a pattern that can only put it on an end is refused
+  with a message that names the rule. The three devices are one finger each, so
+  they are drawn with the quiet net on the left end, nearest the spines
+  (``QUIET_AT_END``). MPR1 is one finger of the least width. MROA1 and MRPB1 could
+  be split into two fingers of 0.6 um with IN between them, but on the schematic
+  that moved the reset's creep at tt, 27 C from -0.27 % to +0.62 % and
+  ``gain_error_0p5fc_pct`` at ff, -40 C from 0.50 % to 0.99 % (``signoff sim
+  signoff/csa.toml sweep`` of 2026-12-24, 00:24 to 00:33 UTC). Splitting MRPB1
+  alone gave +0.66 %, MROA1 alone -0.29 %. With MRPB1 in two fingers 0.6 um wide
+  the creep stayed between +0.42 and +0.61 % for L of 6 to 20 um, and two fingers
+  of 0.8/16, 0.84/17, 1/20 and 1.2/20 um gave +0.54, +0.57, +0.73 and +0.80 %
+  (scratch runs at tt, 27 C, 2026-12-24, 00:39 to 00:49 UTC). The table keeps
+  1.2/12 um, the size that the figures of ``signoff/csa.toml`` rest on.
 
 **Grouping.** The blocks follow the table's sections, with these changes:
 
@@ -311,33 +337,97 @@ ones 2/20 um (``doc/csa.rst``, section Gain against charge and creep).
 full grid and 11 is prime; that row sets the width of ``csa_vref``. The matched rows
 of these blocks (the ``nb`` mirror, MB3 with MB4, MPV with MV and MG, MRNB with MROB)
 have no end dummies, so their outer fingers see a row end that the inner ones do
-not. In ``csa_reset`` the row generator puts IN's bus of MRPB1 beside ``rpb`` and
-the VDDA tap strap (design review R25); the neighbour test of that block is kept as
-a listed miss (``test_reset_in_has_no_vdda_follower_beside_it``, marked xfail)
-until the rows on IN are redrawn.
+not. The quiet rows make ``csa_reset`` 5015.2 um2 and ``csa_vref`` 20088.8 um2,
+against 4818.6 and 19826.7 um2 before.
 
 IN's neighbours
 ---------------
 
-A capacitance from a net that follows VDDA to IN moves OUT by about C / Cf, so no bus
-or strap of such a net may run beside IN's wiring (design review R14). In
-``csa_input`` IN's metal is the pair's gate bus of M1 in each row, the pair's metal 2
-column of IN, IN's spine and its jog to Cf, and Cf's bottom plate. Their neighbours
-are ``tail`` (the dummies' gate bus and the n-well's tap strap), ``vref_f``, ``fa``,
-``fb``, OUT through Cf, and the VSSA ring, none of which follows VDDA. The test
-``test_in_has_no_vdda_follower_beside_it`` looks 2 um round IN's metal on metal 1 to
-3 for the nets of ``vantil.blocks.FOLLOW_VDDA``; that list is read from the circuit
-(the PMOS gate lines and the nodes a PMOS gate-source voltage or drain-source drop
-below VDDA), not from a simulation. The same test runs on IN and ``vref_f`` in
-``csa_vref`` and ``csa_power_on`` (``test_sensitive_net_has_no_vdda_follower_beside_it``)
-and finds none; in ``csa_reset`` it finds ``rpb`` and VDDA beside IN (section
-`Bias, reference, reset and power-on blocks`_). The test of extracted capacitance
-weighted by each net's ripple in the psrr bench stays listed as
-``vantil:test:in_vdda_cap``.
+A capacitance C from a net that follows VDDA to IN moves OUT by about C / Cf of the
+ripple, so IN and ``vref_f`` must see less than 2 fF from such nets in all
+(design review R5 and R25). ``tests/test_coupling.py`` reads the project's
+extraction of every block that holds an input (``csa_input``, ``csa_reset`` and
+``csa_power_on`` for IN; ``csa_input``, ``csa_vref`` and ``csa_power_on`` for
+``vref_f``) and sums, over the blocks:
 
-The extraction of ``csa_input`` (``signoff extract signoff/csa_blocks.toml
-csa_input``, 2026-12-23) gives the wiring capacitance from each input to the
-block's other nets. The two inputs see their own side's nets alike, as the
+- every wiring capacitor from the input to another net, weighted by that net's
+  ripple over VDDA's at 100 kHz;
+- the gate overlap of every dummy (a MOS whose gate is on its drain, source or
+  body) with its drain or source on the input, weighted by its gate's ripple, at
+  the kit's ``cgdo`` (0.245 fF/um for the nfet and 0.0525 fF/um for the pfet at tt).
+
+The ripple of every CSA net is in ``design/ripple.csv``, which
+``python -m vantil ripple`` writes from an AC run of the psrr bench at tt, 27 C on
+the schematic: the bench's own power-up and one AC point at 100 kHz, with every node
+written out. VSSA is 0 and VDDA 1. The table's OUT gives 59.53 dB, the psrr bench's
+own figure at tt, 27 C in ``signoff run signoff/csa.toml`` of 2026-12-23, 21:21 UTC,
+and the test holds the two within 0.5 dB. A net that the table lacks, or a netlist
+or table that cannot be read, fails the test.
+
+The run of 2026-12-24, 00:55 UTC, on the blocks as committed with this page
+(``make extraction`` and the ripple table of 2026-12-24, 00:27 UTC):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 52
+
+   * - Input
+     - Block
+     - Weighted (fF)
+     - Largest terms (fF, capacitance times ripple)
+   * - IN
+     - ``csa_input``
+     - 0.210
+     - ``tail`` 0.099 (14.88 x 0.0067), ``fa`` 0.095 (7.01 x 0.0135)
+   * - IN
+     - ``csa_reset``
+     - 0.583
+     - VDDA 0.314, ``rp`` 0.150 (0.151 x 0.990), ``rpb`` 0.090 (0.091 x 0.997)
+   * - IN
+     - ``csa_power_on``
+     - 0.003
+     - ``vref`` 0.002
+   * - IN
+     - all three
+     - **0.797**
+     - against 2 fF
+   * - ``vref_f``
+     - ``csa_input``
+     - 0.245
+     - ``fb`` 0.136 (7.04 x 0.0193), ``tail`` 0.097 (14.55 x 0.0067)
+   * - ``vref_f``
+     - ``csa_vref``
+     - 0.020
+     - ``vref`` 0.010, ``nrg`` 0.010
+   * - ``vref_f``
+     - ``csa_power_on``
+     - 0.045
+     - ``vref`` 0.044 (0.73 x 0.059)
+   * - ``vref_f``
+     - all three
+     - **0.309**
+     - against 2 fF
+
+Before the quiet rows, ``csa_reset`` alone gave IN 3.470 fF (``rpb`` 1.707 and VDDA
+1.538), which design review R25 found to take the PSRR under its row. No block now
+holds a dummy on either input. The figure of ``csa_reset`` is checked once against an
+ngspice AC run of its wiring capacitors, with every other net driven by its ripple
+and IN held at AC ground: 0.5834 fF both ways. No figure has been compared with a
+hand estimate from the drawn geometry; the nearest, the area and full edge fringe of
+IN's contact column and bus over MRPB1's n-well from the tech file's coefficients,
+gives 0.32 fF against the 0.18 fF that Magic finds from IN to VDDA in that part
+alone, because Magic shields the fringe by the neighbouring gate and VSSA line. The
+test is listed in ``signoff/pending`` (``vantil:test:coupling_hand_estimate``).
+The ripple-weighted figure covers the blocks; the top cell's wiring between them is
+not drawn yet, so ``vantil:test:in_vdda_cap`` stays listed for the top cell.
+
+``test_in_has_no_vdda_follower_beside_it`` and
+``test_sensitive_net_has_no_vdda_follower_beside_it`` still look 2 um round the
+inputs' metal on metal 1 to 3 for the nets of ``vantil.blocks.FOLLOW_VDDA``, read
+from the circuit rather than from a simulation; they find none in any block.
+
+The project's extraction of ``csa_input`` (``make extraction``, 2026-12-24, 00:55
+UTC) gives the wiring capacitance from each input to the block's other nets. The two inputs see their own side's nets alike, as the
 common-centroid pair should:
 
 .. list-table::
@@ -357,7 +447,7 @@ common-centroid pair should:
      - 6.92
      - 6.92
    * - OUT
-     - 4.53
+     - 0.53
      - 0.03
    * - VSSA
      - 4.47
@@ -366,9 +456,10 @@ common-centroid pair should:
      - 0.50
      - 0.25
 
-About 38 fF of wiring on IN against the detector's 2 pF adds some 2 % to the
-capacitance that sets the series noise. IN's extra coupling to OUT and VSSA comes
-from Cf's bottom plate and its jog past the ring.
+About 34 fF of wiring on IN against the detector's 2 pF adds some 2 % to the
+capacitance that sets the series noise. IN's extra coupling to VSSA comes from Cf's
+bottom plate and its jog past the ring. Magic's own netlist gives 4.53 fF to OUT,
+of which 4.00 fF is the MiM's area term that the project's extraction removes.
 
 Leakage on the gigaohm nodes
 ----------------------------
@@ -376,9 +467,9 @@ Leakage on the gigaohm nodes
 The filtered VREF ``vref_f`` is held by about 6 Gohm (the VREF paragraph of the CSA
 guide), the filter's midpoint ``vm`` and the reset pair's source ``rt`` by nanoamps,
 and IN by the reset's output devices. Their drawn diffusions leak. ``make`` runs
-``signoff extract`` on ``csa_vref``, ``csa_reset`` and ``csa_power_on`` and then
-``python -m vantil leakage`` on the three netlists, which writes
-``build/leakage.txt``:
+``python -m vantil leakage`` on the project's extraction of ``csa_vref``,
+``csa_reset`` and ``csa_power_on`` (section `Extraction`_, which keeps each merged
+device's diffusion in total), and writes ``build/leakage.txt``:
 
 - Each MOS drain or source on one of the four nets is read with its extracted area
   and perimeter. Its reverse saturation current comes from the kit's own BSIM4
@@ -395,9 +486,11 @@ and IN by the reset's output devices. Their drawn diffusions leak. ``make`` runs
   1 us of the noise budget, at most the 34 e- that the budget gives the reset and
   switches.
 
-Either miss stops ``make``. The run of 2026-12-23, about 22:10 UTC, on the blocks as
-committed with this page and the CSA run of 2026-12-23, 21:21 UTC, read as below.
-The reset's smaller top devices cut IN's junctions, and MW7 adds one on ``vm``:
+Either miss stops ``make``. The run of 2026-12-24, about 00:57 UTC, on the project's
+extraction of the blocks as committed with this page and the CSA run of 2026-12-23,
+21:21 UTC, read as below, the same figures as the run of 2026-12-23, about 22:10
+UTC, on Magic's netlists before the quiet rows. The reset's smaller top devices cut
+IN's junctions, and MW7 adds one on ``vm``:
 
 .. list-table::
    :header-rows: 1
@@ -510,6 +603,80 @@ junctions are not counted: the n-well of MRA and MRB, which sits on ``rt`` and
 leaks to the substrate, because Magic does not extract it as a device, and any
 body terminal on these nets. Neither touches ``vref_f`` or IN.
 
+Extraction
+----------
+
+Magic writes one device per finger and counts each MiM's area twice, so the blocks
+are simulated and signed off on the project's own extraction. ``make extraction``
+runs ``signoff extract signoff/csa_blocks.toml -D own_extraction=``, which gives
+Magic's flat netlist of every block with the schematic's port order and net names
+in ``build/magic``, and then ``python -m vantil extraction build/magic build/pex
+--config signoff/csa_blocks.toml``. The configuration's ``extracted`` entry names
+``build/pex/{cell}.spice``; emptying it on the command line makes ``signoff
+extract`` give Magic's netlist, so that the project reads the same extraction that
+signoff compares its own against, and needs no Magic script of its own.
+
+``vantil/extraction.py`` changes three things and keeps the rest:
+
+=============================== ===================================================
+Element                         In the project's netlist
+=============================== ===================================================
+MOS fingers of one model, W, L  one instance with ``m`` and ``mult`` both set to
+and four nets                   the count, drain and source put in name order, and
+                                the diffusion areas and perimeters kept in total
+MiM units of one size and       one instance with ``m`` and ``mf`` set to the count
+plates                          (``mf`` scales the kit's MiM mismatch)
+a device whose pins are all     dropped
+one net
+a resistor strip                kept as its own line, because ngspice ignores ``m``
+                                on a lone ``res_xhigh_po_1p41`` line
+                                (``test_ngspice_ignores_m_on_a_lone_strip``)
+capacitance between a MiM's     less the area term, 84.03 aF/um2 (the tech file's
+own plates                      metal 4 over metal 3 term) times W times L per unit
+every other capacitor and the   as Magic wrote it
+tie of an untied substrate
+=============================== ===================================================
+
+It refuses, naming the line or device, a line it cannot parse, a model other than
+the kit's 1.8 V nfet and pfet, MiM and ``res_xhigh_po`` strips, a ``mult`` or ``mf``
+that differs from ``m``, a MiM whose plates carry less capacitance than its area
+term, and a netlist without devices. The merge cuts the four signal-path blocks
+from 285 device lines to 42 and all eight from 449 to 123.
+
+**The MiM's area term.** The kit's Magic tech file orders the MiM's top-plate plane
+after metal 3 and metal 4, so metal 4 over a top plate is extracted against the
+bottom plate at 84.03 aF/um2, although in silicon the top plate shields it (design
+review R24). The kit's MiM model already holds the plates' capacitance, so the term
+is counted twice. On two bare units, extracted by Magic from the parts that the
+blocks use (``tests/cases/mim_units.toml``, pytest of 2026-12-24):
+
+=============== ========= ============= ============== ==========
+Unit            Side (um) Magic (fF)    Area term (fF) Left (fF)
+=============== ========= ============= ============== ==========
+Cf              6.9       4.499         4.001          0.498
+CVM             10        9.098         8.403          0.695
+=============== ========= ============= ============== ==========
+
+What is left is the plates' edge coupling, below the tech file's metal 4 edge term
+over metal 3 (70.52 aF/um round the unit: 1.95 and 2.82 fF), which the test holds
+it to.
+
+**Cost.** ``make forecast`` times the benches on the schematic, on the schematic
+split into its fingers and dummies (``tests/fingers.py``, which writes each finger
+as Magic does), and on that split netlist merged by this module; ``doc/runtime.rst``
+gives the figures.
+
+**Sign-off.** signoff checks that the project's netlist matches the schematic and
+holds at least half of Magic's wiring capacitance. Seven blocks pass. In
+``csa_power_on`` the 16 units of CT carry 134.4 fF of Magic's 237.0 fF as area
+term, so the project's netlist keeps 102.5 fF and the check fails. This is a fault
+of the check for a block whose wiring lies mostly over MiMs, listed as a ``tool:``
+row in ``signoff/pending`` (``csa_blocks:pex:csa_power_on``). In its place
+``test_power_on_holds_magic_capacitance_less_the_area_terms`` holds Magic's total
+less the project's to the 16 area terms by hand, within 1e-4, and LVS of the block
+passes in the same run. ``signoff run signoff/csa_blocks.toml`` therefore ends
+``SIGNOFF OPEN``.
+
 Feedback capacitance
 --------------------
 
@@ -520,7 +687,7 @@ Cf's MiM with the block's own wiring between the two nets. The charge gain is ab
 983.2 fF mV/fC over that capacitance (the schematic's 9.890 mV/fC at tt, 27 C in
 ``signoff run signoff/csa.toml`` of 2026-12-22, 16:21 UTC, with its MiM of 99.41 fF),
 which gives three rows. The figures are from ``signoff run
-signoff/csa_blocks.toml`` of 2026-12-23, 08:02 UTC:
+signoff/csa_blocks.toml`` of 2026-12-24, 00:55 UTC, on the project's extraction:
 
 .. list-table::
    :header-rows: 1
@@ -533,35 +700,38 @@ signoff/csa_blocks.toml`` of 2026-12-23, 08:02 UTC:
    * - ``cf_gain_ff``
      - 85.50 to 115.67, from the gain row's 8.5 to 11.5 mV/fC
      - tt, ss, ff
-     - 103.94 at each
+     - 99.94 at each
    * - ``cf_passives_ff``
      - the same, a stretch row
      - ss with low R and C; ff with high R and C
-     - 90.64 and 118.38: missed at high R and C
+     - 86.63 and 114.38: met
    * - ``cf_ff``
      - 98.81 to 101.15, a stretch row: the passives crossing's window of 9.72 to 9.95 mV/fC
      - tt
-     - 103.94: missed
+     - 99.94: met
 
 On the schematic the same bench gives 99.405 fF at tt (``signoff sim
 signoff/csa_blocks.toml cf --corner tt --samples 0 --schematic`` of 2026-12-23), the
-MiM alone,
-which agrees with the CSA guide's one-point run of the MiM (99.41 fF). The extracted
-block adds 4.5 fF between IN and OUT (4.53 fF in the extracted netlist of
-``signoff extract signoff/csa_blocks.toml csa_input`` of 2026-12-23). Its share of
-the MiM's plate edges, where the top plate meets the bottom plate's metal 3 margin,
-and of the straps and lines was not separated; by its size, about 0.16 fF per um of
-the plates' 27.6 um perimeter, the edges are the likely source. With that
-coupling the gain at high R and C would fall to about 8.30 mV/fC, below the gain
-row's 8.5; at typical passives it is about 9.46 mV/fC. The top cell's part sizes Cf
-from its extraction: a total capacitance 2.3 to 5.7 % below today's holds both ends
-of the passives crossing. Both stretch rows are listed in ``signoff/pending``.
+MiM alone, which agrees with the CSA guide's one-point run of the MiM (99.41 fF).
+The block adds 0.53 fF between IN and OUT. On Magic's own netlist it added 4.53 fF
+(103.94 fF, run of 2026-12-23, 08:02 UTC), which missed ``cf_ff`` and, at ff with
+high R and C (118.38 fF), ``cf_passives_ff``. Of those 4.53 fF, 4.00 fF was the MiM's
+area term of section `Extraction`_, which silicon does not have; sizing Cf down to
+it would have put the silicon's gain at ss with low R and C near 11.8 mV/fC, over
+the gain row's 11.5 (design review R24). Cf stays 6.9 um. The rest is the plates'
+edges and the top plate's tab, and ``test_feedback_capacitance_matches_a_hand_figure``
+compares the bench's 99.94 fF with a hand figure of 99.76 fF: the kit's MiM at
+6.875 um in silicon (2.00 fF/um2 and 0.19 fF/um at typical) and the tab's 0.056 um2
+over the bottom plate's rim. It allows 1.5 fF, so the area term kept (+4.0 fF) or
+taken twice (-4.0 fF) fails.
 
 Sign-off runs
 -------------
 
-``signoff run signoff/csa_blocks.toml`` of 2026-12-23, 21:21 UTC, on the eight
-blocks as committed with this page, ended ``SIGNOFF PASS``:
+``signoff run signoff/csa_blocks.toml`` of 2026-12-24, 00:55 UTC, on the eight
+blocks as committed with this page and on the project's extraction, ended
+``SIGNOFF OPEN``: every check passed but the extraction check of ``csa_power_on``,
+which is the ``tool:`` row of section `Extraction`_.
 
 .. list-table::
    :header-rows: 1
@@ -577,7 +747,7 @@ blocks as committed with this page, ended ``SIGNOFF PASS``:
      - clean
      - match
      - 1300.1
-     - 187.2
+     - 183.2
      - ``cf``, rows above
    * - ``csa_tail``
      - clean
@@ -601,30 +771,34 @@ blocks as committed with this page, ended ``SIGNOFF PASS``:
      - clean
      - match
      - 19682.6
-     - 1067.4
+     - 1025.4
      - none
    * - ``csa_vref``
      - clean
      - match
-     - 19826.7
-     - 328.0
+     - 20088.8
+     - 184.2
      - none
    * - ``csa_reset``
      - clean
      - match
-     - 4818.6
-     - 208.0
+     - 5015.2
+     - 218.1
      - none
    * - ``csa_power_on``
      - clean
      - match
      - 4573.0
-     - 237.0
+     - 102.5 (open)
      - none
 
 DRC is clean in both the kit's KLayout deck and Magic's full rules; LVS matches
 pins, devices and sizes within 1 % after parallel fingers are merged and shorted
-dummies dropped. Wiring is the ``CELL.wiring_fF`` figure of the extraction. The
+dummies dropped. Wiring is the ``CELL.wiring_fF`` figure of the project's
+extraction, which signoff does not give for ``csa_power_on``; its 102.5 fF is the
+sum of the project's netlist, against 237.0 fF in Magic's. The MiMs' area terms
+account for the fall from Magic's own figures in ``csa_input``, ``csa_bias`` and
+``csa_vref`` (187.2, 1067.4 and 328.0 fF in the run of 2026-12-23, 21:21 UTC). The
 first run of the blocks found one Magic and KLayout m3.2 error in ``csa_fold``: the
 metal 3 pads of two via stacks of VSSA 540 nm apart left a 50 nm notch. A spine now
 fills the gap between pads nearer than the spacing rule.

@@ -64,8 +64,9 @@ Serious findings
        29 dB at 10 V of Early voltage and 21 dB at 0.15 V of headroom.
      - A long or cascoded tail, cascoded bias, PMOS gate lines decoupled to VDDA, and
        less than 2 fF from IN to nets that follow VDDA.
-     - The CSA's psrr bench holds the PSRR row at the nine points. The test of the
-       extracted capacitance from IN to nets that follow VDDA needs the layout:
+     - The CSA's psrr bench holds the PSRR row at the nine points.
+       ``tests/test_coupling.py`` holds the ripple-weighted capacitance onto IN and
+       ``vref_f`` in the extracted blocks under 2 fF; the top cell's is listed as
        ``vantil:test:in_vdda_cap``.
    * - R6 supply current
      - The constant-gm bias scales with T/R, so 156 uA at 27 C becomes 215 to 271 uA
@@ -469,10 +470,12 @@ gave five of its own.
      - In ``csa_input`` IN's neighbours are ``tail``, ``vref_f``, ``fa``, ``fb``, OUT
        through Cf and the VSSA ring. In ``csa_power_on`` and ``csa_vref`` no net that
        follows VDDA lies beside IN or ``vref_f``; in ``csa_reset`` MRPB1's row puts
-       ``rpb`` and the VDDA tap strap beside IN (R25), not mended here.
+       ``rpb`` and the VDDA tap strap beside IN (R25), mended by the quiet rows
+       (section `Extraction and the inputs' coupling`_).
      - ``test_in_has_no_vdda_follower_beside_it`` and its failing counterpart
        ``test_follower_beside_in_is_found``; ``test_sensitive_net_has_no_vdda_follower_beside_it``
-       and the listed miss ``test_reset_in_has_no_vdda_follower_beside_it``. The
+       and ``test_reset_in_has_no_vdda_follower_beside_it``, a listed miss until the
+       quiet rows. The
        extracted, ripple-weighted test stays listed as ``vantil:test:in_vdda_cap``.
    * - MN3 and MN4 of 14 fingers could not fill the sink pair's two
        common-centroid rows, which need an even count per row.
@@ -482,8 +485,9 @@ gave five of its own.
        99.41 fF; at high R and C (118.38 fF) the gain would fall to about
        8.30 mV/fC, under the gain row's 8.5 (``signoff run
        signoff/csa_blocks.toml`` of 2026-12-23, 08:02 UTC).
-     - Not mended here: the top cell sizes Cf from its extraction, 2.3 to 5.7 %
-       below today's total.
+     - Not mended here. The later review traced 4.00 fF of it to the MiM's area
+       term (R24), which the project's extraction removes, so Cf keeps its size
+       (section `Extraction and the inputs' coupling`_).
      - The ``cf`` bench's rows ``cf_gain_ff`` (met), ``cf_passives_ff`` and ``cf_ff``
        (stretch, missed and listed in ``signoff/pending``).
    * - The first DRC of ``csa_fold`` found a 50 nm metal 3 notch between two via
@@ -544,3 +548,50 @@ The repair of the schematic after the trial of the schematic beyond its rows
        because IN's drift was judged against IN's own step of a few microvolts.
      - IN's drift is judged as charge, at most 0.5 % of the 10 fC.
      - The ``cce`` row at the nine points.
+
+Extraction and the inputs' coupling
+-----------------------------------
+
+The findings R24 to R26 of the review before the top cell, mended in the blocks
+(``doc/csa_layout.rst``, sections Extraction and IN's neighbours).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - R24: Magic counts metal 4 over each MiM's top plate against the bottom
+       plate at 84.03 aF/um2 besides the device, 4.00 of the 4.53 fF that
+       ``csa_input`` added between IN and OUT, so ``cf_ff`` and
+       ``cf_passives_ff`` missed on the extraction only.
+     - The project's extraction takes the tech file's area term times W times L
+       off the capacitance between each MiM's own plates. Cf stays 6.9 um.
+     - ``tests/test_extraction.py``: two bare units (0.50 and 0.70 fF left, under
+       the edge term), the ``cf`` figure against a hand figure (99.94 against
+       99.76 fF), refusals. ``cf_ff`` and ``cf_passives_ff`` are met (99.94 fF;
+       86.63 and 114.38 fF) in ``signoff run signoff/csa_blocks.toml`` of
+       2026-12-24, 00:55 UTC.
+   * - R25: MRPB1's row put IN's bus 0.20 um from ``rpb`` and near the VDDA tap
+       strap; its ripple-weighted coupling was 3.47 fF in ``csa_reset`` alone.
+     - Quiet rows: IN's bus spans its own contact, above the other buses, with
+       2 um of VSSA between it and every other bus or strap; likewise
+       ``vref_f`` in MPR1's row. The devices stay one finger each, IN on the left
+       end, because two 0.6 um fingers moved the creep at tt, 27 C from -0.27 %
+       to +0.62 %.
+     - ``tests/test_coupling.py`` on every block that holds an input: IN 0.797 fF,
+       ``vref_f`` 0.309 fF against 2 fF; the neighbour tests, the former listed
+       miss among them, pass. The top cell's wiring is not drawn yet
+       (``vantil:test:in_vdda_cap``).
+   * - R26: Magic writes one line per finger, and the split netlist costs about
+       7 times the schematic's CPU time.
+     - Parallel fingers and MiM units merged with ``m`` and ``mult`` (``mf`` for
+       the MiM), shorted devices dropped, resistor strips kept, and every block
+       signed off on that netlist through ``extracted``.
+     - ``test_merged_block_draws_the_port_currents_of_its_fingers`` (within
+       1e-6 on ``csa_input`` and ``csa_reset``), the merge and refusal tests, and
+       ``make forecast`` (``doc/runtime.rst``). signoff's check that a project's
+       netlist keeps half of Magic's capacitance fails on ``csa_power_on``, whose
+       wiring lies mostly over CT; it is a ``tool:`` row of ``signoff/pending``.
+
