@@ -22,7 +22,9 @@ make test
 ```
 
 `make` installs the Python packages that `pyproject.toml` names into `.venv`, builds
-every layout and netlist into `build/` and runs `signoff run` on `signoff/csa.toml`,
+every layout and netlist into `build/`, writes the project's extraction of the CSA's
+blocks into `build/pex/` (`python -m vantil extraction`, `doc/csa_layout.rst`, section
+Extraction) and runs `signoff run` on `signoff/csa.toml`,
 `signoff/csa_blocks.toml` and `signoff/primitives.toml`. It then sums the junction
 leakage on the CSA's gigaohm nodes from the extracted blocks into `build/leakage.txt`
 (`doc/csa_layout.rst`, section Leakage on the gigaohm nodes) and stops if it misses
@@ -33,7 +35,7 @@ Three more targets are not part of CI, because of their CPU time:
 | Target | What it runs |
 |---|---|
 | `make mc` | 200 mismatch samples of the CSA's `op`, `sweep` and `noise` benches at tt, 27 C through `signoff sim signoff/csa_mc.toml` on 4 cores, then each figure's worst sample alone from its seed (`python -m vantil mc_alone`), and writes `doc/mc.rst` |
-| `make forecast` | every CSA bench at tt, 27 C on the schematic and on the CSA split into its fingers with their dummies (`tests/fingers.py`), and each run's time (`python -m vantil runtime --sim`), for `doc/runtime.rst` |
+| `make forecast` | every CSA bench at tt, 27 C on the schematic, on the CSA split into its fingers with their dummies (`tests/fingers.py`) and on that netlist merged by the project's extraction, and each run's time (`python -m vantil runtime --sim`), for `doc/runtime.rst` |
 | `make crossings` | the CSA's benches at the crossings beyond the nine points through `signoff sim signoff/csa_crossings.toml`, into `build/crossings/`; `doc/crossings.rst` reports them |
 
 ## Tools
@@ -57,9 +59,10 @@ the table and run that command rather than editing the schematic.
 
 | Path | Contents |
 |---|---|
-| `vantil/` | Tcl writer (`magic.py`), rule table (`rules.py`), row generator (`devices.py`), primitives, cell list and build, block wiring (`wiring.py`), the CSA's blocks (`blocks.py`) and the junction leakage of their gigaohm nodes (`leakage.py`) |
+| `vantil/` | Tcl writer (`magic.py`), rule table (`rules.py`), row generator (`devices.py`), primitives, cell list and build, block wiring (`wiring.py`), the CSA's blocks (`blocks.py`), the project's extraction (`extraction.py`), the inputs' supply coupling (`coupling.py`) and the junction leakage of their gigaohm nodes (`leakage.py`) |
 | `xschem/` | the CSA's symbol and schematic, and the project's xschem rc |
 | `benches/` | ngspice testbenches and the CSA's xschem testbenches that `signoff` runs on the extracted netlists |
 | `signoff/` | sign-off configurations, the locked limits files and `pending` |
+| `design/` | the sizing result, the device tables of `make tables` and the ripple of every CSA net over VDDA's (`ripple.csv`, written by `python -m vantil ripple`) |
 | `doc/` | user guide |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, `tests/fixtures/` files taken from elsewhere, `tests/faults/` deliberate test bugs |
