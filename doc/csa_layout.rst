@@ -316,6 +316,10 @@ net (``vantil.blocks.QUIET``; ``quiet``, ``shield`` and ``inner`` of
   (scratch runs at tt, 27 C, 2026-12-24, 00:39 to 00:49 UTC). The table keeps
   1.2/12 um, the size that the figures of ``signoff/csa.toml`` rest on.
 
+The power-on switches MW1 and MW2 share one row that holds both inputs (IN, MW1,
+``vref_f``, MW2, ``vref``). That row is drawn as before, because its weighted
+coupling is 0.003 fF on IN and 0.045 fF on ``vref_f`` (section `IN's neighbours`_).
+
 **Grouping.** The blocks follow the table's sections, with these changes:
 
 - MV is drawn in ``csa_bias``, in one interdigitated row with MPV (its mirror's
