@@ -97,12 +97,21 @@ crossings: build
 # netlist merged by the project's extraction (not in CI)
 FORECAST_BENCHES := op inject sweep noise psrr aggressor startup
 FORECAST := signoff sim signoff/csa.toml $(FORECAST_BENCHES) --corner tt --at temp=27 --samples 0
+
+# The split and merged netlists may miss a row that the schematic meets, which
+# signoff sim reports with exit 1; take that, but not a run cut short
+define forecast_run
+	$(FORECAST) -D netlist=build/forecast/$(1)/csa.spice --out build/forecast/$(2) > build/forecast/$(2).txt; \
+	  status=$$?; cat build/forecast/$(2).txt; \
+	  [ $$status -le 1 ] && grep -q '^Not a sign-off' build/forecast/$(2).txt
+endef
+
 forecast: build
 	PYTHONPATH=. $(PY) tests/fingers.py build/spice/csa.spice build/forecast/split/csa.spice
 	$(PY) -m vantil extraction build/forecast/split build/forecast/merged csa --no-wiring
 	set -o pipefail; $(FORECAST) --out build/forecast/schematic | tee build/forecast/schematic.txt
-	set -o pipefail; $(FORECAST) -D netlist=build/forecast/split/csa.spice --out build/forecast/fingers | tee build/forecast/fingers.txt
-	set -o pipefail; $(FORECAST) -D netlist=build/forecast/merged/csa.spice --out build/forecast/merged_run | tee build/forecast/merged.txt
+	$(call forecast_run,split,fingers)
+	$(call forecast_run,merged,merged_run)
 	$(PY) -m vantil runtime --sim build/forecast/schematic
 	$(PY) -m vantil runtime --sim build/forecast/fingers
 	$(PY) -m vantil runtime --sim build/forecast/merged_run
