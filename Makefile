@@ -93,8 +93,9 @@ crossings: build
 	set -o pipefail; $(CROSS) op --corner ss_low_rc --at temp=85 --samples 0 --out build/crossings/ss_hot_low_r | tee build/crossings/ss_hot_low_r.txt
 
 # Time every bench at tt, 27 C on the schematic, on the CSA split into its
-# fingers with their dummies, the device count that Magic gives, and on that
-# netlist merged by the project's extraction (not in CI)
+# fingers with their dummies, the device count that Magic gives, on that netlist
+# merged by the project's extraction, and on the extracted blocks joined by net
+# name (not in CI)
 FORECAST_BENCHES := op inject sweep noise psrr aggressor startup
 FORECAST := signoff sim signoff/csa.toml $(FORECAST_BENCHES) --corner tt --at temp=27 --samples 0
 
@@ -106,15 +107,18 @@ define forecast_run
 	  [ $$status -le 1 ] && grep -q '^Not a sign-off' build/forecast/$(2).txt
 endef
 
-forecast: build
+forecast: build extraction
 	PYTHONPATH=. $(PY) tests/fingers.py build/spice/csa.spice build/forecast/split/csa.spice
 	$(PY) -m vantil extraction build/forecast/split build/forecast/merged csa --no-wiring
+	PYTHONPATH=. $(PY) tests/blocks_top.py build/pex build/forecast/blocks/csa.spice
 	set -o pipefail; $(FORECAST) --out build/forecast/schematic | tee build/forecast/schematic.txt
 	$(call forecast_run,split,fingers)
 	$(call forecast_run,merged,merged_run)
+	$(call forecast_run,blocks,blocks_run)
 	$(PY) -m vantil runtime --sim build/forecast/schematic
 	$(PY) -m vantil runtime --sim build/forecast/fingers
 	$(PY) -m vantil runtime --sim build/forecast/merged_run
+	$(PY) -m vantil runtime --sim build/forecast/blocks_run
 
 # Regenerate the committed device tables and the sizing result
 tables: $(VENV)/installed

@@ -1,7 +1,8 @@
-"""The forecast's finger-split netlist and its merge by the project's extraction."""
+"""The forecast's netlists: the finger split, its merge and the extracted blocks joined."""
 
 import pytest
 
+from tests.blocks_top import flat_lines, top
 from tests.fingers import split
 from vantil.extraction import extract
 
@@ -35,3 +36,19 @@ def test_merge_gives_back_the_schematic_counts():
 def test_split_refuses_a_device_without_its_size():
     with pytest.raises(ValueError, match="no W and L"):
         split(SCHEMATIC.replace(" W=10", ""))
+
+
+def test_blocks_join_flat_with_unique_names():
+    text = ("* block\n.subckt csa_tail pbias tail pcas VDDA\n"
+            "X0 tail pcas tm VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=0.7 pd=5.28 as=0.7 ps=5.28 m=55 mult=55\n"
+            "Cw4 VDDA untied_substrate 1.2e-13\nRfloat0 untied_substrate 0 1e15\n.ends csa_tail\n")
+    lines = flat_lines("csa_tail", text)
+    print(lines)
+    assert lines[0].startswith("X0_csa_tail tail pcas tm VDDA sky130_fd_pr__pfet_01v8 w=5")
+    assert lines[1] == "Cw4_csa_tail VDDA untied_substrate_csa_tail 1.2e-13"
+    assert lines[2] == "Rfloat0_csa_tail untied_substrate_csa_tail 0 1e15"
+
+
+def test_blocks_top_refuses_a_missing_block(tmp_path):
+    with pytest.raises(ValueError, match="csa_input.spice is missing"):
+        top(tmp_path)

@@ -35,7 +35,7 @@ Three more targets are not part of CI, because of their CPU time:
 | Target | What it runs |
 |---|---|
 | `make mc` | 200 mismatch samples of the CSA's `op`, `sweep` and `noise` benches at tt, 27 C through `signoff sim signoff/csa_mc.toml` on 4 cores, then each figure's worst sample alone from its seed (`python -m vantil mc_alone`), and writes `doc/mc.rst` |
-| `make forecast` | every CSA bench at tt, 27 C on the schematic, on the CSA split into its fingers with their dummies (`tests/fingers.py`) and on that netlist merged by the project's extraction, and each run's time (`python -m vantil runtime --sim`), for `doc/runtime.rst` |
+| `make forecast` | every CSA bench at tt, 27 C on the schematic, on the CSA split into its fingers with their dummies (`tests/fingers.py`), on that netlist merged by the project's extraction and on the extracted blocks joined by net name (`tests/blocks_top.py`), and each run's time (`python -m vantil runtime --sim`), for `doc/runtime.rst` |
 | `make crossings` | the CSA's benches at the crossings beyond the nine points through `signoff sim signoff/csa_crossings.toml`, into `build/crossings/`; `doc/crossings.rst` reports them |
 
 ## Tools
