@@ -25,9 +25,9 @@ def test_case_splits_into_fingers_and_dummies():
     assert [line[0] for line in nmos] == ["XN1_F1", "XN1_F2", "XN1_F3", "XN1_DL", "XN1_DR"]
     assert all(line[1:5] == ["Y", "A", "s", "VSS"] for line in nmos[:3])
     assert all(line[1:5] == ["s", "VSS", "VSS", "VSS"] for line in nmos[3:])
-    assert all("mult=1" in line and "m=1" in line for line in nmos)
-    assert len([line for line in lines if line[0].startswith("XC1_")]) == 4
-    assert all("MF=1" in line for line in lines if line[0].startswith("XC1_"))
+    assert all(line[6:] == ["ad=0.58", "pd=4.58", "as=0.58", "ps=4.58", "w=2", "l=1"] for line in nmos)
+    units = [line for line in lines if line[0].startswith("XC1_")]
+    assert len(units) == 4 and all(line[4:] == ["w=10", "l=10"] for line in units)
 
 
 @pytest.mark.parametrize("old, new, message", [

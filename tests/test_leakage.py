@@ -185,7 +185,7 @@ def test_ngspice_agrees_with_hand_figure(tmp_path):
 # Several blocks and the floor margin
 
 ROOT = Path(__file__).parent.parent
-BUILT_BLOCKS = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("csa_vref", "csa_reset", "csa_power_on")]
+BUILT_BLOCKS = [ROOT / "build" / "pex" / f"{cell}.spice" for cell in ("csa_vref", "csa_reset", "csa_power_on")]
 BUILT_MARGINS = ROOT / "build" / "signoff" / "csa" / "spec" / "values.csv"
 
 
