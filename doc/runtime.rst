@@ -32,6 +32,7 @@ blocks, 2026-12-23 09:05 UTC  7e99964    0 and 1   31.7 min 59.9 min  1509 s    
 part two, 2026-12-23 15:34    1160eee    2 to 7    15.9 min 74.3 min  708 s     118 s
 part two, 2026-12-23 15:34    1160eee    0 and 1   38.3 min 72.6 min  1847 s    318 s
 part two, 2026-12-23 16:26    a68b374    0 and 1   33.5 min 63.1 min  1602 s    290 s
+extraction, 2026-12-24 01:04  ecfd748    0 and 1   73.2 min 140.8 min 3602 s    568 s
 ============================= ========== ========= ======== ========= ========= ===========
 
 Each run is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone, with
@@ -86,8 +87,18 @@ the op bench at tt, 27 C took 58.4 s on the schematic of 20467eb and 61.7 s on
 that of a2ad928, and the psrr bench at ss, 85 C 14.7 and 14.3 s (``signoff sim``,
 2026-12-23, about 23:05 UTC). Scaling the run of a68b374 by the sweep bench's extra
 run, about a fifth of that bench, gives about 34.5 min on the machine of that run.
-The 45-minute budget is therefore not shown on this machine: the 2-core wall time
-must be measured again on a machine as fast as that of the runs above.
+The project's own CI run at the landing of a516514 passed in 1932 s (32.2 min),
+which shows the budget on the machine that CI runs on.
+
+The project's extraction (commits 170a99e to ecfd748) adds ``make extraction``,
+which writes Magic's netlists of the eight blocks and merges them (about 10 s),
+and its pytest cases, of which the ngspice runs on the kit take about 40 s. The
+2-core run of ecfd748 marked extraction, on the slower machine of the run of a2ad928, with
+``make forecast`` on the other six cores, took 73.2 min: 3602 s of CSA spec against
+3798 s for a2ad928, and pytest 71 s. Its two pytest failures, a test of the split
+netlist that still looked for counts and the leakage test that still read
+``build/extracted``, were mended in cc235cf, on whose tests the same build gave 983
+passed and 2 xfailed.
 
 Where the time goes
 -------------------
@@ -246,56 +257,75 @@ Forecast with the layout
 ------------------------
 
 Magic extracts one device per finger, and each generator adds end dummies. The
-test-only netlist ``build/forecast/csa_fingers.spice``, written by
-``tests/fingers.py`` from the netlisted schematic, splits every device into its
-fingers, strips and MiM units and adds two dummies beside each MOS device and each
-resistor, tied about as the generators tie them (drain on the device's source
-net, gate, source and body on its body): 352 MOS fingers and 150 MOS dummies
-against the schematic's 75 MOS instances, 21 resistor strips and 14 dummies, and
-37 MiM units. It carries no wiring capacitance, so the layout will cost more again.
-The MiM arrays' dummy units have shorted plates and cost nothing in ngspice, so they
-are left out. ``make forecast`` runs every bench at tt, 27 C on both netlists:
+project's extraction (``doc/csa_layout.rst``, section Extraction) merges the
+fingers back and drops shorted dummies, but keeps every resistor strip as its own
+line, because ngspice ignores ``m`` on the kit's ``res_xhigh_po_1p41`` and its
+siblings. ``make forecast`` runs every bench at tt, 27 C (and at 1.62 V where a row
+asks for it) on four netlists of the CSA:
 
-=========== ============ =========== ====== ============ ===============
-Bench       Schematic s  Fingers s   Ratio  CI after s   Forecast s
-=========== ============ =========== ====== ============ ===============
-aggressor   172          695         4.0    1438         5810
-inject      68           653         9.6    586          5630
-noise       33           303         9.2    325 x 2      2980 x 2
-op          12 and 11    121 and 112 10.1   101 + 175    2780
-psrr        2 and 2      13 and 13   6.5    15           100
-startup     22 and 23    199 and 157 7.9    216          1710
-sweep       29           219         7.6    282 x 2      2130 x 2
-all                                         4166         26250
-=========== ============ =========== ====== ============ ===============
+- the netlisted schematic;
+- the schematic split into its fingers, strips and MiM units, with two dummies
+  beside each MOS device and each resistor (``tests/fingers.py``; 449 fingers and
+  200 dummies), which is what Magic's own netlist would cost;
+- that split netlist merged by ``python -m vantil extraction --no-wiring`` (154
+  devices: 122 MOS, 21 strips, 11 MiM);
+- the eight blocks' own extraction joined by net name (``tests/blocks_top.py``;
+  91 MOS, 21 strips, 11 MiM and 488 wiring capacitors), which is the layout
+  without the top cell's wiring.
 
-The two columns of run times are ``make forecast`` of 2026-12-23, 03:59 UTC at
-commit 96b4500: each bench at tt, 27 C (and at 1.62 V where a row asks for it) on
-the schematic and on the split netlist, ten runs on six cores at a time. CI after
-is the 2-core CI run of the first table, with the faults' reruns of the noise and
-sweep benches counted as one more set of their nine points each (their own folder
-times are longer, because the two faults ran side by side on the 2 cores). The
-forecast is CI after times the ratio.
+``make forecast`` of 2026-12-24, 00:36 to 01:44 UTC, at commits 67e0727 and
+after (the schematic did not change), ten runs of each netlist on cores 2 to 7 while
+the 2-core CI run below used cores 0 and 1 from 01:04 UTC:
 
-The forecast is about 26 200 core-seconds, about 3.7 hours on 2 cores against the
-budget of 45 minutes, some 3 hours over before any wiring capacitance. The inject
-and noise benches (with its fault) carry 44 % of it, the aggressor 22 %, the
-sweep with its fault 16 % and the op bench 11 %. The split netlist multiplies the
-power-up's cost most, because every one of the 502 MOS devices is evaluated at
-each of its steps: about 9 to 10 times for the benches that are mostly power-up,
-4 times for the aggressor, whose 16 inverters stay as they are. The layout issues
-must plan for it: fewer power-ups per bench (the op bench's single transient shows
-the way for the sweep, inject and noise benches), power-up steps as coarse as
-each bench's figures allow, and extraction that keeps the fingers of one device
-in parallel where the flow can.
+=========== =========== =========== ====== =========== ====== =========== ======
+Bench       Schematic s Split s     Ratio  Merged s    Ratio  Blocks s    Ratio
+=========== =========== =========== ====== =========== ====== =========== ======
+aggressor   351         1788        5.1    685         1.95   631         1.80
+inject      210         1699        8.1    407         1.94   410         1.95
+noise       129         894         6.9    248         1.92   193         1.50
+op          96          580         6.0    130         1.35   139         1.45
+psrr        29          156         5.4    35          1.21   30          1.03
+startup     142         1020        7.2    246         1.73   221         1.56
+sweep       119         656         5.5    186         1.56   173         1.45
+all         1076        6793        6.3    1937        1.80   1797        1.67
+=========== =========== =========== ====== =========== ====== =========== ======
 
-The split netlist also held every row at tt, 27 C, with the dummies in: gain
-9.92 mV/fC, ENC 139.7 e-, PSRR 56.5 dB, floor margin 90.4 mV.
+The schematic's runs were made before the CI run started and with two sweep runs
+on cores 0 and 1, so the runs differ in load. One pair was run alike, each netlist
+alone on cores 2 to 7 (``signoff sim ... op inject --at vdd=1.8``, 2026-12-24,
+01:50 to 01:57 UTC): op 25 s and inject 146 s on the schematic against 47 and 290 s
+on the blocks, 1.9 and 2.0 times. The blocks without their 488 wiring capacitors
+took 54 and 264 s, so the wiring costs nothing that can be seen, and the devices
+cost it all.
 
-The forecast ran before the signal path's dummies entered the device table. Since
-then ``tests/fingers.py`` adds two dummies beside each of the table's own dummy
-devices as well, 26 more than the layout draws, so a new ``make forecast`` would
-overstate the split netlist slightly; the forecast above was not run again.
+**The strips.** The blocks hold 21 strips where the schematic has 8 resistor lines
+with ``m``. The kit's generic ``sky130_fd_pr__res_xhigh_po``, which takes ``w``,
+does honour ``m`` (a scratch ngspice run of 2026-12-24: 135.1 uA for ``m=2``
+against 67.5 uA for ``m=1`` at 1 V over 1.41 x 10 um, where ``res_xhigh_po_1p41``
+gives 67.5 uA for both). Written that way, seven lines with ``m`` and ``mult`` in
+place of the 21 strips, the blocks' netlist ran all ten runs in 1010 s against
+1797 s (scratch run of 2026-12-24, 01:57 to 02:06 UTC, in the same conditions as the
+blocks' run), with the same figures to the printed digits (gain 9.9304 mV/fC, PSRR
+42.516 dB). The extraction does not do this yet: it keeps the strips as drawn, and
+neither LVS nor the noise bench's resistor generators have been run on the merged
+form.
+
+**CI with the layout.** The 2-core CI run of ecfd748 below gives each bench's folder
+time on this machine. Scaled by the blocks' ratios, with the faults' sweep and noise
+runs scaled like their benches, the CSA's 9123 core-seconds become about 15 100, 1.66
+times. The landing CI run of a516514 passed in 1932 s; with nine tenths of it in the
+CSA's runs, the layout would take it to about 51 minutes, over the budget of 45.
+With the strips merged as above, the blocks cost about what the schematic does, and
+the forecast is about the 32 minutes of today's CI. What must still be cut therefore is the strips'
+cost, by that merge (with its LVS and its noise bench checked) or by fewer strips
+drawn; the top cell's wiring will add its own capacitors, which cost little here.
+
+On the blocks joined by net name at tt, 27 C, every row of the run held that the
+schematic holds there, except that the inject bench printed no ``cce`` (IN's drift
+over the read window exceeded 0.5 % of the charge). The PSRR fell from 59.5 to
+42.5 dB and ``vref_filter_leak_pct`` rose from 0.003 to 0.055 %, against rows of
+30 dB and 0.1 %. These runs are forecasts, not sign-off; ``vantil:layout:csa`` holds
+the rows on the extracted top cell.
 
 Measuring it again
 ------------------
