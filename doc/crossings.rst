@@ -197,8 +197,10 @@ The gain row (8.5 to 11.5 mV/fC) is missed at ss, 85 C with low R and C, by
 1.321 against the row's 11.5/8.5 = 1.353, so a Cf between 0.2 % and 2.5 % larger
 would hold both ends. This run did not try it: the layout
 sizes Cf again together with its extracted IN-to-OUT parasitic (design review R9),
-and that is where the trim belongs. Until then the miss is listed as
-``vantil:crossing:gain_passives``.
+and that is where the trim belongs. The project's extraction of ``csa_input`` now
+adds 0.53 fF to the MiM's 99.41 fF (``doc/csa_layout.rst``, section Feedback
+capacitance), 0.5 %, inside that range; the crossing has not been run again on it,
+so the miss stays listed as ``vantil:crossing:gain_passives``.
 
 Supply current with low resistance
 ----------------------------------
