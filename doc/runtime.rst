@@ -300,7 +300,7 @@ cost it all.
 
 **The strips.** The blocks hold 21 strips where the schematic has 8 resistor lines
 with ``m``. The kit's generic ``sky130_fd_pr__res_xhigh_po``, which takes ``w``,
-does honour ``m`` (a scratch ngspice run of 2026-12-24: 135.1 uA for ``m=2``
+does honour ``m`` (a scratch ngspice run of 2026-12-24, about 01:53 UTC: 135.1 uA for ``m=2``
 against 67.5 uA for ``m=1`` at 1 V over 1.41 x 10 um, where ``res_xhigh_po_1p41``
 gives 67.5 uA for both). Written that way, seven lines with ``m`` and ``mult`` in
 place of the 21 strips, the blocks' netlist ran all ten runs in 1010 s against

@@ -107,7 +107,6 @@ def test_resistor_strips_stay_strips():
     assert f"X0 a b d {strip}" in out and f"X1 a b d {strip}" in out
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_ngspice_ignores_m_on_a_lone_strip(tmp_path):
     assert LIB.is_file(), f"{LIB} is missing"
     (tmp_path / ".spiceinit").write_text(SPICEINIT)
@@ -218,7 +217,6 @@ def test_bare_units_keep_no_more_than_their_edges(tmp_path):
     assert capacitance(extract(texts["csa_input_cf"], AREA)[0], "OUT", "IN") < 1.5e-15
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 @pytest.mark.parametrize("cell, bias", [
     ("csa_input", {"fa": 0.4, "IN": 0.7, "tail": 1.45, "fb": 0.45, "vref_f": 0.72, "OUT": 0.9, "VSSA": 0}),
     ("csa_reset", {"IN": 0.7, "vref": 0.72, "pbl": 1.0, "nb": 0.6, "OUT": 0.9, "VDDA": 1.8, "VSSA": 0}),
@@ -246,6 +244,8 @@ def test_merged_block_draws_the_port_currents_of_its_fingers(tmp_path, cell, bia
 
 
 def run(folder, deck, names):
+    assert shutil.which("ngspice"), "ngspice is not installed"
+    assert LIB.is_file(), f"{LIB} is missing"
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=300,
                             env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert result.returncode == 0, result.stdout + result.stderr

@@ -168,14 +168,17 @@ def generate(out=ROOT / "build" / "ripple", table=TABLE):
     if len(control.findall(text)) != 1:
         raise CouplingError(f"{deck}: expected one .control block")
     (deck.parent / "ripple.sp").write_text(control.sub(CONTROL.format(frequency=FREQUENCY), text))
+    # Run it with the bench's own ngspice settings
     spiceinit = next(Path(out).rglob(".spiceinit"), None)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    if spiceinit is not None:
-        env["SPICE_USERINIT_DIR"] = str(spiceinit.parent)
+    if spiceinit is None:
+        raise CouplingError(f"signoff sim left no .spiceinit under {out}")
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_USERINIT_DIR=str(spiceinit.parent))
     result = subprocess.run(["ngspice", "-b", "ripple.sp"], cwd=deck.parent, capture_output=True, text=True,
                             timeout=1800, env=env)
-    if result.returncode:
-        raise CouplingError(f"ngspice failed on {deck.parent / 'ripple.sp'}:\n{result.stdout[-2000:]}")
+    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.lower().startswith("error")]
+    if result.returncode or errors:
+        raise CouplingError(f"ngspice failed on {deck.parent / 'ripple.sp'}: "
+                            + "; ".join(errors[:3] or [f"exit {result.returncode}"]))
     voltages = read_raw(deck.parent / "ripple.raw")
 
     # Divide each CSA node by VDDA's
@@ -188,9 +191,10 @@ def generate(out=ROOT / "build" / "ripple", table=TABLE):
         if match and "#" not in match[1] and "." not in match[1]:
             rows[match[1]] = abs(value) / abs(supply)
     for port, top in (("IN", "in"), ("OUT", "out")):
-        for key in (f"v({top})", top):
-            if key in voltages:
-                rows[port] = abs(voltages[key]) / abs(supply)
+        found = [voltages[key] for key in (f"v({top})", top) if key in voltages]
+        if not found:
+            raise CouplingError(f"the raw file holds no {top} node")
+        rows[port] = abs(found[0]) / abs(supply)
     lines = [HEADER.rstrip("\n"), "net,ripple"] + [f"{net},{rows[net]:.6g}" for net in sorted(rows)]
     Path(table).write_text("\n".join(lines) + "\n")
     return rows
