@@ -369,7 +369,7 @@ and the test holds the two within 0.5 dB. A net that the table lacks, or a netli
 or table that cannot be read, fails the test.
 
 The run of 2026-12-24, 00:55 UTC, on the blocks as committed with this page
-(``make extraction`` and the ripple table of 2026-12-24, 00:27 UTC):
+(``make extraction`` and the ripple table of 2026-12-24, about 00:29 UTC):
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +652,7 @@ after metal 3 and metal 4, so metal 4 over a top plate is extracted against the
 bottom plate at 84.03 aF/um2, although in silicon the top plate shields it (design
 review R24). The kit's MiM model already holds the plates' capacitance, so the term
 is counted twice. On two bare units, extracted by Magic from the parts that the
-blocks use (``tests/cases/mim_units.toml``, pytest of 2026-12-24):
+blocks use (``tests/cases/mim_units.toml``, pytest of 2026-12-24, about 00:26 UTC):
 
 =============== ========= ============= ============== ==========
 Unit            Side (um) Magic (fF)    Area term (fF) Left (fF)
