@@ -232,4 +232,21 @@ meas tran t10 when v(out) = $&low rise=1 from=500n
 meas tran t90 when v(out) = $&high rise=1 from=500n
 let rise = (t90 - t10) * 1e9
 echo \\"rise_ns = $&rise\\"
+
+* Read the rise again once the gigaohm nodes have settled on their junction
+* leakage, after a 1 s power-up at steps of up to 1 ms, and how far the cascode
+* gate ncg then sits from its diode ncr
+reset
+optran 0 0 0 1m 1 0
+tran 0.1n 3u 0 1n
+let ncg_offset = 1000 * abs(v(xdut.ncg)[0] - v(xdut.ncr)[0])
+echo \\"ncg_offset_settled_mv = $&ncg_offset\\"
+let base = v(out)[0]
+meas tran peak find v(out) at=1.5u
+let low = base + 0.1 * (peak - base)
+let high = base + 0.9 * (peak - base)
+meas tran t10 when v(out) = $&low rise=1 from=500n
+meas tran t90 when v(out) = $&high rise=1 from=500n
+let rise = (t90 - t10) * 1e9
+echo \\"rise_settled_ns = $&rise\\"
 .endc"}
