@@ -234,10 +234,10 @@ let rise = (t90 - t10) * 1e9
 echo \\"rise_ns = $&rise\\"
 
 * Read the rise again once the gigaohm nodes have settled on their junction
-* leakage, after a 1 s power-up at steps of up to 1 ms, and how far the cascode
+* leakage, after a 1 s power-up at steps of up to 200 us, and how far the cascode
 * gate ncg then sits from its diode ncr
 reset
-optran 0 0 0 1m 1 0
+optran 0 0 0 200u 1 0
 tran 0.1n 3u 0 1n
 let ncg_offset = 1000 * abs(v(xdut.ncg)[0] - v(xdut.ncr)[0])
 echo \\"ncg_offset_settled_mv = $&ncg_offset\\"

@@ -114,10 +114,10 @@ let leak = 100 * mag(v(xdut.vref_f)) / mag(v(xdut.vref))
 echo \\"vref_filter_leak_pct = $&leak\\"
 
 * Drive VDDA again once the gigaohm nodes have settled on their junction
-* leakage, after a 1 s power-up at steps of up to 1 ms
+* leakage, after a 1 s power-up at steps of up to 200 us
 alter @iprobe[acmag] = 0
 alter @vvdda[acmag] = 1
-optran 0 0 0 1m 1 0
+optran 0 0 0 200u 1 0
 ac lin 1 100k 100k
 let psrr = db(1 / v(out))
 echo \\"psrr_settled_db = $&psrr\\"

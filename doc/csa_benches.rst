@@ -48,11 +48,12 @@ shaper               CR-RC, tau = 1 us, unity gain, buffered by three VCVS, with
                      conductance
 ==================== ==========================================================
 
-The benches probe five inner nets of the CSA: ``tail`` (the input pair's common
+The benches probe seven inner nets of the CSA: ``tail`` (the input pair's common
 source), ``fa`` (the fold node on IN's side), ``rt`` (the reset pair's tail),
-``vref_f`` (the filtered VREF at the reference device's gate) and ``hold`` (the
-power-on hold, high while the switches are closed). A schematic of the CSA must keep
-these names.
+``vref_f`` (the filtered VREF at the reference device's gate), ``hold`` (the
+power-on hold, high while the switches are closed), ``ncg`` (the NMOS cascodes'
+gate) and ``ncr`` (the diode that sets it). A schematic of the CSA must keep these
+names.
 
 Figures
 -------
@@ -97,6 +98,9 @@ inject       ``cin_ff``                   capacitance on IN other than Cf in fF,
 inject       ``peak``                     OUT 1 us after 50 fC, in V
 inject       ``rise_ns``                  10 to 90 % rise of OUT at 50 fC, from the
                                           baseline to ``peak``
+inject       ``rise_settled_ns``          ``rise_ns`` after a 1 s power-up
+inject       ``ncg_offset_settled_mv``    \|``xdut.ncg`` minus ``xdut.ncr``\| after that
+                                          power-up
 inject       ``phase_margin_deg``         180 + phase(T) where \|T\| falls through 1
 inject       ``a0_db``                    open-loop gain at 10 Hz
 sweep        ``gain_mv_fc``               least-squares slope of the OUT step, read 1 us
@@ -130,6 +134,7 @@ psrr         ``psrr_db``                  20 log10 of 1 V on VDDA over OUT at 10
 psrr         ``vref_filter_leak_pct``     ``xdut.vref_f`` over ``xdut.vref`` at 100 kHz,
                                           in %, with 1 uA AC driven into ``xdut.vref``
                                           alone
+psrr         ``psrr_settled_db``          ``psrr_db`` after a 1 s power-up
 startup      ``release_us``               first fall of ``xdut.hold`` through VDD/2
                                           after the 10 us ramp, from the ramp's end
 startup      ``vref_error_mv``            ``xdut.vref_f`` at release against its
@@ -172,6 +177,19 @@ at ff, 85 C (4.4 %), in the runs that ``doc/runtime.rst`` names. In scratch runs
 and 5 ms, so 2 ms is kept. ``reset`` drops
 this setting, so a bench that resets sets it again. signoff notes that the operating
 points converged through the transient fallback, which is this setting.
+
+The gigaohm nodes of the bias and VREF filters settle on junction leakage, which
+can take far longer than 2 ms. The inject and psrr benches therefore run once more
+after a power-up of 1 s at steps of at most 200 us, and print ``rise_settled_ns``,
+``psrr_settled_db`` and how far the cascode gate ``ncg`` then sits from its diode
+``ncr``. ngspice's default gmin of 1e-12 S, which it places across every junction,
+counts as leakage in these runs. The step is chosen by trial, because ngspice's
+power-up transient did not finish every run at other steps. In scratch runs of
+2026-12-24 from 15:20 to 16:00 UTC on the schematic, steps of 200 us finished at
+the nine points at 1.8 V and 1.62 V in scratch copies of both decks, and gave the same rise as steps
+of 1 ms and 50 us at ss, -40 C (42.19 ns). Steps of 1 ms failed to converge at
+ss, -40 C and ss, 27 C with VDDA at 1.62 V, and the inject bench with steps of
+100 us had not finished its power-up at ss, -40 C after 10 minutes.
 
 The op bench finds the output ceiling and floor on a second copy, ``xol``, with its
 own supply, so that ``idd_ua`` counts ``xdut`` alone. A servo ``Bol_in`` sets the copy's

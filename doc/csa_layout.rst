@@ -260,11 +260,11 @@ the blocks are drawn as stacks rather than placed by hand.
    * - ``csa_bias``
      - column 1: MB1, MD1 to MD4, MDV (two rows on ``nb``); MB2 (two rows); MB6 and
        MS2; MS1; RB; MK1 to MK3; MB3 and MB4 (A B B A); MB8; MS3, MQBI, MQCI.
-       Column 2: MPD and MF; MPL; MPC; MPG; MQBR and MQCR; MQB and MQC; MFC and MGC;
-       MNR; RR; MNC; MNF. Column 3: RC; MPV, MV and MG (two rows on ``pvr``); CNB,
-       CPB, CPC, CPG and CNC; MW3 to MW5
-     - 137.29 x 143.36
-     - 19682.6
+       Column 2: MPD and MF; MPL; MPC; MPG; MQBR, MQCR and MNFR; MQB, MQC and MNF;
+       MNFI; MFC and MGC; MNR; RR. Column 3: MNC; RC; MPV, MV and MG (two rows on
+       ``pvr``); CNB, CPB, CPC, CPG and CNC; MW3 to MW5
+     - 142.44 x 145.94
+     - 20787.0
      - nb, pbl, pcg, ng, vtp, pcas, pbias, ncg, vrefc, hold, VDDA, VSSA
    * - ``csa_vref``
      - CV (11 units in one row); MPR1 and MPR2; CVM; MNG; CNG; MW6 and MW7; CNR
@@ -330,8 +330,9 @@ coupling is 0.003 fF on IN and 0.045 fF on ``vref_f`` (section `IN's neighbours`
   current from ``nb``.
 - The switches MW3 and MW4 that bypass the ``pbias`` and ``pcas`` filters are drawn in
   ``csa_bias`` beside those filters, so only ``hold`` crosses from ``csa_power_on``
-  and the filter nodes stay inside the bias block. MNF and MW5, which filter
-  ``ncg``, sit there too, and MNG, CNG, CVM, MW6 and MW7 of the VREF filter sit in
+  and the filter nodes stay inside the bias block. MNF with its replica MNFR and
+  bias MNFI, and MW5, which filter ``ncg``, sit there too, and MNG, CNG, CVM, MW6
+  and MW7 of the VREF filter sit in
   ``csa_vref``.
 - The clamps go to the block that holds their resistor node: MK1 to MK3 (``rb``,
   ``rr``, ``vtp``) to ``csa_bias``, MK4 and MK5 (``sa``, ``sb``) to ``csa_fold``,
@@ -363,13 +364,14 @@ extraction of every block that holds an input (``csa_input``, ``csa_reset`` and
 The ripple of every CSA net is in ``design/ripple.csv``, which
 ``python -m vantil ripple`` writes from an AC run of the psrr bench at tt, 27 C on
 the schematic: the bench's own power-up and one AC point at 100 kHz, with every node
-written out. VSSA is 0 and VDDA 1. The table's OUT gives 59.53 dB, the psrr bench's
-own figure at tt, 27 C in ``signoff run signoff/csa.toml`` of 2026-12-23, 21:21 UTC,
+written out. VSSA is 0 and VDDA 1. The table's OUT gives 62.17 dB, the psrr bench's
+own figure at tt, 27 C in ``signoff run signoff/csa.toml`` of 2026-12-24, 16:03 UTC,
 and the test holds the two within 0.5 dB. A net that the table lacks, or a netlist
 or table that cannot be read, fails the test.
 
-The run of 2026-12-24, 00:55 UTC, on the blocks as committed with this page
-(``make extraction`` and the ripple table of 2026-12-24, about 00:29 UTC):
+``tests/test_coupling.py`` of 2026-12-24, about 16:20 UTC, on the blocks as committed
+with this page (``make extraction`` and the ripple table of 2026-12-24, about
+14:55 UTC):
 
 .. list-table::
    :header-rows: 1
@@ -381,11 +383,11 @@ The run of 2026-12-24, 00:55 UTC, on the blocks as committed with this page
      - Largest terms (fF, capacitance times ripple)
    * - IN
      - ``csa_input``
-     - 0.210
-     - ``tail`` 0.099 (14.88 x 0.0067), ``fa`` 0.095 (7.01 x 0.0135)
+     - 0.202
+     - ``tail`` 0.098 (14.88 x 0.0066), ``fa`` 0.088 (7.01 x 0.0125)
    * - IN
      - ``csa_reset``
-     - 0.583
+     - 0.584
      - VDDA 0.314, ``rp`` 0.150 (0.151 x 0.990), ``rpb`` 0.090 (0.091 x 0.997)
    * - IN
      - ``csa_power_on``
@@ -393,12 +395,12 @@ The run of 2026-12-24, 00:55 UTC, on the blocks as committed with this page
      - ``vref`` 0.002
    * - IN
      - all three
-     - **0.797**
+     - **0.789**
      - against 2 fF
    * - ``vref_f``
      - ``csa_input``
-     - 0.245
-     - ``fb`` 0.136 (7.04 x 0.0193), ``tail`` 0.097 (14.55 x 0.0067)
+     - 0.234
+     - ``fb`` 0.127 (7.04 x 0.0180), ``tail`` 0.096 (14.55 x 0.0066)
    * - ``vref_f``
      - ``csa_vref``
      - 0.020
@@ -409,14 +411,14 @@ The run of 2026-12-24, 00:55 UTC, on the blocks as committed with this page
      - ``vref`` 0.044 (0.73 x 0.059)
    * - ``vref_f``
      - all three
-     - **0.309**
+     - **0.299**
      - against 2 fF
 
 Before the quiet rows, ``csa_reset`` alone gave IN 3.470 fF (``rpb`` 1.707 and VDDA
 1.538), which design review R25 found to take the PSRR under its row. No block now
 holds a dummy on either input. The figure of ``csa_reset`` is checked once against an
 ngspice AC run of its wiring capacitors, with every other net driven by its ripple
-and IN held at AC ground: 0.5834 fF both ways. No figure has been compared with a
+and IN held at AC ground: 0.5838 fF both ways. No figure has been compared with a
 hand estimate from the drawn geometry; the nearest, the area and full edge fringe of
 IN's contact column and bus over MRPB1's n-well from the tech file's coefficients,
 gives 0.32 fF against the 0.18 fF that Magic finds from IN to VDDA in that part
@@ -490,9 +492,9 @@ device's diffusion in total), and writes ``build/leakage.txt``:
   1 us of the noise budget, at most the 34 e- that the budget gives the reset and
   switches.
 
-Either miss stops ``make``. The run of 2026-12-24, about 00:57 UTC, on the project's
-extraction of the blocks as committed with this page and the CSA run of 2026-12-23,
-21:21 UTC, read as below, the same figures as the run of 2026-12-23, about 22:10
+Either miss stops ``make``. The run of 2026-12-24, about 16:20 UTC, on the project's
+extraction of the blocks as committed with this page and the CSA run of 2026-12-24,
+16:03 UTC, read as below, the same figures as the run of 2026-12-23, about 22:10
 UTC, on Magic's netlists before the quiet rows. The reset's smaller top devices cut
 IN's junctions, and MW7 adds one on ``vm``:
 
@@ -588,7 +590,7 @@ IN's junctions, and MW7 adds one on ``vm``:
      - Result
    * - VREF shift, 467.4 fA out of ``vref_f`` through 6 Gohm
      - 2.80 mV
-     - below 34.08 mV (84.08 mV at ss, 85 C, less 50)
+     - below 38.28 mV (88.28 mV at ss, 85 C, less 50)
      - met
    * - Parallel ENC on IN, 1.317 pA of magnitudes (380.5 fA net, out of IN)
      - 3.90 e-
@@ -733,9 +735,10 @@ Sign-off runs
 -------------
 
 ``signoff run signoff/csa_blocks.toml`` of 2026-12-24, 00:55 UTC, on the eight
-blocks as committed with this page and on the project's extraction, ended
-``SIGNOFF OPEN``: every check passed but the extraction check of ``csa_power_on``,
-which is the ``tool:`` row of section `Extraction`_.
+blocks and on the project's extraction, and again at 14:53 UTC with ``csa_bias``
+redrawn with MNF's replica, ended ``SIGNOFF OPEN``: every check passed but the
+extraction check of ``csa_power_on``, which is the ``tool:`` row of section
+`Extraction`_.
 
 .. list-table::
    :header-rows: 1
@@ -774,8 +777,8 @@ which is the ``tool:`` row of section `Extraction`_.
    * - ``csa_bias``
      - clean
      - match
-     - 19682.6
-     - 1025.4
+     - 20787.0
+     - 1073.2
      - none
    * - ``csa_vref``
      - clean
@@ -802,7 +805,9 @@ dummies dropped. Wiring is the ``CELL.wiring_fF`` figure of the project's
 extraction, which signoff does not give for ``csa_power_on``; its 102.5 fF is the
 sum of the project's netlist, against 237.0 fF in Magic's. The MiMs' area terms
 account for the fall from Magic's own figures in ``csa_input``, ``csa_bias`` and
-``csa_vref`` (187.2, 1067.4 and 328.0 fF in the run of 2026-12-23, 21:21 UTC). The
+``csa_vref`` (187.2 and 328.0 fF in the run of 2026-12-23, 21:21 UTC, and 1115.3 fF
+for ``csa_bias`` as redrawn with MNF's replica, ``make extraction`` of 2026-12-24,
+14:52 UTC). The
 first run of the blocks found one Magic and KLayout m3.2 error in ``csa_fold``: the
 metal 3 pads of two via stacks of VSSA 540 nm apart left a 50 nm notch. A spine now
 fills the gap between pads nearer than the spacing rule.

@@ -548,6 +548,11 @@ The repair of the schematic after the trial of the schematic beyond its rows
        because IN's drift was judged against IN's own step of a few microvolts.
      - IN's drift is judged as charge, at most 0.5 % of the 10 fC.
      - The ``cce`` row at the nine points.
+   * - Junction leakage pulled ``ncg`` over 200 mV below ``ncr`` at 85 C, because
+       MNF, its only DC path, had zero gate drive.
+     - MNF's gate on a replica diode at 14 nA.
+     - Own rows ``ncg_offset_settled_mv``, ``rise_settled`` and
+       ``psrr_settled_db``, read after 1 s.
 
 Extraction and the inputs' coupling
 -----------------------------------
@@ -580,8 +585,8 @@ The findings R24 to R26 of the review before the top cell, mended in the blocks
        ``vref_f`` in MPR1's row. The devices stay one finger each, IN on the left
        end, because two 0.6 um fingers moved the creep at tt, 27 C from -0.27 %
        to +0.62 %.
-     - ``tests/test_coupling.py`` on every block that holds an input: IN 0.797 fF,
-       ``vref_f`` 0.309 fF against 2 fF; the neighbour tests, the former listed
+     - ``tests/test_coupling.py`` on every block that holds an input: IN 0.789 fF,
+       ``vref_f`` 0.299 fF against 2 fF; the neighbour tests, the former listed
        miss among them, pass. The top cell's wiring is not drawn yet
        (``vantil:test:in_vdda_cap``).
    * - R26: Magic writes one line per finger, and the split netlist costs about

@@ -37,9 +37,6 @@ def test_deck_holds_the_stated_return_and_logic(deck):
     assert elements == pytest.approx(STATED)
 
 
-# Listed miss: on the repaired schematic the largest slope of the return current
-# reads 620.7 mA/ns at tt, 27 C, which puts L di/dt far above the bounce
-@pytest.mark.xfail(strict=True, reason="vantil:test:aggressor_bounce in signoff/pending")
 def test_bounce_matches_r_i_plus_l_di_dt(real, deck):
     elements = aggressor_elements(deck)
     hand = bounce_hand_mv(real["peak_ma"], real["slew_ma_ns"], elements["r_ohm"], elements["l_nh"])

@@ -129,8 +129,11 @@ def sections():
             pfet("MG", "ncgc", "pvr", "VDDA", "VDDA", 5, 4, 4),
             pfet("MGC", "ncr", "pcas", "ncgc", "VDDA", 5, 0.5),
             nfet("MNC", "ncr", "ncr", "vtp", "VSSA", 2, 2),
-            # Pass VREF's level to ncg but not its noise, through a device at zero gate drive
-            nfet("MNF", "ncg", "ncr", "ncr", "VSSA", 0.42, 2),
+            # Pass VREF's level to ncg but not its noise, through a series device in weak
+            # inversion whose gate a replica diode on ncr sets, as in the pbias filter
+            pfet("MNFI", "nfg", "pbl", "VDDA", "VDDA", 0.42, 10),
+            nfet("MNFR", "nfg", "nfg", "ncr", "VSSA", 10, 0.5, 4),
+            nfet("MNF", "ncg", "nfg", "ncr", "VSSA", 0.42, 2),
             mim("CNC", "ncg", "VSSA", 10, 10),
         ]),
         ("Proportional VREF and its filter", [
