@@ -100,8 +100,8 @@ netlist that still looked for counts and the leakage test that still read
 ``build/extracted``, were mended in cc235cf, on whose tests the same build gave 983
 passed and 2 xfailed.
 
-The rows that read the CSA after a power-up of 1 s (commits of 2026-12-24 from
-015a12e) add one more power-up, at steps of at most 200 us, to the inject and psrr
+The rows that read the CSA after a power-up of 1 s (commits 8cfad45 and e715683)
+add one more power-up, at steps of at most 200 us, to the inject and psrr
 benches. On a core of its own at ss, 85 C the inject bench took 98.2 s against
 70.5 s for its earlier deck, and the psrr bench 15.5 s against 4.6 s (``signoff
 sim``, 2026-12-24, 15:19 and 16:24 UTC). Over the nine points and the low-supply
