@@ -184,11 +184,11 @@ after a power-up of 1 s at steps of at most 200 us, and print ``rise_settled_ns`
 ``psrr_settled_db`` and how far the cascode gate ``ncg`` then sits from its diode
 ``ncr``. ngspice's default gmin of 1e-12 S, which it places across every junction,
 counts as leakage in these runs. The step is chosen by trial, because ngspice's
-power-up transient did not finish every run at other steps. In scratch runs of
-2026-12-24 from 15:20 to 16:00 UTC on the schematic, steps of 200 us finished at
-the nine points at 1.8 V and 1.62 V in scratch copies of both decks, and gave the same rise as steps
-of 1 ms and 50 us at ss, -40 C (42.19 ns). Steps of 1 ms failed to converge at
-ss, -40 C and ss, 27 C with VDDA at 1.62 V, and the inject bench with steps of
+power-up transient did not finish every run at other steps. In scratch copies of
+both decks, run on the schematic on 2026-12-24 from 15:20 to 16:00 UTC, steps of
+200 us finished at the nine points at 1.8 V and 1.62 V, and gave the same rise as
+steps of 1 ms and 50 us at ss, -40 C (42.19 ns). Steps of 1 ms failed to converge
+at ss, -40 C and ss, 27 C with VDDA at 1.62 V, and the inject deck with steps of
 100 us had not finished its power-up at ss, -40 C after 10 minutes.
 
 The op bench finds the output ceiling and floor on a second copy, ``xol``, with its
