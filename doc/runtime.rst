@@ -33,6 +33,9 @@ part two, 2026-12-23 15:34    1160eee    2 to 7    15.9 min 74.3 min  708 s     
 part two, 2026-12-23 15:34    1160eee    0 and 1   38.3 min 72.6 min  1847 s    318 s
 part two, 2026-12-23 16:26    a68b374    0 and 1   33.5 min 63.1 min  1602 s    290 s
 extraction, 2026-12-24 01:04  ecfd748    0 and 1   73.2 min 140.8 min 3602 s    568 s
+settled, 2026-12-24 16:28     fdaacd5    0 and 1   46.6 min 88.4 min  2192 s    423 s
+settled, 2026-12-24 16:28     fdaacd5    2 to 7    18.6 min 89.0 min  805 s     153 s
+settled, 2026-12-24 16:49     255e8ef    2 to 7    19.0 min 91.6 min  822 s     154 s
 ============================= ========== ========= ======== ========= ========= ===========
 
 Each run is ``HOME=$(mktemp -d) bash .ci/run`` on a clean clone, with
@@ -107,8 +110,17 @@ benches. On a core of its own at ss, 85 C the inject bench took 98.2 s against
 sim``, 2026-12-24, 15:19 and 16:24 UTC). Over the nine points and the low-supply
 point that adds about 360 CPU-seconds, about 3 minutes on 2 cores of this machine.
 
-Where the time goes
--------------------
+The runs marked settled add those power-ups. Each ran on a clean clone on this
+session's 8-core machine, the 2-core run of fdaacd5 beside the two 6-core runs on
+the other cores for most of its time. All three passed, with 984 tests passed and
+1 xfailed. The 2-core run took 46.6 min, against 73.2 min for ecfd748 in the
+previous session, which shared its machine with ``make forecast``. The project's CI
+passed at the landing of 26eb6ef in 1752 s; the settled power-ups add about 360
+CPU-seconds, about 3 minutes on 2 cores of this machine, so the forecast for CI is
+about 32 min against the budget of 45. Commit 255e8ef differs from fdaacd5 in one
+paragraph of ``doc/csa_benches.rst``.
+
+
 
 ``python -m vantil runtime build/signoff/csa`` lists every run of the last
 ``signoff run``: the time from the writing of its deck to the last line of its log,
