@@ -115,11 +115,9 @@ session's 8-core machine, the 2-core run of fdaacd5 beside the two 6-core runs o
 the other cores for most of its time. All three passed, with 984 tests passed and
 1 xfailed. The 2-core run took 46.6 min, against 73.2 min for ecfd748 in the
 previous session, which shared its machine with ``make forecast``. The project's CI
-passed at the landing of 26eb6ef in 1752 s; the settled power-ups add about 360
-CPU-seconds, about 3 minutes on 2 cores of this machine, so the forecast for CI is
-about 32 min against the budget of 45. Commit 255e8ef differs from fdaacd5 in one
-paragraph of ``doc/csa_benches.rst``.
-
+passed at the landing of 26eb6ef in 1752 s, so with the settled power-ups the
+forecast for CI is about 32 min against the budget of 45. Commit 255e8ef differs
+from fdaacd5 in one paragraph of ``doc/csa_benches.rst``.
 
 
 ``python -m vantil runtime build/signoff/csa`` lists every run of the last
